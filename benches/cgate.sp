@@ -1,0 +1,48 @@
+LNA gate capacitance, one branch enabled and disabled
+
+* core with its own replica bias, source grounded
+xcore gate 0 drain vdd vcasc mirror out1 dump1 comp1 out2 dump2 comp2 0 lna_core
+vsup vdd 0 {vdd}
+ld vdd drain 4n
+iib 0 vcasc dc 100u
+
+* gate biased from the mirror through a large resistor, driven by the AC probe
+rgate mirror gbias 100k
+cgate gbias 0 100p
+vprobe gate gbias dc 0 ac 1
+
+* branch 2 enabled and at the output throughout
+vout2 out2 0 dc 0
+vdump2 dump2 0 dc 0
+vcomp2 comp2 0 dc 0
+vout1 out1 0 dc 0
+vdump1 dump1 0 dc 0
+vcomp1 comp1 0 dc 0
+
+.control
+set wr_singlescale
+
+* enabled, switch open and closed
+alter vout1 dc = 1.5
+alter vout2 dc = 1.5
+alter vcomp1 dc = 0
+ac lin 1 2.44g 2.44g
+let c_on_open = -1e15*imag(i(vprobe))/(2*pi*2.44e9)
+echo "cgate_enabled_open_ff = $&c_on_open"
+alter vcomp1 dc = 1.5
+ac lin 1 2.44g 2.44g
+let c_on_closed = -1e15*imag(i(vprobe))/(2*pi*2.44e9)
+echo "cgate_enabled_closed_ff = $&c_on_closed"
+
+* disabled, switch open and closed
+alter vout1 dc = 0
+alter vcomp1 dc = 0
+ac lin 1 2.44g 2.44g
+let c_off_open = -1e15*imag(i(vprobe))/(2*pi*2.44e9)
+echo "cgate_disabled_open_ff = $&c_off_open"
+alter vcomp1 dc = 1.5
+ac lin 1 2.44g 2.44g
+let c_off_closed = -1e15*imag(i(vprobe))/(2*pi*2.44e9)
+echo "cgate_disabled_closed_ff = $&c_off_closed"
+.endc
+.end

@@ -1,0 +1,6 @@
+* Lumped inductor, Q of 10 at 2.44 GHz
+.subckt ind_q10 a b l=1n
+* series loss sets Q = 10 at the band centre
+L1 a mid {l}
+R1 mid b {2*3.14159265*2.44e9*l/10}
+.ends ind_q10

@@ -1,0 +1,17 @@
+* Reconfigurable 2.4 GHz LNA
+.subckt lna rfin rfout en1 st1 en2 st2 ibias vdd vss
+
+* input and degeneration inductors
+XLG rfin lg ind_q10 l=4.95n
+XLS src vss ind_q10 l=1.1n
+
+* drain tank
+XLD vdd drain ind_q10 l=6n
+
+Xbias lg gate mirror ibias vss lna_bias
+Xcore gate src drain vdd ibias mirror casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
+Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 ibias vss lna_drive
+Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 ibias vss lna_drive
+Xmatch drain rfout vss lna_match
+Xsupply vdd vss lna_supply
+.ends lna
