@@ -2,7 +2,7 @@
 .subckt lna rfin rfout en1 st1 en2 st2 ibias vdd vss
 
 * input and degeneration inductors
-XLG rfin lg ind_q10 l=4.95n
+XLG rfin lg ind_q10 l=5.9n
 XLS src vss ind_q10 l=1.1n
 
 * drain tank

@@ -28,10 +28,12 @@ XM62 vdd casc_dump2 n5 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as
 XMB mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMBC vcasc vcasc mirror vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
-* added gate-source capacitor CX
+* added gate-source capacitor CX, about 100 fF beside 580 fF of input devices
 XCX gin src sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * compensation capacitors and their switches
+* a disabled unit loses 21 fF of gate capacitance, so each switch closes while its branch is disabled;
+* a 3.8 um square steps 21 fF through the 20 um switch (cgate bench at tt)
 XCC1 gin cc1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 XMS1 cc1 comp1 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XCC2 gin cc2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8

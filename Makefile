@@ -1,0 +1,35 @@
+# LNA build, benches and recorded runs
+
+PYTHON ?= python3
+CONFIG := signoff/lna.toml
+BENCHES := sp noise ripple supply top steps
+CORNER ?= tt
+
+.PHONY: all gmid test table ci cgate powerup-late clean
+
+all: gmid test
+
+# gm/ID tables of nfet_01v8 at the core's length
+gmid:
+	$(PYTHON) scripts/gmid.py --corner tt --temp 27 --length 0.15
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+# every bench at one corner, then the table of figures
+table:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+ci:
+	bash .ci/run
+
+# design bench for the compensation capacitors
+cgate:
+	signoff sim $(CONFIG) cgate --corner tt
+
+# recorded run: IBIAS arriving 100 ns after VDD
+powerup-late:
+	signoff sim $(CONFIG) powerup_late --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case.
+The table keeps the failing case, its severity, the fix and the test or run
+that covers it. A case marked "later" is covered by work that comes with the
+corners, the layout or the model, and stands on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain diode mirror holds MB near 0.55 V while the input devices sit
+       near 0.9 V, so DIBL copies the unit current 20 to 28 % high and HG-FP
+       power reaches 8.7 to 9.1 mW at tt.
+     - serious
+     - Stacked replica. MBC is diode-connected on MB and its top (vcasc) biases
+       M2 and supplies the drivers, so MB and the input devices share one
+       drain voltage.
+     - supply bench at every corner (power_hgfp, lglp_current), and the HG-FP
+       core current it prints at 1.62 V (ss corners) and 1.98 V (ff_cold).
+   * - R2
+     - Gate resistance is in no bench (rgatemod = 0, capacitance-only
+       extraction). Long fingers contacted at one end add about 0.4 dB to the
+       noise figure at ss_hot.
+     - serious
+     - Fingers of 3 um contacted at both ends. The schematic carries the
+       estimate (0.5 ohm for 160 fingers) as R2 in the core's estimate group.
+     - noise bench on the schematic with R2 in place, hand figure in the
+       datasheet (later).
+   * - R3
+     - ngspice holds the source at the circuit temperature and the load adds
+       its own noise, so at ss_hot the printed figure can move by 0.6 dB
+       either way.
+     - serious
+     - Source resistor at 290 K through its instance temperature, load
+       noiseless, F taken as input-referred noise over 4kT0 times 50 ohm.
+     - pytest and an ngspice run of a matched 3 dB pad at 85 C, which must
+       read 3.49 dB.
+   * - R4
+     - A 62.5 ns window at a 12.8 ps step holds 4882.8 steps. The carrier
+       then sits off its bin and leaks -32 dBc into the sideband bins.
+     - serious
+     - Exactly 5000 points over exactly 62.5 ns, 12.5 ps step.
+     - pytest: pure carrier below -100 dBc, 1 % AM at 16 MHz reads -46.0 dBc,
+       unequal sidebands in both orders, wrong point counts fail.
+   * - R5
+     - With every ignored steering bit at 1, a decoder slip casc_dump = !ST
+       is invisible, although code 0 0 0 0 then draws full power in LG-LP.
+     - serious
+     - Every bench applies each mode with its ignored bits at 0 and at 1 and
+       keeps the worst.
+     - supply bench, and the planted fault that drops EN from the dump term
+       and must fail lglp_current.
+   * - R6
+     - Rollett mu cannot exceed 1/|S22|, which is within 0.1 % of 1 at the
+       sweep ends, so a pass there has no margin and a few fF of drain-gate
+       coupling can fail it.
+     - serious
+     - RSH poly shunt at RFOUT. The sp bench prints each mode's least mu with
+       its frequency and 1/|S22| there, and runs the unused codes.
+     - sp bench on the schematic; the extracted core and the recorded run
+       with 5 fF from drain to gate come with the layout (later).
+   * - R7
+     - At -20 dBm in LG-FP the drain swings above VDD while an off output
+       cascode holds its gate at 0 V, so Vgd can pass the 1.95 V model range.
+     - serious
+     - Budget of 1.95 V on every terminal pair at ff_cold. If the run
+       exceeds it, the LG-mode swing or the off level of casc_out changes.
+     - recorded -20 dBm transient in every LG mode at ff_cold (later).
+   * - R8
+     - The gain steps do not follow the current shares, because the input
+       loop resistance falls as units switch off. A share-based model is off
+       by up to 2.4 dB.
+     - minor
+     - Each mode is computed with its own input loop.
+     - sp bench rows step_error_MODE (below); the model bench prints LG-LP
+       S21 against the transistors (later).
+   * - R9
+     - The IBIAS source is not the VDD source, so I(VDD) alone understates
+       the power.
+     - minor
+     - Power and the LG-LP share count VDD times (I(VDD) + IBIAS).
+     - supply bench.
+   * - R10
+     - IBIAS on from t = 0 and an operating point before the transient hide
+       start-up.
+     - minor
+     - The top bench starts from zero state with VDD and IBIAS ramped
+       together over 50 ns.
+     - top bench; recorded power-up with IBIAS 100 ns late
+       (``make powerup-late``).
+   * - R11
+     - One MG-MP code in the steps bench leaves the other branch's mismatch
+       unmeasured, and the unused codes were never run.
+     - minor
+     - Rows for both MG-MP codes. The unused codes run in the sp bench and
+       are printed.
+     - steps and sp benches.
+   * - R12
+     - The MIM model has no bottom-plate element.
+     - minor
+     - An estimated bottom-plate capacitance (about 1 % of each MIM) rides in
+       each block's estimate group.
+     - none beyond the estimate, stated in the datasheet.
+   * - S1
+     - If lna_drive ignored ST (casc_out = EN, casc_dump = 0), LG-FP would
+       have the gain of HG-FP and LG-MP that of MG-MP, while supply current,
+       S11, mu and the spread rows still pass. The low-gain modes at medium
+       and full power would ship broken.
+     - serious
+     - Rows of the project's own hold each valid code's S21 step against
+       HG-FP to within 0.6 dB of the step computed from that code's own
+       input loop.
+     - sp bench rows step_error_mgmp, step_error_lglp, step_error_lgmp and
+       step_error_lgfp at every corner, and the planted fault that ignores
+       ST and must fail step_error_lgfp.
+
+Computed gain step
+------------------
+
+The output current of a mode is its number of output units times the unit
+transconductance times the gate-source voltage. At the input resonance the
+gate-source voltage scales as 1/|Rs + Zin| while the gate-source capacitance
+is held equal across modes, so the step of a code against HG-FP is
+
+.. math::
+
+   \mathrm{step} = 20 \log_{10}\left(\frac{n_\mathrm{out}}{4}
+   \cdot \frac{|R_s + Z_\mathrm{in,HG}|}{|R_s + Z_\mathrm{in}|}\right)
+
+with n_out = 3 in MG-MP and 2 in every LG mode, and Zin taken from that
+code's own S11 at 2.44 GHz. A steering fault leaves Zin almost unchanged
+but moves the measured step by up to 6 dB.
+
+Findings of the first cut
+-------------------------
+
+The first cut showed two places where the plan's estimates did not hold.
+Both are written up in the design notes of this folder.
+
+* vcasc sits near 1.6 V at tt, not 1.1 to 1.3 V. The threshold of
+  nfet_01v8 at 0.15 um is near 0.7 V, so the stack of MB and MBC needs two
+  gate-source voltages of about 0.76 and 0.84 V.
+* A disabled branch shows less gate capacitance than an enabled one, not
+  more. The compensation switch is therefore closed while its branch is
+  disabled (comp = !EN).

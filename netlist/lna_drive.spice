@@ -1,0 +1,51 @@
+* Branch mode driver
+
+.subckt lna_drive en st casc_out casc_dump comp vcasc vss
+
+* Steering bit inverter
+* small 1 um and 2 um pair, since its only load is one NAND input
+xst_n st_b st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst_p st_b st vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output decode, out_b = !(EN.ST)
+* 2 um throughout, the series NMOS pair then pulls down about as fast as one PMOS pulls up
+xout_na out_b en out_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_nb out_mid st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_pa out_b en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_pb out_b st vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Dump decode, dump_b = !(EN.!ST)
+* sized as the output decode
+xdump_na dump_b en dump_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_nb dump_mid st_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_pa dump_b en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_pb dump_b st_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode gate drivers
+* The 8 um PMOS has only vcasc as overdrive. It settles the 1.1 pF gate node
+* within 10 mV in 16 ns at ss_cold, and in 55 ns with vcasc down at 1.05 V.
+* The 2 um NMOS discharges it at least as fast as the PMOS charges it.
+xout_n casc_out out_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_p casc_out out_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdump_n casc_dump dump_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_p casc_dump dump_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Cascode gate RF ground
+* 1 pF is 65 ohm at 2.44 GHz, against about 460 ohm for a cascode gate.
+* Each rising output takes C times vcasc from the 100 uA bias node, so the
+* value is kept at the low end of what holds the gate.
+xout_c casc_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdump_c casc_dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Compensation switch driver
+* comp = !EN: a disabled unit shows 21 fF less gate capacitance than an enabled one,
+* so the switch closes while its branch is disabled
+xcomp_n comp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_p comp en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Wire load estimate
+* removed when the block is drawn, because extraction then supplies the wiring
+cw_out casc_out vss 5f
+cw_dump casc_dump vss 5f
+cw_comp comp vss 3f
+.ends lna_drive

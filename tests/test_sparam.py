@@ -1,0 +1,210 @@
+# S-parameter metric tests
+
+import math
+
+import numpy as np
+import pytest
+
+from lna import sp, sparam
+
+CASES = sparam.Path(__file__).parent / "cases"
+
+
+def sweep(frequency, s11=0.0, s21=0.0, s12=0.0, s22=0.0):
+    frequency = np.asarray(frequency, dtype=float)
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return frequency, s
+
+
+def band(points=81):
+    return np.linspace(2.40e9, 2.48e9, points)
+
+
+# Known answers
+
+def test_matched_pad_reads_3db_and_mu_2():
+    print("matched 3 dB pad")
+    loss = 1 / math.sqrt(2)
+    frequency, s = sweep(band(), s21=loss, s12=loss)
+    assert sparam.s21_db_at(frequency, s, 2.44e9) == pytest.approx(-3.0103, abs=1e-4)
+    assert sparam.rollett_mu(s)[0] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_known_mismatch():
+    print("100 ohm input on a 50 ohm port")
+    frequency, s = sweep(band(), s11=1 / 3, s21=2.0)
+    assert sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(-9.5424, abs=1e-4)
+    assert sparam.impedance_at(frequency, s, 2.44e9) == pytest.approx(100.0)
+    assert sparam.input_impedance(-1 / 3) == pytest.approx(25.0)
+
+
+def test_mu_of_unilateral_two_port_is_inverse_s22():
+    print("unilateral two-port, mu = 1/|S22|")
+    _, s = sweep([1e9], s11=0.5, s21=3.0, s22=0.8j)
+    assert sparam.rollett_mu(s)[0] == pytest.approx(1.25)
+
+
+def test_mu_of_lossless_series_reactance_is_one():
+    print("series reactance, mu = 1")
+    z = 1.7j
+    _, s = sweep([1e9], s11=z / (z + 2), s21=2 / (z + 2), s12=2 / (z + 2), s22=z / (z + 2))
+    assert sparam.rollett_mu(s)[0] == pytest.approx(1.0)
+
+
+def test_mu_below_one_for_potentially_unstable_two_port():
+    print("large feedback, mu below 1")
+    _, s = sweep([1e9], s11=0.9, s21=5.0, s12=0.2, s22=0.9)
+    assert sparam.rollett_mu(s)[0] < 1
+
+
+def test_computed_step():
+    print("computed gain steps")
+    assert sparam.computed_step_db(2, 50, 50) == pytest.approx(-6.0206, abs=1e-4)
+    assert sparam.computed_step_db(4, 50, 150) == pytest.approx(-6.0206, abs=1e-4)
+    assert sparam.computed_step_db(3, 70, 55) == pytest.approx(20 * math.log10(0.75 * 120 / 105))
+    assert sparam.computed_step_db(2, 70, 40) == pytest.approx(-3.5218, abs=1e-4)
+
+
+def test_s21_needs_a_point_at_the_frequency():
+    print("no point at 2.44 GHz")
+    frequency, s = sweep([2.40e9, 2.43e9, 2.45e9, 2.48e9], s21=2.0)
+    with pytest.raises(ValueError):
+        sparam.s21_db_at(frequency, s, 2.44e9)
+
+
+def test_band_must_be_covered():
+    print("band not covered")
+    frequency, s = sweep(np.linspace(2.41e9, 2.48e9, 8), s11=0.1)
+    with pytest.raises(ValueError):
+        sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9)
+    with pytest.raises(ValueError):
+        sparam.least_mu(frequency, s, 2.40e9, 2.50e9)
+
+
+# Worst picked in both orders
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_s11_in_either_half(reverse):
+    print(f"worst S11, reversed {reverse}")
+    s11 = np.linspace(0.1, 0.3, 81)
+    frequency, s = sweep(band(), s11=s11[::-1] if reverse else s11)
+    assert sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(20 * math.log10(0.3))
+
+
+def test_worst_s11_ignores_points_outside_band():
+    print("S11 outside the band")
+    frequency = np.array([2.0e9, 2.40e9, 2.44e9, 2.48e9, 3.0e9])
+    _, s = sweep(frequency, s11=np.array([0.9, 0.1, 0.2, 0.1, 0.9]))
+    assert sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(20 * math.log10(0.2))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_mu_and_its_frequency(reverse):
+    print(f"least mu, reversed {reverse}")
+    frequency = np.geomspace(0.1e9, 10e9, 201)
+    s22 = np.linspace(0.5, 0.9, 201)
+    if reverse:
+        s22 = s22[::-1]
+    _, s = sweep(frequency, s11=0.3, s21=2.0, s22=s22)
+    mu, where, s22_inverse = sparam.least_mu(frequency, s, 0.1e9, 10e9)
+    assert mu == pytest.approx(1 / 0.9)
+    assert where == pytest.approx(0.1e9 if reverse else 10e9)
+    assert s22_inverse == pytest.approx(1 / 0.9)
+
+
+@pytest.mark.parametrize("values", [{"a": -9.0, "b": -12.0}, {"b": -12.0, "a": -9.0}])
+def test_lowest_and_highest(values):
+    print(f"pick from {values}")
+    assert sparam.lowest(values) == ("b", -12.0)
+    assert sparam.highest(values) == ("a", -9.0)
+
+
+def fake_result(s21_db, s11_db, mu, mu_ghz, zin=50.0):
+    return {"s21_db": s21_db, "s11_db": s11_db, "mu": mu, "mu_ghz": mu_ghz,
+            "mu_s22inv": 1 / mu_ghz, "zin": zin}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mode_figures_take_worst_form(swap):
+    print(f"MG-MP forms, swapped {swap}")
+    # Good forms step -1 dB as computed, the bad one 0.26 dB off its own
+    matched = 0.75 * 120 / 10 ** (-1 / 20) - 50
+    good = fake_result(13.0, -12.0, 1.5, 0.5, zin=matched)
+    bad = fake_result(12.0, -9.0, 1.1, 7.0, zin=60.0)
+    others = {code: fake_result(13.0, -12.0, 2.0, 1.0, zin=matched) for code in ("1101", "0111")}
+    results = {"1111": fake_result(14.0, -11.0, 2.0, 1.0, zin=70.0), **others,
+               "1100": bad if swap else good, "0011": good if swap else bad}
+    figures = sp.mode_figures("mgmp", results)
+    assert figures["s21_mgmp_db"] == 12.0
+    assert figures["s11_mgmp_db"] == -9.0
+    assert figures["mu_mgmp"] == 1.1
+    assert figures["mu_mgmp_ghz"] == 7.0
+    assert figures["mu_mgmp_s22inv"] == pytest.approx(1 / 7.0)
+    # every form's step is printed in the order of its codes
+    order = ["1100", "1101", "0011", "0111"]
+    expected = [results[code]["s21_db"] - 14.0 for code in order]
+    assert figures["step_mgmp_db"] == pytest.approx(expected)
+    assert min(figures["step_mgmp_db"]) == pytest.approx(-2.0)
+    computed = sparam.computed_step_db(3, 70.0, 60.0)
+    assert figures["step_loop_error_mgmp_db"] == pytest.approx(abs(-2.0 - computed))
+
+
+def test_zero_magnitude_has_no_db_value():
+    print("S11 of exactly zero")
+    frequency, s = sweep(band(), s21=2.0)
+    with pytest.raises(ValueError):
+        sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9)
+
+
+def test_nan_raises():
+    print("NaN in S")
+    frequency, s = sweep(band(), s11=0.1, s21=2.0)
+    s[10, 1, 0] = np.nan
+    with pytest.raises(ValueError):
+        sparam.s21_db_at(frequency, s, 2.44e9)
+    with pytest.raises(ValueError):
+        sparam.least_mu(frequency, s, 2.40e9, 2.48e9)
+    with pytest.raises(ValueError):
+        sparam.lowest({"a": 1.0, "b": float("nan")})
+
+
+# Touchstone files
+
+def test_ngspice_pad(run_ngspice):
+    folder = run_ngspice("sp_pad.sp")
+    result = sp.measure_code(folder, "1111")
+    assert result["s21_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert result["mu"] == pytest.approx(2.0, rel=1e-4)
+    assert result["zin"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_ngspice_unilateral_amplifier(run_ngspice):
+    folder = run_ngspice("sp_amplifier.sp")
+    frequency, s = sparam.load_touchstone(folder / "sp_1111_band.s2p")
+    assert s[40] == pytest.approx(np.array([[0.5, 0], [-5, 1 / 3]]), abs=1e-5)
+    result = sp.measure_code(folder, "1111")
+    assert result["s21_db"] == pytest.approx(13.9794, abs=1e-3)
+    assert result["s11_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert result["mu"] == pytest.approx(3.0, rel=1e-4)
+    assert result["zin"] == pytest.approx(150.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["sp_garbled.s2p", "sp_truncated.s2p", "sp_nan.s2p",
+                                  "sp_reference75.s2p"])
+def test_bad_touchstone_raises(name):
+    print(f"reading {name}")
+    with pytest.raises(ValueError):
+        sparam.load_touchstone(CASES / name)
+
+
+def test_missing_touchstone_raises(tmp_path):
+    print("missing file")
+    with pytest.raises(FileNotFoundError):
+        sparam.load_touchstone(tmp_path / "sp_1111_band.s2p")
+
+
+def test_main_fails_on_missing_sweeps(tmp_path, capsys):
+    print("post script on an empty folder")
+    assert sp.main(["sp", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
