@@ -19,6 +19,8 @@ test:
 # every bench at one corner, then the table of figures
 table:
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	$(PYTHON) scripts/results_table.py "signoff sim at $(CORNER)" \
+		$(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/values.csv)
 
 ci:
 	bash .ci/run

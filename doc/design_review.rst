@@ -64,8 +64,10 @@ corners, the layout or the model, and stands on the pending list until then.
        sweep ends, so a pass there has no margin and a few fF of drain-gate
        coupling can fail it.
      - serious
-     - RSH poly shunt at RFOUT. The sp bench prints each mode's least mu with
-       its frequency and 1/|S22| there, and runs the unused codes.
+     - RSH poly shunt at RFOUT, and 2 ohm of metal1 in series with CP,
+       which lifts 1/|S22| at 10 GHz from 1.005 to 1.07 for 0.2 dB of gain.
+       The sp bench prints each mode's least mu with its frequency and
+       1/|S22| there, and runs the unused codes.
      - sp bench on the schematic; the extracted core and the recorded run
        with 5 fF from drain to gate come with the layout (later).
    * - R7
@@ -116,20 +118,21 @@ corners, the layout or the model, and stands on the pending list until then.
        S11, mu and the spread rows still pass. The low-gain modes at medium
        and full power would ship broken.
      - serious
-     - Rows of the project's own hold each valid code's S21 step against
-       HG-FP to within 0.6 dB of the step computed from that code's own
-       input loop.
-     - sp bench rows step_error_mgmp, step_error_lglp, step_error_lgmp and
-       step_error_lgfp at every corner, and the planted fault that ignores
-       ST and must fail step_error_lgfp.
+     - Rows of the project's own hold the S21 step of every form of every
+       mode against HG-FP inside a window. A step computed at each corner
+       by the model, held within 0.6 dB, replaces the window once the
+       model exists (pending).
+     - sp bench rows step_mgmp, step_lglp, step_lgmp and step_lgfp at every
+       corner, and the planted fault that ignores ST and must fail
+       step_lgfp.
 
-Computed gain step
-------------------
+Gain-step windows
+-----------------
 
-The output current of a mode is its number of output units times the unit
-transconductance times the gate-source voltage. At the input resonance the
-gate-source voltage scales as 1/|Rs + Zin| while the gate-source capacitance
-is held equal across modes, so the step of a code against HG-FP is
+A first-order step follows from the input loop. The output current of a
+mode is its number of output units times the unit transconductance times
+the gate-source voltage, and at the input resonance that voltage scales as
+1/|Rs + Zin| while the gate-source capacitance is held equal across modes:
 
 .. math::
 
@@ -137,14 +140,63 @@ is held equal across modes, so the step of a code against HG-FP is
    \cdot \frac{|R_s + Z_\mathrm{in,HG}|}{|R_s + Z_\mathrm{in}|}\right)
 
 with n_out = 3 in MG-MP and 2 in every LG mode, and Zin taken from that
-code's own S11 at 2.44 GHz. A steering fault leaves Zin almost unchanged
-but moves the measured step by up to 6 dB.
+code's own S11 at 2.44 GHz. The sp bench prints its miss as
+step_loop_error_MODE_db. On the schematic at tt the formula misses the
+transistor steps by 1.1 dB (MG-MP), 2.2 dB (LG-LP), 1.6 dB (LG-MP) and
+0.9 dB (LG-FP). Two effects that it leaves out explain most of it. The
+cascode source of M1 swings about twice the gate-source voltage, and
+through the output conductance of 0.15 um devices this takes more current
+from the units at full power than at half. The disabled units also move
+part of the gate charge to their floating drain nodes, which do not sit
+at the source.
+
+The steps themselves move by up to 1.3 dB across the corners (sp bench,
+``signoff sim signoff/lna.toml sp --corner C`` for each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Window
+   * - MG-MP
+     - -0.86
+     - -0.83
+     - -0.68
+     - -1.09
+     - -1.4 to -0.4
+   * - LG-LP
+     - -2.68
+     - -2.52
+     - -2.18
+     - -3.16
+     - -3.5 to -1.9
+   * - LG-MP
+     - -3.88
+     - -3.57
+     - -3.38
+     - -4.54
+     - -4.9 to -3.0
+   * - LG-FP
+     - -4.90
+     - -4.48
+     - -4.38
+     - -5.71
+     - -6.1 to -4.0
+
+Each window spans the four corners' steps and 0.3 dB more on each side.
+A decoder that ignores ST puts LG-FP at 0 dB and LG-MP at the MG-MP step,
+and a dump term without EN puts LG-LP near the LG-FP step, so every such
+slip lands 1.5 dB or more outside its window.
 
 Findings of the first cut
 -------------------------
 
-The first cut showed two places where the plan's estimates did not hold.
-Both are written up in the design notes of this folder.
+The first cut showed three places where the plan's estimates did not hold.
+Each is written up in a design note of this folder.
 
 * vcasc sits near 1.6 V at tt, not 1.1 to 1.3 V. The threshold of
   nfet_01v8 at 0.15 um is near 0.7 V, so the stack of MB and MBC needs two
@@ -152,3 +204,11 @@ Both are written up in the design notes of this folder.
 * A disabled branch shows less gate capacitance than an enabled one, not
   more. The compensation switch is therefore closed while its branch is
   disabled (comp = !EN).
+* The gate line settles within 1 % in 300 ns at tt and ff_cold, but reads
+  2.8 % off at ss_hot and 2.7 % at ss_cold (top bench), because IBIAS alone
+  charges CIN and CF. The main-gain rows are met at every corner.
+* The supply current settles within 1 % in 150 ns of a mode change at
+  ff_cold only (settling_error_pct of the supply bench: 1.4 % at tt, 2.7 %
+  at ss_hot). Each rising cascode gate takes its MIM's charge from vcasc.
+  The supply bench therefore gives each code 600 ns and averages its last
+  30 ns.

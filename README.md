@@ -27,15 +27,15 @@ The circuit is at transistor level (schematic with estimated wire loads). The co
 
 ## Modes
 
-| Mode | EN1 ST1 EN2 ST2 | Units on | Units at the output | S21 at tt (dB) | Noise figure at tt (dB) |
-|---|---|---|---|---|---|
-| HG-FP | 1 1 1 1 | 4 | 4 | 14.17 | 2.05 |
-| MG-MP | 1 1 0 x, or 0 x 1 1 | 3 | 3 | 13.30 | 2.48 |
-| LG-LP | 0 x 0 x | 2 | 2 | 11.49 | 3.18 |
-| LG-MP | 1 0 0 x, or 0 x 1 0 | 3 | 2 | 10.29 | 4.02 |
-| LG-FP | 1 0 1 0 | 4 | 2 | 9.27 | 4.79 |
+| Mode | EN1 ST1 EN2 ST2 | Units on | Units at the output |
+|---|---|---|---|
+| HG-FP | 1 1 1 1 | 4 | 4 |
+| MG-MP | 1 1 0 x, or 0 x 1 1 | 3 | 3 |
+| LG-LP | 0 x 0 x | 2 | 2 |
+| LG-MP | 1 0 0 x, or 0 x 1 0 | 3 | 2 |
+| LG-FP | 1 0 1 0 | 4 | 2 |
 
-A steering bit is ignored while its branch is disabled. The codes 1 1 1 0 and 1 0 1 1 are not used. They give full power with one branch at the output (12.15 dB at tt). S21 comes from the sp bench and the noise figure from the noise bench, both `signoff sim ... --corner tt` on the schematic of this commit.
+Power follows the units that are on and gain follows the units at the output. A steering bit is ignored while its branch is disabled. The codes 1 1 1 0 and 1 0 1 1 are not used. They give full power with one branch at the output, and the sp bench prints their figures.
 
 ## Ports
 
@@ -55,6 +55,14 @@ Every row of the specification's limits and the project's own gain-step rows, wi
 <!-- end of results table -->
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. Two planted faults must be caught on every run: a dump decode that loses EN (caught by lglp_current) and a decoder that ignores ST (caught by step_lgfp).
+
+## Open items
+
+Besides the pending list, the first cut misses three budgets of the plan that are not rows of the specification. The doc folder has a note on each.
+
+- The gate line settles within 1 % in 300 ns of power-up at tt and ff_cold, but reads about 2.8 % off at the ss corners (top bench).
+- The supply current settles within 1 % in 150 ns of a mode change at ff_cold only (supply bench, settling_error_pct).
+- vcasc, and so the IBIAS pin, sits near 1.6 V at tt and 1.74 V at ss_cold, above the 1.1 to 1.3 V of the plan, because nfet_01v8 at 0.15 um has a threshold near 0.7 V. The mode drivers run from vcasc and see the pins at up to 1.98 V at ff_cold.
 
 ## Using the project
 
