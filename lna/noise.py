@@ -7,19 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from lna.modes import MODES
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHMS = 50.0
 CENTRE = 2.44e9
-
-# Codes EN1 ST1 EN2 ST2, with each ignored bit at 0 and at 1
-MODES = {
-    "hgfp": ["1111"],
-    "mgmp": ["1100", "1101", "0011", "0111"],
-    "lglp": ["0000", "0101"],
-    "lgmp": ["1000", "1001", "0010", "0110"],
-    "lgfp": ["1010"],
-}
 
 
 def read_density(path, frequency=CENTRE):

@@ -5,20 +5,11 @@ import sys
 from pathlib import Path
 
 from lna import sparam
+from lna.modes import MODES, UNUSED
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
 SWEEP = (0.1e9, 10e9)
-
-# Codes EN1 ST1 EN2 ST2, with each ignored bit at 0 and at 1
-MODES = {
-    "hgfp": ["1111"],
-    "mgmp": ["1100", "1101", "0011", "0111"],
-    "lglp": ["0000", "0101"],
-    "lgmp": ["1000", "1001", "0010", "0110"],
-    "lgfp": ["1010"],
-}
-UNUSED = ["1110", "1011"]
 
 # Units of four whose current reaches the output
 OUTPUT_UNITS = {"mgmp": 3, "lglp": 2, "lgmp": 2, "lgfp": 2}
