@@ -142,16 +142,16 @@ the gate-source voltage, and at the input resonance that voltage scales as
 with n_out = 3 in MG-MP and 2 in every LG mode, and Zin taken from that
 code's own S11 at 2.44 GHz. The sp bench prints its miss as
 step_loop_error_MODE_db. On the schematic at tt the formula misses the
-transistor steps by 1.1 dB (MG-MP), 2.2 dB (LG-LP), 1.6 dB (LG-MP) and
-0.9 dB (LG-FP). Two effects that it leaves out explain most of it. The
+transistor steps by 0.9 to 2.2 dB (``signoff sim signoff/lna.toml sp
+--corner tt``). Two effects that it leaves out explain most of it. The
 cascode source of M1 swings about twice the gate-source voltage, and
 through the output conductance of 0.15 um devices this takes more current
 from the units at full power than at half. The disabled units also move
 part of the gate charge to their floating drain nodes, which do not sit
 at the source.
 
-The steps themselves move by up to 1.3 dB across the corners (sp bench,
-``signoff sim signoff/lna.toml sp --corner C`` for each corner):
+The steps themselves move by up to 1.3 dB across the corners (CI's
+``signoff run signoff/lna.toml`` on commit 5e1a6da):
 
 .. list-table::
    :header-rows: 1
@@ -164,27 +164,27 @@ The steps themselves move by up to 1.3 dB across the corners (sp bench,
      - Window
    * - MG-MP
      - -0.86
-     - -0.83
-     - -0.68
-     - -1.09
+     - -0.85
+     - -0.69
+     - -1.08
      - -1.4 to -0.4
    * - LG-LP
-     - -2.68
-     - -2.52
-     - -2.18
-     - -3.16
+     - -2.66
+     - -2.55
+     - -2.20
+     - -3.15
      - -3.5 to -1.9
    * - LG-MP
-     - -3.88
-     - -3.57
-     - -3.38
-     - -4.54
+     - -3.86
+     - -3.60
+     - -3.40
+     - -4.53
      - -4.9 to -3.0
    * - LG-FP
-     - -4.90
-     - -4.48
-     - -4.38
-     - -5.71
+     - -4.88
+     - -4.51
+     - -4.40
+     - -5.69
      - -6.1 to -4.0
 
 Each window spans the four corners' steps and 0.3 dB more on each side.

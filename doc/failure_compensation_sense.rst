@@ -13,7 +13,7 @@ Cause
 
 The plan estimated that a disabled input device in triode at Vds = 0 shows
 more gate capacitance than an enabled one in saturation. The cgate bench at
-tt shows the opposite for a 120 um unit at 0.15 um: 862.8 fF with branch 1
+tt (``make cgate``) shows the opposite for a 120 um unit at 0.15 um: 862.8 fF with branch 1
 enabled and 841.6 fF with it disabled, both with the switch open. The
 difference is 21 fF, a unit's loss rather than a gain.
 
