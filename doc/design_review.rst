@@ -65,7 +65,8 @@ corners, the layout or the model, and stands on the pending list until then.
        coupling can fail it.
      - serious
      - RSH poly shunt at RFOUT, and 2 ohm of metal1 in series with CP,
-       which lifts 1/|S22| at 10 GHz from 1.005 to 1.07 for 0.2 dB of gain.
+       which lifts 1/|S22| at 10 GHz from 1.005 to 1.07 for 0.2 dB of gain
+       (sp bench at tt on the schematic, before and after).
        The sp bench prints each mode's least mu with its frequency and
        1/|S22| there, and runs the unused codes.
      - sp bench on the schematic; the extracted core and the recorded run
@@ -205,10 +206,12 @@ Each is written up in a design note of this folder.
   more. The compensation switch is therefore closed while its branch is
   disabled (comp = !EN).
 * The gate line settles within 1 % in 300 ns at tt and ff_cold, but reads
-  2.8 % off at ss_hot and 2.7 % at ss_cold (top bench), because IBIAS alone
+  2.8 % off at ss_hot and 2.7 % at ss_cold (top bench, ``signoff sim`` on
+  the schematic at each corner), because IBIAS alone
   charges CIN and CF. The main-gain rows are met at every corner.
 * The supply current settles within 1 % in 150 ns of a mode change at
-  ff_cold only (settling_error_pct of the supply bench: 1.4 % at tt, 2.7 %
+  ff_cold only (settling_error_pct of the supply bench in the CI run of
+  commit 5e1a6da, schematic: 1.4 % at tt, 2.7 %
   at ss_hot). Each rising cascode gate takes its MIM's charge from vcasc.
   The supply bench therefore gives each code 600 ns and averages its last
   30 ns.

@@ -13,9 +13,9 @@ Cause
 
 The gm/ID sweep read the gate capacitance from the model's ``cgg``, which
 leaves out the overlap and fringe terms. It gave 0.71 fF/um where an AC run
-of the same finger gives 1.19 fF/um. The four input units then load the gate
+of the same finger gives 1.19 fF/um (``make gmid`` before and after the fix). The four input units then load the gate
 with about 580 fF instead of 340 fF, and the total gate capacitance is
-865 fF (cgate bench at tt).
+865 fF (``make cgate``, the cgate bench at tt on the schematic).
 
 Fix
 ---

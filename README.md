@@ -105,8 +105,8 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 
 Besides the pending list, the first cut misses three budgets of the plan that are not rows of the specification. The doc folder has a note on each.
 
-- The gate line settles within 1 % in 300 ns of power-up at tt and ff_cold, but reads about 2.8 % off at the ss corners (top bench).
-- The supply current settles within 1 % in 150 ns of a mode change at ff_cold only (supply bench, settling_error_pct).
+- The gate line settles within 1 % in 300 ns of power-up at tt and ff_cold, but reads about 2.8 % off at the ss corners (top bench, `signoff sim` on the schematic at each corner, commit 5e1a6da).
+- The supply current settles within 1 % in 150 ns of a mode change at ff_cold only (settling_error_pct of the supply bench in the CI run of commit 5e1a6da, schematic).
 - vcasc, and so the IBIAS pin, sits near 1.6 V at tt and 1.74 V at ss_cold, above the 1.1 to 1.3 V of the plan, because nfet_01v8 at 0.15 um has a threshold near 0.7 V. The mode drivers run from vcasc and see the pins at up to 1.98 V at ff_cold.
 
 ## Using the project
