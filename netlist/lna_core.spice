@@ -2,7 +2,7 @@
 .subckt lna_core gate src drain vdd vcasc mirror casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss
 
 * fixed device M1, two units as four halves
-* a unit is 40 fingers of 3 um at 1 mA (gm/ID near 14.5, fT near 27 GHz); 3 um fingers keep the gate resistance under 1 ohm
+* a unit is 40 fingers of 3 um at about 0.9 mA (gm/ID near 15, fT near 14 GHz); 3 um fingers keep the gate resistance under 1 ohm
 XM1A n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 XM1B n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 XM1C n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
