@@ -9,3 +9,4 @@ MODES = {
     "lgfp": ["1010"],
 }
 UNUSED = ["1110", "1011"]
+LABELS = {"hgfp": "HG-FP", "mgmp": "MG-MP", "lglp": "LG-LP", "lgmp": "LG-MP", "lgfp": "LG-FP"}

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lna import modes
+
 CARRIER_HZ = 2.44e9
 SOURCE_OHMS = 50.0
 AVAILABLE_W = 1e-7
@@ -15,17 +17,11 @@ AVAILABLE_W = 1e-7
 # open-circuit amplitude of -40 dBm available from 50 ohm
 SOURCE_AMPLITUDE_V = 2 * math.sqrt(2 * SOURCE_OHMS * AVAILABLE_W)
 
-MODES = ("hgfp", "mgmp", "lglp", "lgmp", "lgfp")
-MODE_LABELS = {"hgfp": "HG-FP", "mgmp": "MG-MP", "lglp": "LG-LP", "lgmp": "LG-MP", "lgfp": "LG-FP"}
+MODES = tuple(modes.MODES)
+MODE_LABELS = modes.LABELS
 
 # codes run by the top testbench, ignored bits at 0 and at 1
-TOP_CODES = (
-    "1111",
-    "1100", "1101", "0011", "0111",
-    "0000", "0101",
-    "1000", "1001", "0010", "0110",
-    "1010",
-)
+TOP_CODES = tuple(code for forms in modes.MODES.values() for code in forms)
 
 GRID_TOLERANCE = 1e-6
 CYCLE_TOLERANCE = 1e-3
