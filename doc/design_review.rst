@@ -152,7 +152,7 @@ part of the gate charge to their floating drain nodes, which do not sit
 at the source.
 
 The steps themselves move by up to 1.3 dB across the corners (CI's
-``signoff run signoff/lna.toml`` on commit 5e1a6da):
+``signoff run signoff/lna.toml`` on commit dc9b04a):
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ Each is written up in a design note of this folder.
   charges CIN and CF. The main-gain rows are met at every corner.
 * The supply current settles within 1 % in 150 ns of a mode change at
   ff_cold only (settling_error_pct of the supply bench in the CI run of
-  commit 5e1a6da, schematic: 1.4 % at tt, 2.7 %
+  commit dc9b04a, schematic: 1.4 % at tt, 2.7 %
   at ss_hot). Each rising cascode gate takes its MIM's charge from vcasc.
   The supply bench therefore gives each code 600 ns and averages its last
   30 ns.
