@@ -4,7 +4,8 @@ LNA gate capacitance, one branch enabled and disabled
 xcore gate 0 drain vdd vcasc mirror out1 dump1 comp1 out2 dump2 comp2 0 lna_core
 vsup vdd 0 {vdd}
 ld vdd drain 4n
-iib 0 vcasc dc 100u
+iib 0 mirror dc 100u
+vcasc vcasc 0 dc 1.35
 
 * gate biased from the mirror through a large resistor, driven by the AC probe
 rgate mirror gbias 100k

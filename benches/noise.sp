@@ -34,6 +34,11 @@ rprobe probe_drive probe 50 temp=-10.15
 rprobe_load probe 0 50 noisy=0
 
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 .control

@@ -1,5 +1,10 @@
 LNA power-up with IBIAS 100 ns late, HG-FP
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 * supply from zero, bias ramp 100 ns behind it

@@ -26,6 +26,11 @@ rst2 st2_drive st2 1k
 xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 .csparam rbase=50

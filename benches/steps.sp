@@ -1,5 +1,10 @@
 Gain steps at 2.44 GHz
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 * supply and bias

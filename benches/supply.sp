@@ -34,10 +34,15 @@ rst2 st2_drive st2 1k
 xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 .control
-save i(vvdd)
+save i(vvdd) v(vdd) v(ibias)
 let supply_volts = @vvdd[dc]
 let bias_amps = @iibias[dc]
 set failed = 0
@@ -51,6 +56,7 @@ if run_end < 7199.999n
   quit 1
 end
 let vdd_amps = -i(vvdd)
+let headroom = v(vdd) - v(ibias)
 
 * Average each code early and settled
 * The early window is 150 to 180 ns after the change and only feeds the
@@ -84,6 +90,15 @@ foreach code 1111 1100 1101 0011 0111 0000 0101 1000 1001 0010 0110 1010
     end
     let {$window}_{$code}_amps = window_amps
   end
+
+  * Headroom of the IBIAS pin under VDD, settled window
+  let headroom_volts = -1
+  meas tran headroom_volts avg headroom from=$&window_start to=$&window_stop
+  if headroom_volts <= -1
+    echo supply: no headroom average for code $code
+    set failed = 1
+  end
+  let headroom_{$code}_v = headroom_volts
   let slot = slot + 1
 end
 if $failed = 1
@@ -140,6 +155,16 @@ foreach pair 1111:1010 1100:1000 1100:1001 1101:1000 1101:1001 0011:0010 0011:01
   end
 end
 print equal_current_pct
+
+* Find the least IBIAS headroom over every code
+let ibias_headroom_v = 10
+foreach code 1111 1100 1101 0011 0111 0000 0101 1000 1001 0010 0110 1010
+  let headroom_volts = headroom_{$code}_v
+  if headroom_volts < ibias_headroom_v
+    let ibias_headroom_v = headroom_volts
+  end
+end
+print ibias_headroom_v
 .endc
 
 .end

@@ -1,5 +1,10 @@
 Whole LNA from power-up, every mode in turn
 .include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
 .include ../netlist/ind_q10.spice
 
 * supply and bias, ramped together from zero

@@ -8,10 +8,15 @@ XLS src vss ind_q10 l=1.1n
 * drain tank
 XLD vdd drain ind_q10 l=6n
 
-Xbias lg gate mirror ibias vss lna_bias
-Xcore gate src drain vdd ibias mirror casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
-Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 ibias vss lna_drive
-Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 ibias vss lna_drive
+Xbias lg gline ibias vcasc voff vdd vss lna_bias
+
+* gate resistance estimate of 160 fingers of 3 um contacted at both ends
+* kept here because the core's extraction carries capacitance only
+R2 gline gate 0.5
+
+Xcore gate src drain vdd vcasc ibias casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
+Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 vcasc voff vss lna_drive
+Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 vcasc voff vss lna_drive
 Xmatch drain rfout vss lna_match
 Xsupply vdd vss lna_supply
 .ends lna

@@ -1,5 +1,5 @@
 * LNA bias and gate line
-.subckt lna_bias lg gate mirror vcasc vss
+.subckt lna_bias lg gate mirror vcasc voff vdd vss
 
 * gate line from the mirror node
 * RF and CF filter the mirror noise (corner near 35 MHz); RB is over 5 kohm so its noise stays under 0.1 dB
@@ -10,6 +10,19 @@ XRB filt gate vss sky130_fd_pr__res_high_po_0p35 l=5
 
 * DC block from LG, 3 pF, bottom plate on the LG side
 XCIN gate lg sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+
+* copy of IBIAS for the cascode bias
+* the PMOS mirror is 40 um wide so that it keeps 0.25 V of headroom under vcasc at 1.62 V
+XMQ pmir mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMP1 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78
+XMP2 vcasc pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78
+
+* vcasc, one cascode Vgs above the drop of RX
+* MC runs at M2's density, so the cascode sources sit at the RX drop, near 0.55 V.
+* voff, 0.9 of that drop, is the off level of a dumping branch's output cascode.
+XMC vcasc vcasc vref vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XRXA vref voff vss sky130_fd_pr__res_high_po_5p73 l=8
+XRXB voff vss vss sky130_fd_pr__res_high_po_0p69 l=9
 
 * vcasc held at RF
 XCVC vcasc vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44

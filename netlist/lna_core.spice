@@ -3,16 +3,16 @@
 
 * fixed device M1, two units as four halves
 * a unit is 40 fingers of 3 um at about 0.9 mA (gm/ID near 15, fT near 14 GHz); 3 um fingers keep the gate resistance under 1 ohm
-XM1A n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM1B n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM1C n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM1D n1 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM1A n1 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM1B n1 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM1C n1 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM1D n1 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 
 * branch devices M3 and M5, one unit each as two halves
-XM3A n3 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM3B n3 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM5A n5 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-XM5B n5 gin src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM3A n3 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM3B n3 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM5A n5 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+XM5B n5 gate src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 
 * cascode M2 of the fixed device, one unit per unit below
 XM2A drain vcasc n1 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
@@ -25,27 +25,27 @@ XM61 drain casc_out2 n5 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 a
 XM62 vdd casc_dump2 n5 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 
 * bias replica, a tenth of a unit under a tenth of a cascode unit
-XMB mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMBC vcasc vcasc mirror vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* IBIAS enters at MBC's drain, which is MB's gate, so the pin sits one Vgs up;
+* MBC runs at M2's density under the same vcasc, so MB sees the units' drain voltage
+XMB mbd mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMBC mirror vcasc mbd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * added gate-source capacitor CX, about 100 fF beside 580 fF of input devices
-XCX gin src sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCX gate src sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * compensation capacitors and their switches
-* a disabled unit loses 21 fF of gate capacitance, so each switch closes while its branch is disabled;
-* a 3.8 um square steps 21 fF through the 20 um switch (cgate bench at tt)
-XCC1 gin cc1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+* a disabled unit loses 13.4 fF of gate capacitance, so each switch closes while its branch is disabled;
+* a 3.2 um square steps 13.5 fF through the 20 um switch (cgate bench at tt)
+XCC1 gate cc1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XMS1 cc1 comp1 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCC2 gin cc2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XCC2 gate cc2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XMS2 cc2 comp2 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* array end dummies
-XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* array end dummies, one finger each because the kit's bin at w=6 fails its -40 C parameter check
+XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * parasitic estimates, removed once the core is drawn
-* R2 is the gate resistance of 160 fingers of 3 um contacted at both ends
-R2 gate gin 0.5
 CWG gate vss 15f
 CWS src vss 10f
 CWD drain vss 20f

@@ -1,6 +1,6 @@
 * Branch mode driver
 
-.subckt lna_drive en st casc_out casc_dump comp vcasc vss
+.subckt lna_drive en st casc_out casc_dump comp vcasc voff vss
 
 * Steering bit inverter
 * small 1 um and 2 um pair, since its only load is one NAND input
@@ -23,16 +23,22 @@ xdump_pb dump_b st_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 * Cascode gate drivers
 * The 8 um PMOS has only vcasc as overdrive. It settles the 1.1 pF gate node
-* within 10 mV in 16 ns at ss_cold, and in 55 ns with vcasc down at 1.05 V.
+* within 10 mV in 16 ns at ss_cold.
 * The 2 um NMOS discharges it at least as fast as the PMOS charges it.
-xout_n casc_out out_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_p casc_out out_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdump_n casc_dump dump_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump_p casc_dump dump_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* Off levels of the output cascode gate
+* While the branch dumps, its drain node swings above VDD, so the output
+* cascode gate is held at voff, just under its source node, and not at 0 V.
+* A disabled branch pulls its source node to 0 V, so there the gate goes to vss.
+xoff_n casc_out casc_dump voff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdis_n casc_out comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Cascode gate RF ground
 * 1 pF is 65 ohm at 2.44 GHz, against about 460 ohm for a cascode gate.
-* Each rising output takes C times vcasc from the 100 uA bias node, so the
+* Each rising output takes C times vcasc from the 100 uA vcasc source, so the
 * value is kept at the low end of what holds the gate.
 xout_c casc_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdump_c casc_dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -1,0 +1,115 @@
+LNA terminal voltages at -20 dBm in LG-FP
+
+* -20 dBm available at 2.44 GHz from 50 ohm
+vrf rf_drive 0 dc 0 sin(0 {2*sqrt(2*50*1e-5)} 2.44g)
+rsrc rf_drive rfin 50
+rload rfout 0 50
+
+* Supply through 1 ohm and 2 nH
+vvdd supply 0 dc {vdd}
+rvdd supply vdd_feed 1
+lvdd vdd_feed vdd 2n
+
+* Bias current
+iibias 0 ibias dc 100u
+ribias ibias 0 1meg
+
+* Mode pins, LG-FP (1 0 1 0)
+ven1 en1_drive 0 dc {vdd}
+ren1 en1_drive en1 1k
+vst1 st1_drive 0 dc 0
+rst1 st1_drive st1 1k
+ven2 en2_drive 0 dc {vdd}
+ren2 en2_drive en2 1k
+vst2 st2_drive 0 dc 0
+rst2 st2_drive st2 1k
+
+xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+
+.include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
+.include ../netlist/ind_q10.spice
+
+.control
+save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
++ v(xdut.casc_out1) v(xdut.casc_dump1) v(xdut.comp1)
++ v(xdut.casc_out2) v(xdut.casc_dump2) v(xdut.comp2)
++ v(xdut.xcore.n1) v(xdut.xcore.n3) v(xdut.xcore.n5) v(xdut.xcore.mbd)
++ v(xdut.xcore.cc1) v(xdut.xcore.cc2)
+
+* Settle 30 ns from the operating point, then 12 carrier cycles
+tran 5p 34.918n 0 5p
+if time[length(time) - 1] < 34.9n
+  echo overdrive: tran stopped early
+  quit 1
+end
+
+* Peak gate-source, gate-drain and drain-source voltage of every core device
+* The dummies are tied to vss on every terminal and are left out.
+let window = time ge 30n
+
+let peak_m1_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+let peak_m1_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n1))*window)
+let peak_m1_ds = vecmax(abs(v(xdut.xcore.n1) - v(xdut.src))*window)
+
+let peak_m3_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+let peak_m3_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n3))*window)
+let peak_m3_ds = vecmax(abs(v(xdut.xcore.n3) - v(xdut.src))*window)
+
+let peak_m5_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+let peak_m5_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n5))*window)
+let peak_m5_ds = vecmax(abs(v(xdut.xcore.n5) - v(xdut.src))*window)
+
+let peak_m2_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.n1))*window)
+let peak_m2_gd = vecmax(abs(v(xdut.vcasc) - v(xdut.drain))*window)
+let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n1))*window)
+
+let peak_m41_gs = vecmax(abs(v(xdut.casc_out1) - v(xdut.xcore.n3))*window)
+let peak_m41_gd = vecmax(abs(v(xdut.casc_out1) - v(xdut.drain))*window)
+let peak_m41_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n3))*window)
+
+let peak_m42_gs = vecmax(abs(v(xdut.casc_dump1) - v(xdut.xcore.n3))*window)
+let peak_m42_gd = vecmax(abs(v(xdut.casc_dump1) - v(vdd))*window)
+let peak_m42_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n3))*window)
+
+let peak_m61_gs = vecmax(abs(v(xdut.casc_out2) - v(xdut.xcore.n5))*window)
+let peak_m61_gd = vecmax(abs(v(xdut.casc_out2) - v(xdut.drain))*window)
+let peak_m61_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n5))*window)
+
+let peak_m62_gs = vecmax(abs(v(xdut.casc_dump2) - v(xdut.xcore.n5))*window)
+let peak_m62_gd = vecmax(abs(v(xdut.casc_dump2) - v(vdd))*window)
+let peak_m62_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n5))*window)
+
+let peak_mb_gs = vecmax(abs(v(ibias) - 0)*window)
+let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
+let peak_mb_ds = vecmax(abs(v(xdut.xcore.mbd) - 0)*window)
+
+let peak_mbc_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.mbd))*window)
+let peak_mbc_gd = vecmax(abs(v(xdut.vcasc) - v(ibias))*window)
+let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
+
+let peak_ms1_gs = vecmax(abs(v(xdut.comp1) - v(xdut.src))*window)
+let peak_ms1_gd = vecmax(abs(v(xdut.comp1) - v(xdut.xcore.cc1))*window)
+let peak_ms1_ds = vecmax(abs(v(xdut.xcore.cc1) - v(xdut.src))*window)
+
+let peak_ms2_gs = vecmax(abs(v(xdut.comp2) - v(xdut.src))*window)
+let peak_ms2_gd = vecmax(abs(v(xdut.comp2) - v(xdut.xcore.cc2))*window)
+let peak_ms2_ds = vecmax(abs(v(xdut.xcore.cc2) - v(xdut.src))*window)
+
+* Take the largest
+let overdrive_lgfp_v = 0
+foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
+  foreach pair gs gd ds
+    let peak = peak_{$device}_{$pair}
+    let overdrive_lgfp_v = overdrive_lgfp_v + (peak - overdrive_lgfp_v)*(peak gt overdrive_lgfp_v)
+    print peak_{$device}_{$pair}
+  end
+end
+print overdrive_lgfp_v
+.endc
+
+.end
