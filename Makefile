@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sp noise ripple supply top steps
 CORNER ?= tt
 
-.PHONY: all gmid test table ci cgate powerup-late clean
+.PHONY: all gmid test table ci cgate powerup-late powerup-pmirror clean
 
 all: gmid test
 
@@ -32,6 +32,10 @@ cgate:
 # recorded run: IBIAS arriving 100 ns after VDD
 powerup-late:
 	signoff sim $(CONFIG) powerup_late --corner tt
+
+# recorded run: IBIAS from a pfet_01v8 mirror on VDD at the slow cold corner
+powerup-pmirror:
+	signoff sim $(CONFIG) powerup_pmirror --corner ss_cold
 
 clean:
 	rm -rf build
