@@ -1,0 +1,39 @@
+Off output cascodes under a large input
+=======================================
+
+Symptom
+-------
+
+At -20 dBm, the largest input of the standard, in LG-FP the output
+cascodes M41 and M61 are off while the drain node swings about 0.4 V above
+VDD. With their gates at 0 V the drain-gate voltage reached 2.2 V at tt and
+2.4 V at ff_cold (review of the first cut, case B2), over the 1.98 V of the
+highest supply. No bench looked at terminal voltages.
+
+Cause
+-----
+
+The mode driver pulled every off cascode gate to vss, the natural off level
+of an inverter. A dumping branch keeps its source node near 0.55 V, so a
+gate at 0 V is held about 0.55 V lower than it needs to be.
+
+Fix
+---
+
+While a branch dumps (EN high, ST low), its output cascode gate is now held
+at voff, a tap at 0.9 of the RX drop in lna_bias, just under the source
+node's DC level, through an NMOS gated by casc_dump. A disabled branch pulls
+its source node to 0 V, so there the gate still goes to vss, through an NMOS
+gated by comp. The overdrive bench (benches/overdrive.sp) drives LG-FP with
+-20 dBm at 2.44 GHz from 50 ohm and prints the largest gate-source,
+gate-drain or drain-source voltage of any core device over 12 carrier
+cycles after a 30 ns settle. The project row overdrive_lgfp holds it to
+1.98 V at every corner. On the schematic (``signoff sim signoff/lna.toml
+overdrive`` at commit 1a7a775) it reads 1.72 V at tt, 1.48 V at ss_hot,
+1.60 V at ss_cold and 1.90 V at ff_cold, each time the drain-gate voltage
+of M41 and M61.
+
+The new vcasc also sets the cascode sources lower than the first cut did
+(0.55 V against 0.76 V), which raises the drain-source voltage of M2 and of
+the dumping branches' cascodes. It stays at 1.78 V for M2 and 1.80 V for
+M41 at ff_cold.
