@@ -126,6 +126,51 @@ corners, the layout or the model, and stands on the pending list until then.
      - sp bench rows step_mgmp, step_lglp, step_lgmp and step_lgfp at every
        corner, and the planted fault that ignores ST and must fail
        step_lgfp.
+   * - B1
+     - The stacked replica put the IBIAS pin two gate-source voltages up, at
+       1.60 V at tt and 1.74 V at ss_cold, above VDD at the pin (1.62 V).
+       A pfet_01v8 mirror on the 1.8 V rail cannot feed it, and the benches'
+       ideal source hid it.
+     - serious
+     - Low-voltage cascode mirror. IBIAS enters at MBC's drain (MB's gate),
+       and vcasc is made in lna_bias from a copy of IBIAS over a poly
+       resistor, so the cascode sources sit near 0.55 V.
+     - project row ibias_headroom (supply bench, at least 0.4 V at every
+       corner); ``make powerup-pmirror``, IBIAS from a pfet_01v8 mirror at
+       ss_cold, HG-FP core current within 2 % of the ideal-source copy.
+   * - B2
+     - At -20 dBm in LG-FP the off output cascodes held their gates at 0 V
+       under a drain that swings 0.4 V above VDD, 2.2 V (tt) to 2.4 V
+       (ff_cold) from drain to gate. In modes with a disabled branch, its
+       off cascodes see 2.5 to 2.7 V from drain to source at -20 dBm.
+     - serious
+     - A dumping branch holds its output cascode gate at voff, 0.9 of the
+       cascode source level, instead of 0 V. The other modes' largest
+       inputs under the same 1.98 V rule are recorded.
+     - project row overdrive_lgfp (overdrive bench, at most 1.98 V at every
+       corner); ``make largest-input`` for every mode.
+   * - B3
+     - Each mode change that raises a cascode gate takes about 1 pF times
+       vcasc from the bias, so the supply current is still 1.4 to 2.7 %
+       off its final value 150 ns later at three corners.
+     - minor
+     - None for static pins. The settling after power-up and after a mode
+       change is recorded at each corner for the datasheet.
+     - supply and top benches, ``make settling``.
+   * - B4
+     - LS's RF loss also drops about 6 mV at DC, so the core copies about
+       9 % under the replica ratio, and a spiral with a lower DC resistance
+       would draw more.
+     - minor
+     - HG-FP power is also recorded with LS's DC drop removed.
+     - ``make power-no-ls-drop``.
+   * - B5
+     - The plan budgeted vcasc at 1.1 to 1.3 V, and the stack of two
+       diodes gave 1.58 to 1.74 V.
+     - minor
+     - Covered by the bias of B1. vcasc is now 1.35 to 1.37 V, under
+       VDD - 0.2 V at 1.62 V.
+     - covered by B1 and B2.
 
 Gain-step windows
 -----------------
