@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sp noise ripple supply top steps
 CORNER ?= tt
 
-.PHONY: all gmid test table ci cgate powerup-late clean
+.PHONY: all gmid test table ci cgate powerup-late layout clean
 
 all: gmid test
 
@@ -24,6 +24,10 @@ table:
 
 ci:
 	bash .ci/run
+
+# drawn core, build/gds/lna_core.gds
+layout:
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
 # design bench for the compensation capacitors
 cgate:

@@ -1,0 +1,370 @@
+# LNA core layout
+import sys
+from pathlib import Path
+
+import gdstk
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+METALS = [MET1, MET2, MET3, MET4]
+
+# Lengths are integers in nm, each a multiple of 5
+GATE = 150
+STRIP = 290
+PITCH = GATE + STRIP
+FINGER = 3000
+HALF = 20
+PIECE = HALF * PITCH + STRIP
+GAP = 2500
+CENTRE_GAP = 3000
+PAIR_GAP = 1000
+TRACK_Y = 3950
+TRACK_WIDTH = 500
+TRACK_PITCH = 800
+TRACKS = ["vcasc", "casc_out1", "casc_out2", "casc_dump1", "casc_dump2", "n1", "n3", "n5"]
+CASCODE_Y = TRACK_Y + len(TRACKS) * TRACK_PITCH + 250
+GATE_BUS = (-2300, -600)
+DRAIN_BUS = (CASCODE_Y + 3600, CASCODE_Y + 4600)
+VDD_BUS = (CASCODE_Y + 5600, CASCODE_Y + 7000)
+STRAP = 1500
+RING_BOTTOM = -5000
+CX_X = -11000
+COMP_X = -16200
+SWITCH_X = -20500
+
+cell = gdstk.Cell("lna_core")
+
+
+def rect(layer, x0, y0, x1, y1):
+    for value in (x0, y0, x1, y1):
+        if value % 5:
+            raise ValueError(f"vertex off the 5 nm grid: {value} nm")
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def label(layer, text, x, y):
+    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=5))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space):
+    # Centre an array of square cuts in the box, offsets rounded down to the grid
+    pitch = size + space
+    columns = (x1 - x0 + space) // pitch
+    rows = (y1 - y0 + space) // pitch
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a cut on layer {layer} in {x0} {y0} {x1} {y1}")
+    left = x0 + (x1 - x0 - columns * pitch + space) // 10 * 5
+    bottom = y0 + (y1 - y0 - rows * pitch + space) // 10 * 5
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(layer, x, y, x + size, y + size)
+    return left, bottom, left + columns * pitch - space, bottom + rows * pitch - space
+
+
+def stack(x0, y0, x1, y1, lowest, highest):
+    # Join metal levels lowest to highest over one box
+    vias = {MET1: (VIA1, 150, 170, 85), MET2: (VIA2, 200, 200, 85), MET3: (VIA3, 200, 200, 90)}
+    first, last = METALS.index(lowest), METALS.index(highest)
+    for metal in METALS[first:last + 1]:
+        rect(metal, x0, y0, x1, y1)
+    for metal in METALS[first:last]:
+        via, size, space, margin = vias[metal]
+        cuts(via, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+
+
+def tap(x0, y0, x1, y1):
+    rect(TAP, x0, y0, x1, y1)
+    rect(PSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    cuts(LICON, x0 + 120, y0 + 120, x1 - 120, y1 - 120, 170, 170)
+    rect(LI, x0, y0, x1, y1)
+
+
+def ground(x0, y0, x1, y1):
+    # Strap a local tap to the guard ring on metal 1, since a tie through
+    # the substrate alone does not count as a connection for LVS
+    cuts(MCON, x0 + 60, y0 + 60, x1 - 60, y1 - 60, 170, 190)
+    rect(MET1, x0, RING_BOTTOM + 500, x1, y1)
+
+
+class Mos:
+    """An nfet_01v8 of vertical fingers; strip 0 and every even strip is the source."""
+
+    def __init__(self, x0, y0, fingers, width=FINGER, bars=()):
+        self.x0, self.y0 = x0, y0
+        self.x1 = x0 + fingers * PITCH + STRIP
+        self.y1 = y0 + width
+        self.fingers = fingers
+        self.centres = [x0 + i * PITCH + STRIP // 2 for i in range(fingers + 1)]
+        self.gates = [x0 + STRIP + i * PITCH + GATE // 2 for i in range(fingers)]
+
+        # Draw diffusion, implant and poly fingers
+        rect(DIFF, x0, y0, self.x1, self.y1)
+        rect(NSDM, x0 - 125, y0 - 125, self.x1 + 125, self.y1 + 125)
+        bottom = y0 - 480 if "bottom" in bars else y0 - 130
+        top = self.y1 + 480 if "top" in bars else self.y1 + 130
+        for x in self.gates:
+            rect(POLY, x - GATE // 2, bottom, x + GATE // 2, top)
+
+        # Contact every strip on local interconnect
+        for x in self.centres:
+            _, self.li_bottom, _, self.li_top = cuts(LICON, x - 85, y0 + 60, x + 85, self.y1 - 60, 170, 170)
+            self.li_bottom -= 80
+            self.li_top += 80
+            rect(LI, x - 85, self.li_bottom, x + 85, self.li_top)
+
+        for side in bars:
+            self.gate_bar(side)
+
+    def beyond(self, side, near, far):
+        """The y span from near to far beyond the diffusion edge on one side."""
+        if side == "bottom":
+            return self.y0 - far, self.y0 - near
+        return self.y1 + near, self.y1 + far
+
+    def gate_bar(self, side):
+        # Contact the gates on a poly bar 130 nm off the diffusion
+        first, last = self.gates[0] - 85, self.gates[-1] + 85
+        low, high = self.beyond(side, 230, 400)
+        rect(POLY, self.x0, self.beyond(side, 130, 480)[0], self.x1, self.beyond(side, 130, 480)[1])
+        rect(NPC, first - 100, self.beyond(side, 130, 500)[0], last + 100, self.beyond(side, 130, 500)[1])
+        for x in self.gates:
+            rect(LICON, x - 85, low, x + 85, high)
+        rect(LI, first - 80, low, last + 80, high)
+        cuts(MCON, first - 80, low, last + 80, high, 170, 190)
+        rect(MET1, first - 140, self.beyond(side, 200, 430)[0], last + 140, self.beyond(side, 200, 430)[1])
+
+    def band(self, parity, low, high, upper=True):
+        """Strap the strips of one parity on metal 2, and metal 3 if upper, from low to high."""
+        # Metal 1 covers a strip only inside its own band, which keeps it
+        # clear of the other band and of its neighbours over most of the finger
+        bottom, top = self.y0 + low, self.y0 + high
+        for i, x in enumerate(self.centres):
+            if i % 2 == parity:
+                cuts(MCON, x - 85, max(bottom, self.li_bottom) + 60, x + 85,
+                     min(top, self.li_top) - 60, 170, 190)
+                rect(MET1, x - 130, bottom, x + 130, top)
+                cuts(VIA1, x - 75, bottom + 85, x + 75, top - 85, 150, 170)
+        rect(MET2, self.x0, bottom, self.x1, top)
+        if upper:
+            for i, x in enumerate(self.centres[1:-1], start=1):
+                if i % 2 != parity:
+                    cuts(VIA2, x - 100, bottom + 85, x + 100, top - 85, 200, 200)
+            rect(MET3, self.x0, bottom, self.x1, top)
+        return bottom, top
+
+    def tie_down(self, parity):
+        # Tie the strips of one parity to a substrate tap under the device
+        for i, x in enumerate(self.centres):
+            if i % 2 == parity:
+                rect(LI, x - 85, self.y0 - 900, x + 85, self.li_bottom)
+        tap(self.x0, self.y0 - 900, self.x1, self.y0 - 400)
+        ground(self.x0 + 400, self.y0 - 900, self.x1 - 400, self.y0 - 400)
+
+
+def dummy(x0):
+    # Draw an end dummy with every terminal on the substrate tap
+    device = Mos(x0, 0, 1, bars=("bottom",))
+    for x in device.centres:
+        rect(LI, x - 85, -1200, x + 85, device.li_bottom)
+    rect(LI, x0 + 60, -1200, device.x1 - 60, -230)
+    tap(x0, -1200, device.x1, -700)
+    ground(x0 + 100, -1200, device.x1 - 100, -700)
+    return device
+
+
+def mim(x0, y0, size):
+    # Draw a MIM: capm on its metal 3 bottom plate, metal 4 on top through via3
+    rect(CAPM, x0, y0, x0 + size, y0 + size)
+    rect(MET3, x0 - 140, y0 - 140, x0 + size + 140, y0 + size + 140)
+    cuts(VIA3, x0 + 140, y0 + 140, x0 + size - 140, y0 + size - 140, 200, 200)
+    rect(MET4, x0, y0, x0 + size, y0 + size)
+
+
+# Columns, left to right: common centroid of M1 (A), M3 (B) and M5 (C)
+# about the bias replica (M)
+ORDER = "ABCAMACBA"
+widths = {"A": PIECE, "B": 2 * PIECE + PAIR_GAP, "C": 2 * PIECE + PAIR_GAP,
+          "M": 4 * PITCH + STRIP}
+columns = []
+x = 0
+for index, kind in enumerate(ORDER):
+    columns.append((kind, x))
+    after = CENTRE_GAP if "M" in ORDER[index:index + 2] else GAP
+    x += widths[kind] + after
+right_edge = x - GAP
+branch = {"A": "n1", "B": "n3", "C": "n5"}
+steering = {"B": ("casc_out1", "casc_dump1"), "C": ("casc_out2", "casc_dump2")}
+track_y = {name: TRACK_Y + i * TRACK_PITCH for i, name in enumerate(TRACKS)}
+
+
+def tab(device, x, net):
+    # Drop a metal 1 tab from a cascode's gate bar to its track, with via1
+    bottom = track_y[net]
+    rect(MET1, x - 200, bottom, x + 200, device.y0 - 200)
+    cuts(VIA1, x - 75, bottom + 85, x + 75, bottom + TRACK_WIDTH - 85, 150, 170)
+
+
+def strap(layer, x0, y0, y1, width=STRAP):
+    rect(layer, x0, y0, x0 + width, y1)
+
+
+for kind, x0 in columns:
+    if kind == "M":
+        # Bias replica MB, gate contacted at the top, source on a local tap
+        mb = Mos(x0, 0, 4, bars=("top",))
+        mb.tie_down(0)
+        mb.band(1, 1700, 2800)
+        # Bias cascode MBC above it
+        mbc = Mos(x0, CASCODE_Y, 4, bars=("bottom",))
+        mbc.band(0, 200, 1400)
+        mbc.band(1, 1700, 2800)
+        tab(mbc, x0 + 1025, "vcasc")
+        strap(MET3, x0 + 250, 1700, CASCODE_Y + 1400, 1550)
+        label(MET3, "mbd", x0 + 1025, 5000)
+
+        # Carry mirror from MBC's drain down to MB's gate on metal 4
+        rect(MET1, x0 - 1800, 3200, mb.x1, 3430)
+        stack(x0 - 1800, 3200, x0 - 300, 3700, MET1, MET4)
+        rect(MET3, x0 - 1800, CASCODE_Y + 1700, x0, CASCODE_Y + 2800)
+        stack(x0 - 1800, CASCODE_Y + 1700, x0 - 1000, CASCODE_Y + 2800, MET3, MET4)
+        strap(MET4, x0 - 1800, 3200, CASCODE_Y + 2800, 800)
+        label(MET4, "mirror", x0 - 1400, 6000)
+        continue
+
+    # Input half, centred in its column, gate contacted at both ends
+    offset = (widths[kind] - PIECE) // 2
+    half = Mos(x0 + offset, 0, HALF, bars=("bottom", "top"))
+    half.band(0, 200, 1400)
+    half.band(1, 1700, 2800)
+
+    # Close the gate ring and drop it onto the gate bus at three points
+    rect(MET1, half.x0 - 550, -430, half.x0 - 150, 3430)
+    rect(MET1, half.x1 + 150, -430, half.x1 + 550, 3430)
+    rect(MET1, half.x0 - 550, -430, half.x1 + 550, -200)
+    rect(MET1, half.x0 - 550, 3200, half.x1 + 550, 3430)
+    for x in (half.x0 - 550, (half.x0 + half.x1) // 2 - 500, half.x1 - 450):
+        stack(x, -1500, x + 1000, -200, MET1, MET3)
+
+    # Cascode pieces above: M2 over A, the steering pair over B and C
+    if kind == "A":
+        pieces = [(Mos(x0, CASCODE_Y, HALF, bars=("bottom",)), "vcasc", "drain")]
+    else:
+        out, dump = steering[kind]
+        left = Mos(x0, CASCODE_Y, HALF, bars=("bottom",))
+        right = Mos(x0 + PIECE + PAIR_GAP, CASCODE_Y, HALF, bars=("bottom",))
+        mirrored = x0 > columns[4][1]
+        pieces = [(left, dump if mirrored else out, "vdd" if mirrored else "drain"),
+                  (right, out if mirrored else dump, "drain" if mirrored else "vdd")]
+
+    # Join the input drains to the cascode sources with metal 3 straps
+    for piece, gate_net, drain_net in pieces:
+        piece.band(0, 200, 1400)
+        piece.band(1, 1700, 2800)
+        if kind == "A":
+            starts = [piece.x0 + 1500, piece.x1 - 1500 - STRAP]
+        else:
+            starts = [max(piece.x0, half.x0) + 1000]
+        for s in starts:
+            strap(MET3, s, 1700, CASCODE_Y + 1400)
+            y = track_y[branch[kind]]
+            cuts(VIA2, s + 85, y + 85, s + STRAP - 85, y + TRACK_WIDTH - 85, 200, 200)
+        for x in (piece.x0 + PIECE // 4, piece.x1 - PIECE // 4):
+            tab(piece, x // 5 * 5, gate_net)
+
+        # Take the cascode drain to its bus: drain on metal 3, vdd on metal 4
+        # A single narrow vdd strap keeps its crossing of the drain bus small
+        if drain_net == "drain":
+            for s in (piece.x0 + 1500, piece.x1 - 1500 - STRAP):
+                strap(MET3, s, CASCODE_Y + 1700, DRAIN_BUS[1])
+        else:
+            s = (piece.x0 + piece.x1) // 2 // 5 * 5 - 500
+            stack(s, CASCODE_Y + 1700, s + 1000, CASCODE_Y + 2800, MET3, MET4)
+            strap(MET4, s, CASCODE_Y + 1700, VDD_BUS[1], 1000)
+    label(MET3, branch[kind], starts[0] + STRAP // 2, 5000)
+
+# End dummies
+left_dummy = dummy(-2000 - (PITCH + STRIP))
+right_dummy = dummy(right_edge + 2000)
+
+# Buses and tracks across the array
+rect(MET3, -2500, GATE_BUS[0], right_edge + 500, GATE_BUS[1])
+rect(MET2, SWITCH_X, 200, right_edge, 1400)
+rect(MET3, CX_X + 7140, 200, right_edge, 1400)
+rect(MET3, -500, DRAIN_BUS[0], right_edge + 500, DRAIN_BUS[1])
+rect(MET4, -500, VDD_BUS[0], right_edge + 500, VDD_BUS[1])
+for name, y in track_y.items():
+    rect(MET2, -500, y, right_edge + 500, y + TRACK_WIDTH)
+    label(MET2, name, -250, y + TRACK_WIDTH // 2)
+label(MET3, "gate", columns[4][1] + 1000, (GATE_BUS[0] + GATE_BUS[1]) // 2)
+label(MET3, "drain", right_edge // 2, (DRAIN_BUS[0] + DRAIN_BUS[1]) // 2)
+label(MET4, "vdd", right_edge // 2, (VDD_BUS[0] + VDD_BUS[1]) // 2)
+label(MET3, "src", -2000, 800)
+
+# CX and the compensation capacitors beside the array, top plates on the gate
+mim(CX_X, -2500, 7000)
+mim(COMP_X, -2500, 3200)
+mim(COMP_X, 2500, 3200)
+rect(MET4, COMP_X + 3200, -1500, CX_X, -500)
+rect(MET4, COMP_X + 3200, 3000, CX_X, 4000)
+rect(MET4, CX_X + 7000, GATE_BUS[0], -1500, GATE_BUS[1])
+cuts(VIA3, -2410, GATE_BUS[0] + 90, -1590, GATE_BUS[1] - 90, 200, 200)
+
+# Compensation switches: source strips on src, drain strips on the capacitors
+switch1 = Mos(SWITCH_X, -3600, 4, 5000, bars=("bottom",))
+switch1.band(1, 200, 2300)
+switch1.band(0, 2600, 4800, upper=False)
+rect(MET3, SWITCH_X, -3400, COMP_X - 140, -1300)
+switch2 = Mos(SWITCH_X, 2200, 4, 5000, bars=("top",))
+switch2.band(0, 200, 2300, upper=False)
+switch2.band(1, 2600, 4800)
+rect(MET3, SWITCH_X, 4800, COMP_X - 140, 7000)
+rect(MET2, SWITCH_X, 1200, switch1.x1, 2400)
+label(MET1, "comp1", (switch1.x0 + switch1.x1) // 2, sum(switch1.beyond("bottom", 200, 430)) // 2)
+label(MET1, "comp2", (switch2.x0 + switch2.x1) // 2, sum(switch2.beyond("top", 200, 430)) // 2)
+label(MET3, "cc1", -17000, -2000)
+label(MET3, "cc2", -17000, 6000)
+
+# Substrate guard ring on vss
+x0, y0, x1, y1 = SWITCH_X - 1500, RING_BOTTOM, right_dummy.x1 + 1500, VDD_BUS[1] + 1000
+sides = [(x0, y0, x1, y0 + 500), (x0, y1 - 500, x1, y1),
+         (x0, y0 + 500, x0 + 500, y1 - 500), (x1 - 500, y0 + 500, x1, y1 - 500)]
+for index, box in enumerate(sides):
+    # Keep the cuts of the upright sides clear of those of the rows
+    inset = 80 if index < 2 else 300
+    rect(TAP, *box)
+    rect(PSDM, box[0] - 125, box[1] - 125, box[2] + 125, box[3] + 125)
+    cuts(LICON, box[0] + 120, box[1] + max(120, inset), box[2] - 120, box[3] - max(120, inset), 170, 170)
+    rect(LI, *box)
+    cuts(MCON, box[0] + 80, box[1] + inset, box[2] - 80, box[3] - inset, 170, 190)
+    rect(MET1, *box)
+label(MET1, "vss", x0 + 250, (y0 + y1) // 2)
+
+# Write the GDS
+out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+library.add(cell)
+library.write_gds(out)
+width = (x1 - x0) / 1000
+height = (y1 - y0) / 1000
+print(f"lna_core: {width:.2f} x {height:.2f} um, written to {out}")
