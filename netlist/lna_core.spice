@@ -45,12 +45,4 @@ XMS2 cc2 comp2 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* parasitic estimates, removed once the core is drawn
-CWG gate vss 15f
-CWS src vss 10f
-CWD drain vss 20f
-CW1 n1 vss 5f
-CW3 n3 vss 5f
-CW5 n5 vss 5f
-CWV vcasc vss 10f
 .ends lna_core
