@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sp noise ripple supply top steps
 CORNER ?= tt
 
-.PHONY: all gmid test table ci cgate powerup-late layout clean
+.PHONY: all gmid test table ci cgate powerup-late layout layout-png clean
 
 all: gmid test
 
@@ -28,6 +28,10 @@ ci:
 # drawn core, build/gds/lna_core.gds
 layout:
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# picture of the drawn core for the docs
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 # design bench for the compensation capacitors
 cgate:
