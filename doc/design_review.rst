@@ -69,8 +69,8 @@ corners, the layout or the model, and stands on the pending list until then.
        (sp bench at tt on the schematic, before and after).
        The sp bench prints each mode's least mu with its frequency and
        1/|S22| there, and runs the unused codes.
-     - sp bench on the schematic; the extracted core and the recorded run
-       with 5 fF from drain to gate come with the layout (later).
+     - sp bench on the extracted core; the recorded run with 5 fF from
+       drain to gate (later).
    * - R7
      - At -20 dBm in LG-FP the drain swings above VDD while an off output
        cascode holds its gate at 0 V, so Vgd can pass the 1.95 V model range.

@@ -2,7 +2,7 @@
 
 sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Four static pins enable each branch and steer its current either to the output or to VDD, which gives five modes of gain and power from one matched input.
 
-The circuit is at transistor level (schematic with estimated wire loads). The core is not drawn yet, and the Python model is not built yet.
+The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction in place of its schematic. The other blocks are schematics, and the Python model is not built yet.
 
 ## Block diagram
 
@@ -46,6 +46,12 @@ Power follows the units that are on and gain follows the units at the output. A 
 | EN1, ST1, EN2, ST2 | in | static mode pins at VDD levels |
 | IBIAS | in | bias current, 100 uA sunk into the replica; the pin sits at vcasc (about 1.6 V) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Layout
+
+![lna_core layout](doc/lna_core_layout.png)
+
+`make layout` draws the core with layout/lna_core.py into build/gds/lna_core.gds, 162.4 by 23.6 um inside its guard ring. The input row holds the halves of M1 (A), M3 (B) and M5 (C) in the order A B C A, MB, A C B A, with a one-finger dummy at each end. Every input finger is 3 um wide, with its gate contacted at both ends. The cascode row above holds a piece of M2 over each A half, M41 and M42 (or M61 and M62) over each B (or C) half, and MBC over MB. CX, the compensation capacitors and their switches sit to the left of the array. The gate bus runs under the input row and the drain bus above the cascode row, and the extraction has no capacitance between them. `signoff run signoff/lna_core.toml` clears DRC (Magic and KLayout), LVS and extraction, and holds HG-FP S21 on the extracted core.
 
 ## Results
 
@@ -111,7 +117,7 @@ Besides the pending list, the first cut misses three budgets of the plan that ar
 
 ## Using the project
 
-You need the `signoff` command of this machine, ngspice, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. While the model and the layout are missing, a run ends in SIGNOFF OPEN, with everything that failed on the pending list.
+You need the `signoff` command of this machine, ngspice, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. While the model is missing, a run of `signoff/lna.toml` ends in SIGNOFF OPEN, with everything that failed on the pending list.
 
 Run every bench at tt and print its figures and rows:
 
@@ -123,7 +129,7 @@ Run what CI runs (packages, gm/ID tables, tests, then `signoff run` on every con
 
 On this machine (8 cores) the whole of `.ci/run` took 121 s on a clean clone of commit dc9b04a, with an empty HOME.
 
-Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make powerup-late` (power-up with IBIAS 100 ns late).
+Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make powerup-late` (power-up with IBIAS 100 ns late), `make layout` (the core's GDS in build/gds/lna_core.gds), `make layout-png` (doc/lna_core_layout.png).
 
 ## Layout of the repository
 
@@ -133,6 +139,7 @@ Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test
 | benches/ | ngspice testbenches: sp, noise, ripple, supply, top, steps, cgate, powerup_late |
 | lna/ | measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| scripts/ | gm/ID sweep and the results-table generator |
+| layout/ | gdstk script that draws lna_core |
+| scripts/ | gm/ID sweep, the results-table generator and the layout picture |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | design review table and notes on each design failure |
