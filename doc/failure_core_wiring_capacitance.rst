@@ -38,5 +38,44 @@ beside them. The poly bars that contact every finger at both ends cost about
 the top bars). Each 20-finger cascode piece keeps about 6.5 fF from drain to
 its source.
 
-On this extraction the sp bench at tt reads HG-FP S21 13.97 dB and LG-LP
-S11 -13.7 dB (``signoff sim signoff/lna.toml sp --corner tt``).
+Every row of ``signoff run signoff/lna.toml`` that has its bench is met on
+this extraction, but some figures moved from the schematic (commit 2e824aa,
+``signoff sim`` at each corner) by more than the wiring estimates let you
+expect:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted core
+     - Limit
+   * - HG-FP S21
+     - tt
+     - 14.20 dB
+     - 13.97 dB
+     - at least 10 dB
+   * - HG-FP S21
+     - ss_hot
+     - 13.30 dB
+     - 12.27 dB
+     - at least 10 dB
+   * - LG-LP worst S11
+     - tt
+     - -16.9 dB
+     - -13.7 dB
+     - at most -8 dB
+   * - HG-FP noise figure
+     - tt
+     - 2.05 dB
+     - 2.26 dB
+     - at most 4.5 dB
+   * - overdrive_lgfp
+     - ff_cold
+     - 1.881 V
+     - 1.961 V
+     - at most 1.98 V
+
+The overdrive row keeps 19 mV of margin on the extracted core. Its peak is
+the gate-drain voltage of the off output cascodes M41 and M61.
