@@ -42,10 +42,11 @@ lies 0.67 % under the ideal-source copy (3.841 against 3.867 mA), inside
 the 2 % that the review asked for.
 
 The lower drain voltage of the input devices also moved their gate
-capacitance. A disabled unit now shows 13.4 fF less than an enabled one,
-not 21 fF, so the compensation capacitors were cut from 3.8 to 3.2 um
-squares (``make cgate``: 802.31 fF enabled, 802.34 fF disabled with the
-switch closed, tt, schematic).
+capacitance, and the drawn core adds the wiring of the switched node. On
+the extracted core a disabled unit shows 18 fF less than an enabled one,
+so the compensation capacitors are 3.6 um squares (``make cgate`` at tt on
+the extracted core: 909.9 fF enabled, 909.6 fF disabled with the switch
+closed).
 
 The copy and the generator draw 0.2 mA more from VDD, which raises HG-FP
 power to 7.28 mW at tt and the LG-LP share to 56.3 % (supply bench at

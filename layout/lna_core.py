@@ -44,7 +44,9 @@ VDD_BUS = (CASCODE_Y + 5600, CASCODE_Y + 7000)
 STRAP = 1500
 RING_BOTTOM = -5000
 CX_X = -11000
-COMP_X = -16200
+COMP_X = -16800
+COMP_SIZE = 3600
+COMP2_Y = 3100
 SWITCH_X = -20500
 
 cell = gdstk.Cell("lna_core")
@@ -322,10 +324,10 @@ label(MET3, "src", -2000, 800)
 
 # CX and the compensation capacitors beside the array, top plates on the gate
 mim(CX_X, -2500, 7000)
-mim(COMP_X, -2500, 3200)
-mim(COMP_X, 2500, 3200)
-rect(MET4, COMP_X + 3200, -1500, CX_X, -500)
-rect(MET4, COMP_X + 3200, 3000, CX_X, 4000)
+mim(COMP_X, -2500, COMP_SIZE)
+mim(COMP_X, COMP2_Y, COMP_SIZE)
+rect(MET4, COMP_X + COMP_SIZE, -1500, CX_X, -500)
+rect(MET4, COMP_X + COMP_SIZE, COMP2_Y, CX_X, COMP2_Y + 1000)
 rect(MET4, CX_X + 7000, GATE_BUS[0], -1500, GATE_BUS[1])
 cuts(VIA3, -2410, GATE_BUS[0] + 90, -1590, GATE_BUS[1] - 90, 200, 200)
 
