@@ -1,0 +1,283 @@
+LNA largest input of every mode under the 1.98 V rule
+
+* Tone at 2.44 GHz from 50 ohm, amplitude set per run
+vrf rf_drive 0 dc 0 sin(0 0 2.44g)
+rsrc rf_drive rfin 50
+rload rfout 0 50
+
+* Supply through 1 ohm and 2 nH
+vvdd supply 0 dc {vdd}
+rvdd supply vdd_feed 1
+lvdd vdd_feed vdd 2n
+
+* Bias current
+iibias 0 ibias dc 100u
+ribias ibias 0 1meg
+
+* Mode pins, set per code
+ven1 en1_drive 0 dc {vdd}
+ren1 en1_drive en1 1k
+vst1 st1_drive 0 dc {vdd}
+rst1 st1_drive st1 1k
+ven2 en2_drive 0 dc {vdd}
+ren2 en2_drive en2 1k
+vst2 st2_drive 0 dc {vdd}
+rst2 st2_drive st2 1k
+
+xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+
+.include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
+.include ../netlist/ind_q10.spice
+
+.control
+save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
++ v(xdut.casc_out1) v(xdut.casc_dump1) v(xdut.comp1)
++ v(xdut.casc_out2) v(xdut.casc_dump2) v(xdut.comp2)
++ v(xdut.xcore.n1) v(xdut.xcore.n3) v(xdut.xcore.n5) v(xdut.xcore.mbd)
++ v(xdut.xcore.cc1) v(xdut.xcore.cc2)
+
+let high = @vvdd[dc]
+let limit_v = 1.98
+
+* Search limits in dBm available from 50 ohm
+* Every code starts at -20 dBm, the standard's largest input, then at the
+* end of the range on the side that -20 dBm leaves open, then bisects on
+* whole dB. Bisection takes the stress to rise with the input power.
+let lowest_dbm = -30
+let highest_dbm = 0
+let start_dbm = -20
+
+* Every mode, through each of its codes EN1 ST1 EN2 ST2
+* The codes hold each ignored bit at 0 and at 1, and the mode keeps its worst form.
+set failed = 0
+foreach mode hgfp mgmp lglp lgmp lgfp
+  setplot const
+  let mode_dbm = highest_dbm + 2
+  let mode_stress_v = 0
+  let mode_start_v = 0
+  set mode_code = none
+  set mode_at = none
+  set mode_start_code = none
+  set mode_start_at = none
+
+  foreach entry 1111:hgfp 1100:mgmp 1101:mgmp 0011:mgmp 0111:mgmp 0000:lglp 0101:lglp 1000:lgmp 1001:lgmp 0010:lgmp 0110:lgmp 1010:lgfp
+    strslice code $entry 0 4
+    strslice form_mode $entry 5 4
+    strcmp differs $form_mode $mode
+    if $differs = 0
+
+      * Set the mode pins
+      setplot const
+      let code_value = $code
+      let level_en1 = high*floor(code_value/1000)
+      let level_st1 = high*(floor(code_value/100) - 10*floor(code_value/1000))
+      let level_en2 = high*(floor(code_value/10) - 10*floor(code_value/100))
+      let level_st2 = high*(code_value - 10*floor(code_value/10))
+      alter ven1 dc = level_en1
+      alter vst1 dc = level_st1
+      alter ven2 dc = level_en2
+      alter vst2 dc = level_st2
+
+      * Bracket the limit between a passing and a failing level
+      * The brackets start one step outside the range, which stands for
+      * "no level passed" and "no level failed".
+      let passed_dbm = lowest_dbm - 1
+      let failed_dbm = highest_dbm + 1
+      let passed_stress_v = 0
+      let failed_stress_v = 0
+      set passed_at = none
+      set failed_at = none
+      let probe_dbm = start_dbm
+      let probes = 0
+      while probes < 12
+        setplot const
+        let probe_amplitude = 2*sqrt(2*50*1e-3*10^(probe_dbm/10))
+        alter @vrf[sin] = [ 0 $&probe_amplitude 2.44g ]
+
+        * Settle 30 ns from the operating point, then 12 carrier cycles
+        destroy all
+        tran 5p 34.918n 0 5p
+        set run = $curplot
+        if time[length(time) - 1] < 34.9n
+          echo largest_input: tran stopped early for code $code at $&probe_dbm dBm
+          quit 1
+        end
+
+        * Peak gate-source, gate-drain and drain-source voltage of every core device
+        * The dummies are tied to vss on every terminal and are left out.
+        let window = time ge 30n
+
+        let peak_m1_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+        let peak_m1_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n1))*window)
+        let peak_m1_ds = vecmax(abs(v(xdut.xcore.n1) - v(xdut.src))*window)
+
+        let peak_m3_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+        let peak_m3_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n3))*window)
+        let peak_m3_ds = vecmax(abs(v(xdut.xcore.n3) - v(xdut.src))*window)
+
+        let peak_m5_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+        let peak_m5_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n5))*window)
+        let peak_m5_ds = vecmax(abs(v(xdut.xcore.n5) - v(xdut.src))*window)
+
+        let peak_m2_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.n1))*window)
+        let peak_m2_gd = vecmax(abs(v(xdut.vcasc) - v(xdut.drain))*window)
+        let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n1))*window)
+
+        let peak_m41_gs = vecmax(abs(v(xdut.casc_out1) - v(xdut.xcore.n3))*window)
+        let peak_m41_gd = vecmax(abs(v(xdut.casc_out1) - v(xdut.drain))*window)
+        let peak_m41_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n3))*window)
+
+        let peak_m42_gs = vecmax(abs(v(xdut.casc_dump1) - v(xdut.xcore.n3))*window)
+        let peak_m42_gd = vecmax(abs(v(xdut.casc_dump1) - v(vdd))*window)
+        let peak_m42_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n3))*window)
+
+        let peak_m61_gs = vecmax(abs(v(xdut.casc_out2) - v(xdut.xcore.n5))*window)
+        let peak_m61_gd = vecmax(abs(v(xdut.casc_out2) - v(xdut.drain))*window)
+        let peak_m61_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n5))*window)
+
+        let peak_m62_gs = vecmax(abs(v(xdut.casc_dump2) - v(xdut.xcore.n5))*window)
+        let peak_m62_gd = vecmax(abs(v(xdut.casc_dump2) - v(vdd))*window)
+        let peak_m62_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n5))*window)
+
+        let peak_mb_gs = vecmax(abs(v(ibias) - 0)*window)
+        let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
+        let peak_mb_ds = vecmax(abs(v(xdut.xcore.mbd) - 0)*window)
+
+        let peak_mbc_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.mbd))*window)
+        let peak_mbc_gd = vecmax(abs(v(xdut.vcasc) - v(ibias))*window)
+        let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
+
+        let peak_ms1_gs = vecmax(abs(v(xdut.comp1) - v(xdut.src))*window)
+        let peak_ms1_gd = vecmax(abs(v(xdut.comp1) - v(xdut.xcore.cc1))*window)
+        let peak_ms1_ds = vecmax(abs(v(xdut.xcore.cc1) - v(xdut.src))*window)
+
+        let peak_ms2_gs = vecmax(abs(v(xdut.comp2) - v(xdut.src))*window)
+        let peak_ms2_gd = vecmax(abs(v(xdut.comp2) - v(xdut.xcore.cc2))*window)
+        let peak_ms2_ds = vecmax(abs(v(xdut.xcore.cc2) - v(xdut.src))*window)
+
+        * Take the largest and name its device and pair
+        let stress_v = 0
+        set stress_at = none
+        foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
+          foreach pair gs gd ds
+            let peak = peak_{$device}_{$pair}
+            if peak > stress_v
+              let stress_v = peak
+              set stress_at = {$device}_{$pair}
+            end
+          end
+        end
+
+        * Take the largest and name its device and pair
+        let stress_v = 0
+        set stress_at = none
+        foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
+          foreach pair gs gd ds
+            let peak = peak_{$device}_{$pair}
+            if peak > stress_v
+              let stress_v = peak
+              set stress_at = {$device}_{$pair}
+            end
+          end
+        end
+
+        * Keep the probe's figure in the const plot, which destroy leaves alone
+        setplot const
+        let stress_v = {$run}.stress_v
+        let probes = probes + 1
+        echo largest_input: code $code at $&probe_dbm dBm reaches $&stress_v V at $stress_at
+        if probe_dbm = start_dbm
+          if stress_v > mode_start_v
+            let mode_start_v = stress_v
+            set mode_start_code = "$code"
+            set mode_start_at = $stress_at
+          end
+        end
+        if stress_v <= limit_v
+          let passed_dbm = probe_dbm
+          let passed_stress_v = stress_v
+          set passed_at = $stress_at
+        else
+          let failed_dbm = probe_dbm
+          let failed_stress_v = stress_v
+          set failed_at = $stress_at
+        end
+
+        * Stop once whole dB bracket the limit, else probe the next level
+        if failed_dbm - passed_dbm <= 1
+          break
+        end
+        if passed_dbm < lowest_dbm
+          let probe_dbm = lowest_dbm
+        else
+          if failed_dbm > highest_dbm
+            let probe_dbm = highest_dbm
+          else
+            let probe_dbm = floor((passed_dbm + failed_dbm)/2)
+          end
+        end
+      end
+      if failed_dbm - passed_dbm > 1
+        echo largest_input: code $code found no limit in $&probes runs
+        set failed = 1
+      end
+
+      * Report the code and keep the mode's worst form
+      if passed_dbm < lowest_dbm
+        echo largest_input: code $code fails at -30 dBm already with $&failed_stress_v V at $failed_at
+      else
+        if failed_dbm > highest_dbm
+          echo largest_input: code $code holds up to 0 dBm with $&passed_stress_v V at $passed_at
+        else
+          echo largest_input: code $code holds to $&passed_dbm dBm with $&passed_stress_v V at $passed_at and reaches $&failed_stress_v V at $failed_at at $&failed_dbm dBm
+        end
+      end
+      if passed_dbm < mode_dbm
+        let mode_dbm = passed_dbm
+        set mode_code = "$code"
+        if passed_dbm < lowest_dbm
+          let mode_stress_v = failed_stress_v
+          set mode_at = $failed_at
+        else
+          let mode_stress_v = passed_stress_v
+          set mode_at = $passed_at
+        end
+      end
+    end
+  end
+
+  * Print the limit, or say plainly that it lies outside the range
+  setplot const
+  if mode_dbm < lowest_dbm
+    echo largest_input_{$mode}_dbm is under -30 dBm: code $mode_code already reaches $&mode_stress_v V at $mode_at at -30 dBm
+    let overdrive_{$mode}_at_lowest_v = mode_stress_v
+    print overdrive_{$mode}_at_lowest_v
+  else
+    if mode_dbm > highest_dbm
+      echo largest_input_{$mode}_dbm is above 0 dBm: every form stays at or under 1.98 V at 0 dBm with at most $&mode_stress_v V at $mode_at in code $mode_code
+      let overdrive_{$mode}_at_highest_v = mode_stress_v
+      print overdrive_{$mode}_at_highest_v
+    else
+      echo largest_input: $mode is limited by code $mode_code with $&mode_stress_v V at $mode_at
+      let largest_input_{$mode}_dbm = mode_dbm
+      let overdrive_{$mode}_at_largest_v = mode_stress_v
+      print largest_input_{$mode}_dbm overdrive_{$mode}_at_largest_v
+    end
+  end
+
+  * Print the worst form's stress at -20 dBm
+  echo largest_input: $mode at -20 dBm reaches $&mode_start_v V at $mode_start_at in code $mode_start_code
+  let overdrive_{$mode}_minus20dbm_v = mode_start_v
+  print overdrive_{$mode}_minus20dbm_v
+end
+if $failed = 1
+  quit 1
+end
+.endc
+
+.end

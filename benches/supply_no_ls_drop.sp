@@ -1,0 +1,101 @@
+LNA HG-FP supply current with no DC drop across LS
+
+* Supply through 1 ohm and 2 nH
+vvdd supply 0 dc {vdd}
+rvdd supply vdd_feed 1
+lvdd vdd_feed vdd 2n
+
+* Bias current
+iibias 0 ibias dc 100u
+ribias ibias 0 1meg
+
+* RF ports, idle
+rsrc rfin 0 50
+rload rfout 0 50
+
+* Mode pins, HG-FP
+ven1 en1_drive 0 dc {vdd}
+ren1 en1_drive en1 1k
+vst1 st1_drive 0 dc {vdd}
+rst1 st1_drive st1 1k
+ven2 en2_drive 0 dc {vdd}
+ren2 en2_drive en2 1k
+vst2 st2_drive 0 dc {vdd}
+rst2 st2_drive st2 1k
+
+xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+
+* Top level inline, with LS lossy at RF only
+* The deck holds its own copy of the top netlist, because ngspice cannot reach
+* the loss resistor inside the LS instance from here.
+.subckt lna rfin rfout en1 st1 en2 st2 ibias vdd vss
+
+* input and degeneration inductors
+XLG rfin lg ind_q10 l=5.9n
+
+* LS as ind_q10, its loss resistor bypassed at DC
+* 100 nH is 1.5 kohm at 2.44 GHz, so the 1.69 ohm RF loss stays as it is.
+LLS src ls_loss 1.1n
+RLS ls_loss vss {2*3.14159265*2.44e9*1.1n/10}
+LLSDC ls_loss vss 100n
+
+* drain tank
+XLD vdd drain ind_q10 l=6n
+
+Xbias lg gline ibias vcasc voff vdd vss lna_bias
+
+* gate resistance estimate of 160 fingers of 3 um contacted at both ends
+* kept here because the core's extraction carries capacitance only
+R2 gline gate 0.5
+
+Xcore gate src drain vdd vcasc ibias casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
+Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 vcasc voff vss lna_drive
+Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 vcasc voff vss lna_drive
+Xmatch drain rfout vss lna_match
+Xsupply vdd vss lna_supply
+.ends lna
+
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_drive.spice
+.include ../netlist/lna_match.spice
+.include ../netlist/lna_supply.spice
+.include ../netlist/ind_q10.spice
+
+.control
+save i(vvdd) v(xdut.src)
+let supply_volts = @vvdd[dc]
+let bias_amps = @iibias[dc]
+
+* Run the first slot of the supply bench
+* HG-FP from the operating point, 600 ns at a 100 ps step cap (6000 points)
+tran 100p 600n 0 100p
+if time[length(time) - 1] < 599.999n
+  echo supply_no_ls_drop: tran stopped early
+  quit 1
+end
+let vdd_amps = -i(vvdd)
+
+* Average the settled window of the supply bench
+* Preset out of range, since a failed meas keeps the value of the one before
+let settled_amps = 1e30
+meas tran settled_amps avg vdd_amps from=570n to=600n
+if settled_amps > 1
+  echo supply_no_ls_drop: no settled average
+  quit 1
+end
+let source_volts = 1e30
+meas tran source_volts avg v(xdut.src) from=570n to=600n
+if source_volts > 1
+  echo supply_no_ls_drop: no source average
+  quit 1
+end
+
+* Print HG-FP power, core current and the input devices' source voltage
+let core_current_ma = 1e3*settled_amps
+let power_hgfp_mw = 1e3*supply_volts*(settled_amps + bias_amps)
+let source_mv = 1e3*source_volts
+print core_current_ma power_hgfp_mw source_mv
+.endc
+
+.end
