@@ -5,7 +5,25 @@ CONFIG := signoff/lna.toml
 BENCHES := sp noise ripple supply top steps
 CORNER ?= tt
 
-.PHONY: all gmid test table ci cgate powerup-late clean
+# recorded runs, outside CI
+RUNS := runs/records.toml
+CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_1v62_passives_low,ff_hot_1v62_passives_high,ff_cold_passives_high,tt_passives_high,tt_passives_low
+SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
+TYPICAL_AND_FF_COLD := tt,ff_cold
+
+# Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
+# tables into doc/records.rst. The tables are written even when the run fails,
+# and the target then fails with signoff's status.
+define recorded_run
+	@start=$$(date +%s); \
+	signoff sim $(RUNS) $(2) --corner $(3) -j 2 --out build/runs/$(1); \
+	status=$$?; \
+	$(PYTHON) scripts/records.py $(1) --seconds $$(( $$(date +%s) - start )) --status $$status \
+		&& exit $$status
+endef
+
+.PHONY: all gmid test table ci cgate powerup-late crossings largest-input feedback settling \
+	power-no-ls-drop clean
 
 all: gmid test
 
@@ -31,7 +49,29 @@ cgate:
 
 # recorded run: IBIAS arriving 100 ns after VDD
 powerup-late:
-	signoff sim $(CONFIG) powerup_late --corner tt
+	$(call recorded_run,powerup_late,powerup_late,tt)
+
+# recorded run: each block's shortest benches at the crossings
+crossings:
+	$(call recorded_run,crossings,sp noise supply overdrive ripple top,$(CROSSINGS))
+
+# recorded run: largest input of every mode under the 1.98 V rule
+largest-input:
+	$(call recorded_run,largest_input,largest_input,$(TYPICAL_AND_FF_COLD))
+
+# recorded run: sp bench with 5 fF from drain to gate
+feedback:
+	$(PYTHON) scripts/inline_top.py benches/sp_feedback.sp --added CFB
+	$(call recorded_run,feedback,sp sp_feedback,$(TYPICAL_AND_FF_COLD))
+
+# recorded run: settling after power-up and after a mode change
+settling:
+	$(call recorded_run,settling,supply top,$(SIGNOFF_CORNERS))
+
+# recorded run: HG-FP power with LS's DC drop removed
+power-no-ls-drop:
+	$(PYTHON) scripts/inline_top.py benches/supply_no_ls_drop.sp --added LLS RLS LLSDC --removed XLS
+	$(call recorded_run,power_no_ls_drop,supply supply_no_ls_drop,tt)
 
 clean:
 	rm -rf build
