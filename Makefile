@@ -16,10 +16,11 @@ TYPICAL_AND_FF_COLD := tt,ff_cold
 # and the target then fails with signoff's status.
 define recorded_run
 	@start=$$(date +%s); \
+	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
 	signoff sim $(RUNS) $(2) --corner $(3) -j 2 --out build/runs/$(1); \
 	status=$$?; \
 	$(PYTHON) scripts/records.py $(1) --seconds $$(( $$(date +%s) - start )) --status $$status \
-		&& exit $$status
+		--commit "$$commit" && exit $$status
 endef
 
 .PHONY: all gmid test table ci cgate powerup-late crossings largest-input feedback settling \

@@ -64,6 +64,9 @@ foreach mode hgfp mgmp lglp lgmp lgfp
   set mode_at = none
   set mode_start_code = none
   set mode_start_at = none
+  foreach device m2 m41 m42 m61 m62
+    let start_{$device}_v = 0
+  end
 
   foreach entry 1111:hgfp 1100:mgmp 1101:mgmp 0011:mgmp 0111:mgmp 0000:lglp 0101:lglp 1000:lgmp 1001:lgmp 0010:lgmp 0110:lgmp 1010:lgfp
     strslice code $entry 0 4
@@ -197,6 +200,16 @@ foreach mode hgfp mgmp lglp lgmp lgfp
             set mode_start_code = "$code"
             set mode_start_at = $stress_at
           end
+
+          * Keep the cascodes' and steering pairs' own peaks at -20 dBm
+          foreach device m2 m41 m42 m61 m62
+            foreach pair gs gd ds
+              let peak = {$run}.peak_{$device}_{$pair}
+              if peak > start_{$device}_v
+                let start_{$device}_v = peak
+              end
+            end
+          end
         end
         if stress_v <= limit_v
           let passed_dbm = probe_dbm
@@ -270,10 +283,14 @@ foreach mode hgfp mgmp lglp lgmp lgfp
     end
   end
 
-  * Print the worst form's stress at -20 dBm
+  * Print the stress at -20 dBm, worst form and each cascode
   echo largest_input: $mode at -20 dBm reaches $&mode_start_v V at $mode_start_at in code $mode_start_code
   let overdrive_{$mode}_minus20dbm_v = mode_start_v
   print overdrive_{$mode}_minus20dbm_v
+  foreach device m2 m41 m42 m61 m62
+    let peak_{$mode}_{$device}_minus20dbm_v = start_{$device}_v
+    print peak_{$mode}_{$device}_minus20dbm_v
+  end
 end
 if $failed = 1
   quit 1

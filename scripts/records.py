@@ -73,6 +73,7 @@ def core_source(run):
 
 
 def commit_text():
+    """Short hash of HEAD, marked when tracked files other than the records differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -82,7 +83,11 @@ def commit_text():
 
 
 def number(value, digits=4):
-    return "no figure" if value is None else f"{value:.{digits}g}"
+    if value is None:
+        return "no figure"
+    if value == int(value) and abs(value) >= 10 ** digits:
+        return str(int(value))
+    return f"{value:.{digits}g}"
 
 
 def list_table(header, rows, widths=None):
@@ -194,6 +199,18 @@ def largest_input_table(run):
     lines = list_table(header, rows)
     if missing:
         lines += ["", "No figure for: " + ", ".join(missing) + "."]
+
+    # Peaks of the cascodes and steering pairs at -20 dBm
+    devices = ["m2", "m41", "m42", "m61", "m62"]
+    peaks = []
+    for mode in MODES:
+        for corner in corners:
+            figures = figures_of(run, "largest_input", corner)
+            peaks.append([LABELS[mode], corner]
+                         + [number(figures.get(f"peak_{mode}_{device}_minus20dbm_v"))
+                            for device in devices])
+    lines += ["", "Largest of \\|Vgs\\|, \\|Vgd\\| and \\|Vds\\| at -20 dBm, worst form of each mode (V):", ""]
+    lines += list_table(["Mode", "Corner"] + [device.upper() for device in devices], peaks)
     return lines
 
 
@@ -269,6 +286,8 @@ def main(argv=None):
     parser.add_argument("run", choices=sorted(TABLES))
     parser.add_argument("--seconds", type=int, required=True, help="wall time of the run")
     parser.add_argument("--status", type=int, required=True, help="exit status of signoff sim")
+    parser.add_argument("--commit", default=None, help="commit that the run was made on (default HEAD)")
+    parser.add_argument("--date", default=None, help="day of the run (default today)")
     options = parser.parse_args(argv)
 
     # Build the run's block
@@ -279,8 +298,8 @@ def main(argv=None):
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
     source = core_source(options.run)
     block = [begin_marker(options.run), "",
-             f"Run with ``{TARGETS[options.run]}`` on commit {commit_text()}, "
-             f"{datetime.date.today().isoformat()}, {options.seconds} s, {outcome}. "
+             f"Run with ``{TARGETS[options.run]}`` on commit {options.commit or commit_text()}, "
+             f"{options.date or datetime.date.today().isoformat()}, {options.seconds} s, {outcome}. "
              f"Core netlist: {source}. Every other block is its schematic.", ""]
     block += TABLES[options.run](options.run)
     block += ["", end_marker(options.run)]
