@@ -123,16 +123,26 @@ Run what CI runs (packages, gm/ID tables, tests, then `signoff run` on every con
 
 On this machine (8 cores) the whole of `.ci/run` took 121 s on a clean clone of commit dc9b04a, with an empty HOME.
 
-Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make powerup-late` (power-up with IBIAS 100 ns late).
+Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled).
+
+Recorded runs, outside CI, each writing its tables into doc/records.rst:
+
+- `make crossings`: the sp, noise, supply, overdrive, ripple and top benches at the seven crossings of the specification's ranges.
+- `make largest-input`: the largest input of every mode under the 1.98 V rule, at tt and ff_cold.
+- `make feedback`: the sp bench with 5 fF from drain to gate, at tt and ff_cold.
+- `make powerup-late`: power-up with IBIAS 100 ns late, at tt.
+- `make settling`: settling after power-up and after a mode change, at the four signoff corners.
+- `make power-no-ls-drop`: HG-FP power with LS's DC drop removed, at tt.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block: lna (top), lna_core, lna_bias, lna_drive, lna_match, lna_supply, ind_q10 |
-| benches/ | ngspice testbenches: sp, noise, ripple, supply, top, steps, cgate, powerup_late |
+| benches/ | ngspice testbenches: sp, noise, ripple, supply, top, steps, overdrive, cgate, powerup_late, and the recorded runs' largest_input, sp_feedback and supply_no_ls_drop |
 | lna/ | measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| scripts/ | gm/ID sweep and the results-table generator |
+| scripts/ | gm/ID sweep, the results-table and records generators, and the check of inline top netlists |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on each design failure |
+| runs/ | configuration of the recorded runs: the crossing corners and the benches without rows |
+| doc/ | design review table, notes on each design failure, and the records of the runs outside CI |
