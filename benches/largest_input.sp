@@ -205,7 +205,8 @@ foreach mode hgfp mgmp lglp lgmp lgfp
           foreach device m2 m41 m42 m61 m62
             foreach pair gs gd ds
               let peak = {$run}.peak_{$device}_{$pair}
-              if peak > start_{$device}_v
+              let kept = start_{$device}_v
+              if peak > kept
                 let start_{$device}_v = peak
               end
             end
