@@ -21,20 +21,29 @@ xdump_nb dump_mid st_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xdump_pa dump_b en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump_pb dump_b st_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cascode gate drivers
+* Active-high decodes for the off levels
+* small 1 um and 2 um pairs, each loads one 2 um NMOS gate
+xout_act_n out_act out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_act_p out_act out_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_act_n dump_act dump_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump_act_p dump_act dump_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode gate pull-ups
 * The 8 um PMOS has only vcasc as overdrive. It settles the 1.1 pF gate node
 * within 10 mV in 16 ns at ss_cold.
-* The 2 um NMOS discharges it at least as fast as the PMOS charges it.
 xout_p casc_out out_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdump_n casc_dump dump_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump_p casc_dump dump_b vcasc vcasc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Off levels of the output cascode gate
-* While the branch dumps, its drain node swings above VDD, so the output
-* cascode gate is held at voff, just under its source node, and not at 0 V.
-* A disabled branch pulls its source node to 0 V, so there the gate goes to vss.
-xoff_n casc_out casc_dump voff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdis_n casc_out comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Off levels of the cascode gates
+* In an enabled branch the drain node swings above VDD and the dump drain
+* sits at VDD, so the off cascode of the pair is held at voff, just under
+* the branch's source node, and not at 0 V. A disabled branch pulls its
+* source node to 0 V, so there both gates go to vss. The pull-downs are
+* gated by the decodes and never by the other output, to avoid a latch.
+xout_off casc_out dump_act voff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_dis casc_out comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_off casc_dump out_act voff vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_dis casc_dump comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascode gate RF ground
 * 1 pF is 65 ohm at 2.44 GHz, against about 460 ohm for a cascode gate.
@@ -44,7 +53,7 @@ xout_c casc_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdump_c casc_dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Compensation switch driver
-* comp = !EN: a disabled unit shows 21 fF less gate capacitance than an enabled one,
+* comp = !EN: a disabled unit shows 18 fF less gate capacitance than an enabled one,
 * so the switch closes while its branch is disabled
 xcomp_n comp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_p comp en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
