@@ -24,6 +24,7 @@ def measure_code(folder, code):
     return {
         "s21_db": sparam.s21_db_at(*band, CENTRE),
         "s11_db": sparam.worst_s11_db(*band, *BAND),
+        "s22_db": sparam.worst_s22_db(*band, *BAND),
         "mu": mu,
         "mu_ghz": mu_hz / 1e9,
         "mu_s22inv": s22_inverse,
@@ -36,10 +37,12 @@ def mode_figures(mode, results):
     forms = MODES[mode]
     _, s21 = sparam.lowest({code: results[code]["s21_db"] for code in forms})
     _, s11 = sparam.highest({code: results[code]["s11_db"] for code in forms})
+    _, s22 = sparam.highest({code: results[code]["s22_db"] for code in forms})
     mu_code, mu = sparam.lowest({code: results[code]["mu"] for code in forms})
     figures = {
         f"s21_{mode}_db": s21,
         f"s11_{mode}_db": s11,
+        f"s22_{mode}_db": s22,
         f"mu_{mode}": mu,
         f"mu_{mode}_ghz": results[mu_code]["mu_ghz"],
         f"mu_{mode}_s22inv": results[mu_code]["mu_s22inv"],
@@ -62,6 +65,7 @@ def unused_figures(code, result):
     return {
         f"s21_unused{code}_db": result["s21_db"],
         f"s11_unused{code}_db": result["s11_db"],
+        f"s22_unused{code}_db": result["s22_db"],
         f"mu_unused{code}": result["mu"],
     }
 

@@ -85,6 +85,12 @@ def worst_s11_db(frequency, s, low, high):
     return float(np.max(db(s[_band(frequency, low, high), 0, 0])))
 
 
+def worst_s22_db(frequency, s, low, high):
+    """Highest S22 in dB over the band, which the sweep must cover."""
+    check_data(frequency, s)
+    return float(np.max(db(s[_band(frequency, low, high), 1, 1])))
+
+
 def rollett_mu(s):
     """Rollett mu1 for an (N, 2, 2) array, the distance from the origin to the nearest unstable load."""
     s = np.asarray(s, dtype=complex)

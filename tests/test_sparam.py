@@ -21,6 +21,22 @@ def band(points=81):
     return np.linspace(2.40e9, 2.48e9, points)
 
 
+def write_touchstone(path, frequency, s):
+    """Write a two-port Touchstone file in real and imaginary parts, 50 ohm."""
+    lines = ["! written by the test", "# HZ S RI R 50"]
+    for point, matrix in zip(frequency, s):
+        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
+        lines.append(f"{point:.9e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_code(folder, code, s22_band, s11=0.2, s21=3.0):
+    """Wide and band sweeps of one code, with the given S22 in the band and 0.5 in the wide sweep."""
+    write_touchstone(folder / f"sp_{code}_wide.s2p",
+                     *sweep(np.geomspace(0.1e9, 10e9, 201), s11=s11, s21=s21, s22=0.5))
+    write_touchstone(folder / f"sp_{code}_band.s2p", *sweep(band(), s11=s11, s21=s21, s22=s22_band))
+
+
 # Known answers
 
 def test_matched_pad_reads_3db_and_mu_2():
@@ -37,6 +53,22 @@ def test_known_mismatch():
     assert sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(-9.5424, abs=1e-4)
     assert sparam.impedance_at(frequency, s, 2.44e9) == pytest.approx(100.0)
     assert sparam.input_impedance(-1 / 3) == pytest.approx(25.0)
+
+
+def test_known_output_mismatch():
+    print("25 ohm output on a 50 ohm port")
+    frequency, s = sweep(band(), s11=0.6, s21=2.0, s12=0.9, s22=-1 / 3)
+    assert sparam.worst_s22_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(-9.5424, abs=1e-4)
+
+
+def test_written_touchstone_s22(tmp_path):
+    print("worst S22 of a written Touchstone file")
+    s22 = 0.2 * np.exp(1j * np.linspace(0, 3, 81))
+    s22[57] = 0.45j
+    write_code(tmp_path, "1111", s22)
+    result = sp.measure_code(tmp_path, "1111")
+    assert result["s22_db"] == pytest.approx(20 * math.log10(0.45), abs=1e-6)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
 
 
 def test_mu_of_unilateral_two_port_is_inverse_s22():
@@ -79,6 +111,8 @@ def test_band_must_be_covered():
     with pytest.raises(ValueError):
         sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9)
     with pytest.raises(ValueError):
+        sparam.worst_s22_db(frequency, s, 2.40e9, 2.48e9)
+    with pytest.raises(ValueError):
         sparam.least_mu(frequency, s, 2.40e9, 2.50e9)
 
 
@@ -97,6 +131,21 @@ def test_worst_s11_ignores_points_outside_band():
     frequency = np.array([2.0e9, 2.40e9, 2.44e9, 2.48e9, 3.0e9])
     _, s = sweep(frequency, s11=np.array([0.9, 0.1, 0.2, 0.1, 0.9]))
     assert sparam.worst_s11_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(20 * math.log10(0.2))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_s22_in_either_half(reverse):
+    print(f"worst S22, reversed {reverse}")
+    s22 = np.linspace(0.1, 0.3, 81)
+    frequency, s = sweep(band(), s11=0.5, s21=2.0, s12=0.4, s22=s22[::-1] if reverse else s22)
+    assert sparam.worst_s22_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(20 * math.log10(0.3))
+
+
+def test_worst_s22_ignores_points_outside_band():
+    print("S22 outside the band")
+    frequency = np.array([2.0e9, 2.40e9, 2.44e9, 2.48e9, 3.0e9])
+    _, s = sweep(frequency, s11=0.1, s21=2.0, s22=np.array([0.9, 0.1, 0.2, 0.1, 0.9]))
+    assert sparam.worst_s22_db(frequency, s, 2.40e9, 2.48e9) == pytest.approx(20 * math.log10(0.2))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -120,8 +169,8 @@ def test_lowest_and_highest(values):
     assert sparam.highest(values) == ("a", -9.0)
 
 
-def fake_result(s21_db, s11_db, mu, mu_ghz, zin=50.0):
-    return {"s21_db": s21_db, "s11_db": s11_db, "mu": mu, "mu_ghz": mu_ghz,
+def fake_result(s21_db, s11_db, mu, mu_ghz, zin=50.0, s22_db=-15.0):
+    return {"s21_db": s21_db, "s11_db": s11_db, "s22_db": s22_db, "mu": mu, "mu_ghz": mu_ghz,
             "mu_s22inv": 1 / mu_ghz, "zin": zin}
 
 
@@ -130,14 +179,16 @@ def test_mode_figures_take_worst_form(swap):
     print(f"MG-MP forms, swapped {swap}")
     # Good forms step -1 dB as computed, the bad one 0.26 dB off its own
     matched = 0.75 * 120 / 10 ** (-1 / 20) - 50
-    good = fake_result(13.0, -12.0, 1.5, 0.5, zin=matched)
-    bad = fake_result(12.0, -9.0, 1.1, 7.0, zin=60.0)
+    # The worst S22 sits in the form that is otherwise good
+    good = fake_result(13.0, -12.0, 1.5, 0.5, zin=matched, s22_db=-8.5)
+    bad = fake_result(12.0, -9.0, 1.1, 7.0, zin=60.0, s22_db=-13.0)
     others = {code: fake_result(13.0, -12.0, 2.0, 1.0, zin=matched) for code in ("1101", "0111")}
     results = {"1111": fake_result(14.0, -11.0, 2.0, 1.0, zin=70.0), **others,
                "1100": bad if swap else good, "0011": good if swap else bad}
     figures = sp.mode_figures("mgmp", results)
     assert figures["s21_mgmp_db"] == 12.0
     assert figures["s11_mgmp_db"] == -9.0
+    assert figures["s22_mgmp_db"] == -8.5
     assert figures["mu_mgmp"] == 1.1
     assert figures["mu_mgmp_ghz"] == 7.0
     assert figures["mu_mgmp_s22inv"] == pytest.approx(1 / 7.0)
@@ -167,6 +218,10 @@ def test_nan_raises():
         sparam.least_mu(frequency, s, 2.40e9, 2.48e9)
     with pytest.raises(ValueError):
         sparam.lowest({"a": 1.0, "b": float("nan")})
+    s[10, 1, 0] = 2.0
+    s[20, 1, 1] = np.nan
+    with pytest.raises(ValueError):
+        sparam.worst_s22_db(frequency, s, 2.40e9, 2.48e9)
 
 
 # Touchstone files
@@ -186,6 +241,7 @@ def test_ngspice_unilateral_amplifier(run_ngspice):
     result = sp.measure_code(folder, "1111")
     assert result["s21_db"] == pytest.approx(13.9794, abs=1e-3)
     assert result["s11_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert result["s22_db"] == pytest.approx(-9.5424, abs=1e-3)
     assert result["mu"] == pytest.approx(3.0, rel=1e-4)
     assert result["zin"] == pytest.approx(150.0, rel=1e-4)
 
@@ -208,3 +264,33 @@ def test_main_fails_on_missing_sweeps(tmp_path, capsys):
     print("post script on an empty folder")
     assert sp.main(["sp", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+def every_code():
+    return [code for forms in sp.MODES.values() for code in forms] + sp.UNUSED
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_main_prints_worst_s22_of_each_mode(tmp_path, capsys):
+    print("post script on written sweeps")
+    for code in every_code():
+        write_code(tmp_path, code, 0.4 if code == "0011" else 0.1)
+    assert sp.main(["sp", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["s22_mgmp_db"]) == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert float(figures["s22_hgfp_db"]) == pytest.approx(-20.0, abs=1e-4)
+    assert float(figures["s22_unused1110_db"]) == pytest.approx(-20.0, abs=1e-4)
+
+
+def test_main_fails_on_garbled_band_sweep(tmp_path, capsys):
+    print("post script with one garbled band sweep")
+    for code in every_code():
+        write_code(tmp_path, code, 0.1)
+    (tmp_path / "sp_0011_band.s2p").write_text("# HZ S RI R 50\n2.40e9 0.1 0.0 garbled\n")
+    assert sp.main(["sp", str(tmp_path)]) == 1
+    figures = printed(capsys.readouterr().out)
+    assert "s22_mgmp_db" not in figures
+    assert "s22_lgfp_db" in figures
