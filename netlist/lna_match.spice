@@ -1,20 +1,28 @@
 * LNA output match
 .subckt lna_match drain rfout vss
 
-* capacitive divider, drain side near 600 ohm
-XC1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCP rfout cpb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* drain damping
+* RD, 1.36 kohm, takes the drain from about 570 to 400 ohm. The tank's loaded Q
+* falls with it, so the +-12 % MIM corners move S22 less, and the LG-FP drain
+* swing at -20 dBm falls too. CS, 2 pF (33 ohm at 2.44 GHz), only blocks the DC.
+XRD drain snub vss sky130_fd_pr__res_high_po_1p41 l=4.7
+XCS snub vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* 2 ohm of metal1 under CP
-* Near 10 GHz CP shorts RFOUT and 1/|S22| caps mu at 1.005. This series loss lifts
-* that cap to 1.07 for 0.2 dB of gain.
-RCP cpb vss sky130_fd_pr__res_generic_m1 w=1 l=16
+* capacitive divider
+* C1, 0.51 pF, centres the output at 2.44 GHz with LD, midway between the cap corners
+* CP, 0.21 pF, brings the damped drain down to about 65 ohm at RFOUT
+XC1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCP rfout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* shunt for low-frequency stability, about 500 ohm
-XRSH rfout vss vss sky130_fd_pr__res_high_po_1p41 l=2
+* resistive shunt at RFOUT
+* RSH, 237 ohm, carries a fifth of the port's conductance and does not move
+* with the MIM corners. At 0.1 GHz, where C1 blocks, it alone terminates RFOUT
+* and holds 1/|S22| near 1.5.
+XRSH rfout vss vss sky130_fd_pr__res_high_po_5p73 l=2.9
 
-* parasitic estimates, bottom plates near 1 % of each MIM
+* parasitic estimates
+* C1's bottom plate, 1 % of it, sits on RFOUT; those of CP and CS are on vss
 CBC1 rfout vss 5f
-CBCP cpb vss 16f
+CWS snub vss 5f
 CWD drain vss 10f
 .ends lna_match

@@ -17,9 +17,10 @@ The circuit is at transistor level (schematic with estimated wire loads). The co
            compensation capacitor and switch per branch,
            cascode M2, steering pairs M41/M42 and M61/M62
                | src                               | drain
-             [LS 1.1n]                             +--[LD 6n]-- VDD
+             [LS 1.1n]                             +--[LD 6.3n]-- VDD
                |                                   |
-              VSS            lna_match: C1 0.52p series, CP 1.6p and RSH to VSS -- RFOUT
+              VSS            lna_match: RD 1.36k and 2p to VSS at the drain,
+                             C1 0.51p series, CP 0.21p and RSH 237 to VSS -- RFOUT
  EN1 ST1 -> lna_drive -> casc_out1, casc_dump1, comp1    (drivers supplied from vcasc)
  EN2 ST2 -> lna_drive -> casc_out2, casc_dump2, comp2
  VDD -> lna_supply: 22 pF of MIM plus a 22 pF, 12 ohm snubber
