@@ -64,9 +64,11 @@ corners, the layout or the model, and stands on the pending list until then.
        sweep ends, so a pass there has no margin and a few fF of drain-gate
        coupling can fail it.
      - serious
-     - RSH poly shunt at RFOUT, and 2 ohm of metal1 in series with CP,
-       which lifts 1/|S22| at 10 GHz from 1.005 to 1.07 for 0.2 dB of gain
-       (sp bench at tt on the schematic, before and after).
+     - RSH poly shunt at RFOUT. Since the output match was widened (see
+       the note on the output match), RSH is 237 ohm and CP only 0.21 pF,
+       so 1/\|S22\| is at least 1.44 at 0.1 GHz and 1.18 at 10 GHz at every
+       corner (sp bench on the schematic), and the metal resistor that sat
+       under CP is gone.
        The sp bench prints each mode's least mu with its frequency and
        1/|S22| there, and runs the unused codes.
      - sp bench on the schematic; the extracted core and the recorded run
