@@ -6,8 +6,8 @@ XLG rfin lg ind_q10 l=5.9n
 XLS src vss ind_q10 l=1.1n
 
 * drain tank
-* 6.3 nH with C1 of the output divider centres the output match at 2.44 GHz
-XLD vdd drain ind_q10 l=6.3n
+* 6 nH with C1 of the output divider centres the output match at 2.44 GHz on the extracted core
+XLD vdd drain ind_q10 l=6n
 
 Xbias lg gline ibias vcasc voff vdd vss lna_bias
 
