@@ -54,7 +54,7 @@ which a DC block replaced the match.
      - 237 ohm (res_high_po_5p73, l = 2.9)
      - carries a fifth of the port's conductance, which the cap corners do not move
    * - LD
-     - 6.3 nH (was 6 nH)
+     - 6 nH on the extracted core (6.3 nH on the schematic)
      - recentres the tank with the new C1
 
 The metal resistor under CP is gone. CP now has 77 ohm of reactance at
@@ -153,3 +153,11 @@ sp deck with 30 fF added from the drain to vss gives a worst S22 of -12.0 dB
 and an HG-FP S21 of 11.9 dB, both at ss_hot, and with 50 fF it gives
 -11.0 dB and 11.7 dB. The rows s22_hgfp to s22_lgfp hold the worst S22 of
 each mode to -8 dB at every corner.
+
+On the extracted core the drain net carries 84.5 fF of wiring against the
+20 fF of the schematic's estimate, which moved the output resonance down.
+With LD at 6.3 nH the worst S22 was -10.8 dB at ss_hot, and LD went back to
+6 nH. ``signoff sim signoff/lna.toml sp`` on the extracted core at commit
+995847a then gives a worst S22 of -22.8 dB (HG-FP) to -17.8 dB (LG-LP) at
+tt, -12.7 dB at ss_hot, -13.4 dB at ss_cold and -12.0 dB at ff_cold, each
+in LG-LP, with HG-FP S21 of 12.5, 11.9, 12.7 and 12.7 dB.
