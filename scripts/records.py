@@ -30,6 +30,7 @@ TARGETS = {
     "largest_input": "make largest-input",
     "feedback": "make feedback",
     "powerup_late": "make powerup-late",
+    "powerup_pmirror": "make powerup-pmirror",
     "settling": "make settling",
     "power_no_ls_drop": "make power-no-ls-drop",
 }
@@ -235,8 +236,8 @@ def feedback_table(run):
 # Power-up with IBIAS late
 def powerup_late_table(run):
     figures = figures_of(run, "powerup_late", "tt")
-    names = [("vcasc_v", "V(IBIAS) settled, end of the run", "V"),
-             ("vcasc_settle_err_pct", "V(IBIAS) 300 ns after the IBIAS ramp starts, off its settled value", "%"),
+    names = [("vcasc_v", "vcasc settled, end of the run", "V"),
+             ("vcasc_settle_err_pct", "vcasc 300 ns after the IBIAS ramp starts, off its settled value", "%"),
              ("gate_v", "gate settled, end of the run", "V"),
              ("gate_settle_err_pct", "gate 300 ns after the IBIAS ramp starts, off its settled value", "%"),
              ("gain_hgfp_db", "HG-FP transient gain, window at 725 to 750 ns", "dB"),
@@ -245,12 +246,26 @@ def powerup_late_table(run):
     return list_table(["Figure", "Meaning", "tt", "Unit"], rows)
 
 
+# Power-up with IBIAS from a pfet_01v8 mirror
+def powerup_pmirror_table(run):
+    figures = figures_of(run, "powerup_pmirror", "ss_cold")
+    names = [("core_current_ideal_ma", "HG-FP VDD current, IBIAS from the ideal source", "mA"),
+             ("core_current_mirror_ma", "HG-FP VDD current, IBIAS from the pfet_01v8 mirror", "mA"),
+             ("mirror_error_pct", "second against first", "%"),
+             ("ibias_copy_ua", "current that the mirror delivers into the pin", "uA"),
+             ("pin_ideal_v", "IBIAS pin, ideal source", "V"),
+             ("pin_mirror_v", "IBIAS pin, mirror", "V"),
+             ("mirror_vds_v", "room left across the mirror's output device", "V")]
+    rows = [[name, text, number(figures.get(name)), unit] for name, text, unit in names]
+    return list_table(["Figure", "Meaning", "ss_cold", "Unit"], rows)
+
+
 # Settling
 def settling_table(run):
     names = [("supply", "settling_error_pct", "supply current 150 ns after a mode change, worst code"),
-             ("top", "vcasc_settle_err_pct", "V(IBIAS) 300 ns after power-up"),
+             ("top", "vcasc_settle_err_pct", "vcasc 300 ns after power-up"),
              ("top", "gate_settle_err_pct", "gate 300 ns after power-up"),
-             ("top", "vcasc_v", "V(IBIAS) settled (V)"),
+             ("top", "vcasc_v", "vcasc settled (V)"),
              ("top", "gate_v", "gate settled (V)")]
     rows = []
     for bench, name, text in names:
@@ -276,6 +291,7 @@ TABLES = {
     "largest_input": largest_input_table,
     "feedback": feedback_table,
     "powerup_late": powerup_late_table,
+    "powerup_pmirror": powerup_pmirror_table,
     "settling": settling_table,
     "power_no_ls_drop": power_no_ls_drop_table,
 }
