@@ -10,6 +10,7 @@ RUNS := runs/records.toml
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_1v62_passives_low,ff_hot_1v62_passives_high,ff_cold_passives_high,tt_passives_high,tt_passives_low
 SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 TYPICAL_AND_FF_COLD := tt,ff_cold
+JOBS ?= 2
 
 # Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
 # tables into doc/records.rst. The tables are written even when the run fails,
@@ -17,7 +18,7 @@ TYPICAL_AND_FF_COLD := tt,ff_cold
 define recorded_run
 	@start=$$(date +%s); \
 	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
-	signoff sim $(RUNS) $(2) --corner $(3) -j 2 --out build/runs/$(1); \
+	signoff sim $(RUNS) $(2) --corner $(3) -j $(JOBS) --out build/runs/$(1); \
 	status=$$?; \
 	$(PYTHON) scripts/records.py $(1) --seconds $$(( $$(date +%s) - start )) --status $$status \
 		--commit "$$commit" && exit $$status
