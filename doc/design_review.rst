@@ -5,7 +5,11 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was worked as a concrete case.
 The table keeps the failing case, its severity, the fix and the test or run
 that covers it. A case marked "later" is covered by work that comes with the
-corners, the layout or the model, and stands on the pending list until then.
+model, and stands on the pending list until then.
+
+The landed first cut was reviewed in turn, by reading its netlists and
+operating points at the four corners and by short runs on the schematic.
+Its cases are B1 to B6 at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -71,15 +75,15 @@ corners, the layout or the model, and stands on the pending list until then.
        under CP is gone.
        The sp bench prints each mode's least mu with its frequency and
        1/|S22| there, and runs the unused codes.
-     - sp bench on the extracted core; the recorded run with 5 fF from
-       drain to gate (later).
+     - sp bench on the extracted core; ``make feedback``, the sp bench with
+       5 fF from drain to gate (doc/records.rst).
    * - R7
      - At -20 dBm in LG-FP the drain swings above VDD while an off output
        cascode holds its gate at 0 V, so Vgd can pass the 1.95 V model range.
      - serious
-     - Budget of 1.95 V on every terminal pair at ff_cold. If the run
-       exceeds it, the LG-mode swing or the off level of casc_out changes.
-     - recorded -20 dBm transient in every LG mode at ff_cold (later).
+     - Budget of 1.98 V, the highest supply, on every terminal pair. The
+       first cut exceeded it, and the off levels changed (B2).
+     - covered by B2.
    * - R8
      - The gain steps do not follow the current shares, because the input
        loop resistance falls as units switch off. A share-based model is off
@@ -146,11 +150,14 @@ corners, the layout or the model, and stands on the pending list until then.
        (ff_cold) from drain to gate. In modes with a disabled branch, its
        off cascodes see 2.5 to 2.7 V from drain to source at -20 dBm.
      - serious
-     - A dumping branch holds its output cascode gate at voff, 0.9 of the
-       cascode source level, instead of 0 V. The other modes' largest
-       inputs under the same 1.98 V rule are recorded.
+     - In an enabled branch the off cascode of the pair (the output cascode
+       while it dumps, the dump cascode while it drives the output) is held
+       at voff, 0.9 of the cascode source level, instead of 0 V. A disabled
+       branch's input device still pulls its source node to 0 V, so its off
+       output cascode holds VDD plus the drain swing. Those modes' largest
+       inputs are recorded, not mended.
      - project row overdrive_lgfp (overdrive bench, at most 1.98 V at every
-       corner); ``make largest-input`` for every mode.
+       corner); ``make largest-input`` for every mode (doc/records.rst).
    * - B3
      - Each mode change that raises a cascode gate takes about 1 pF times
        vcasc from the bias, so the supply current is still 1.4 to 2.7 %
@@ -173,6 +180,18 @@ corners, the layout or the model, and stands on the pending list until then.
      - Covered by the bias of B1. vcasc is now 1.35 to 1.37 V, under
        VDD - 0.2 V at 1.62 V.
      - covered by B1 and B2.
+   * - B6
+     - RFOUT is a 50 ohm port, but no row held S22. The first cut's worst
+       S22 from 2.40 to 2.48 GHz was -7.85 dB at tt and -3.86 dB at ff_cold:
+       the divider was off centre, lightly loaded and too narrow for the
+       +-12 % MIM corners.
+     - serious
+     - A damping resistor (1.36 kohm behind 2 pF) at the drain, C1 and CP
+       resized, RSH at 237 ohm, and LD at 6 nH to centre the tank on the
+       extracted core. HG-FP S21 falls by about 1.3 dB.
+     - project rows s22_hgfp to s22_lgfp (sp bench, at most -8 dB in every
+       mode at every corner); ``make crossings``.
+
 
 Gain-step windows
 -----------------

@@ -37,3 +37,18 @@ The new vcasc also sets the cascode sources lower than the first cut did
 (0.55 V against 0.76 V), which raises the drain-source voltage of M2 and of
 the dumping branches' cascodes. It stays at 1.78 V for M2 and 1.80 V for
 M41 at ff_cold.
+
+The same holds in the other direction. In HG-FP the dump cascodes were off
+with their gates at 0 V under VDD, 1.98 V from drain to gate at ff_cold
+before any input (``make largest-input`` at commit 4960bca). Since commit
+02ca909 every enabled branch holds the off cascode of its pair at voff,
+through NMOS pull-downs gated by the active-high decodes rather than by the
+other cascode gate, so that the two gate nodes cannot latch each other. A
+disabled branch's input device still pulls its source node to 0 V, and its
+off output cascode then holds VDD plus the drain swing from drain to
+source. The largest input of those modes is recorded in doc/records.rst.
+
+The widened output match (see the note on the output match) lowered the
+drain swing. On the extracted core the overdrive bench reads 1.77 V at
+ff_cold (``signoff sim signoff/lna.toml overdrive --corner ff_cold`` at
+commit 995847a).

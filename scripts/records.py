@@ -13,13 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from lna.modes import LABELS, MODES, UNUSED  # noqa: E402
-from results_table import holds, limit_text, load_rows, worst  # noqa: E402
+from results_table import holds, limit_text, load_rows, netlist_source, printed_figures, worst  # noqa: E402
 
 RECORDS = ROOT / "doc" / "records.rst"
 CONFIG = ROOT / "runs" / "records.toml"
 SIGNOFF_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-# A printed figure, with the window that meas appends
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s+from=.*)?$")
 CROSSINGS = ["ss_cold_passives_low", "ss_hot_passives_low", "ff_hot_1v62_passives_low",
              "ff_hot_1v62_passives_high", "ff_cold_passives_high", "tt_passives_high",
              "tt_passives_low"]
@@ -50,14 +48,7 @@ def spec_folder(run):
 
 def figures_of(run, bench, corner):
     """Figures that a bench and its post script printed at one corner."""
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = spec_folder(run) / bench / corner / log
-        if path.exists():
-            for line in path.read_text().splitlines():
-                if match := FIGURE.match(line.strip()):
-                    figures[match[1]] = float(match[2])
-    return figures
+    return printed_figures(spec_folder(run), bench, corner)
 
 
 def log_lines(run, bench, corner):
@@ -102,17 +93,22 @@ def list_table(header, rows, widths=None):
     return lines
 
 
+def figure_table(figures, names, corner):
+    """One corner's figures, each with its meaning and unit."""
+    rows = [[name, text, number(figures.get(name)), unit] for name, text, unit in names]
+    return list_table(["Figure", "Meaning", corner, "Unit"], rows)
+
+
 # Crossings
 def crossings_table(run):
     values = defaultdict(lambda: defaultdict(list))
-    sources = defaultdict(set)
+    source = netlist_source(CONFIG)
     values_csv = spec_folder(run) / "values.csv"
     if values_csv.exists():
         with open(values_csv, newline="") as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].replace(",", " ").split()[0]
                 values[record["row"]][corner].append(float(record["value"]))
-                sources[record["row"]].add(record["netlist"])
 
     header = ["Row", "Limit"] + [corner.replace("_", " ") for corner in CROSSINGS] + ["From"]
     rows = []
@@ -139,7 +135,7 @@ def crossings_table(run):
         label = f"{name} (stretch)" if row.get("stretch") else name
         unit = f" {row['unit']}" if row.get("unit") else ""
         rows.append([label, limit_text(row) + unit] + cells
-                    + [", ".join(sorted(sources[name])) or "none"])
+                    + [source if values[name] else "none"])
 
     lines = list_table(header, rows)
     lines.append("")
@@ -242,8 +238,7 @@ def powerup_late_table(run):
              ("gate_settle_err_pct", "gate 300 ns after the IBIAS ramp starts, off its settled value", "%"),
              ("gain_hgfp_db", "HG-FP transient gain, window at 725 to 750 ns", "dB"),
              ("time_points", "time points", "")]
-    rows = [[name, text, number(figures.get(name)), unit] for name, text, unit in names]
-    return list_table(["Figure", "Meaning", "tt", "Unit"], rows)
+    return figure_table(figures, names, "tt")
 
 
 # Power-up with IBIAS from a pfet_01v8 mirror
@@ -256,8 +251,7 @@ def powerup_pmirror_table(run):
              ("pin_ideal_v", "IBIAS pin, ideal source", "V"),
              ("pin_mirror_v", "IBIAS pin, mirror", "V"),
              ("mirror_vds_v", "room left across the mirror's output device", "V")]
-    rows = [[name, text, number(figures.get(name)), unit] for name, text, unit in names]
-    return list_table(["Figure", "Meaning", "ss_cold", "Unit"], rows)
+    return figure_table(figures, names, "ss_cold")
 
 
 # Settling

@@ -2,26 +2,29 @@
 
 sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Four static pins enable each branch and steer its current either to the output or to VDD, which gives five modes of gain and power from one matched input.
 
-The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction in place of its schematic. The other blocks are schematics, and the Python model is not built yet.
+The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction (capacitance only) in place of its schematic. The other blocks are schematics with estimated wire loads, and the Python model is not built yet.
+
+The bias is a low-voltage cascode mirror. IBIAS enters at the gate of the replica MB, under its cascode MBC, and lna_bias makes vcasc from a copy of IBIAS, one cascode gate-source voltage above the drop of a poly resistor, so the cascode sources sit near 0.55 V. The off cascode of every enabled branch is held at voff, a tap just under that level, so that no core device sees more than 1.98 V at -20 dBm in LG-FP.
 
 ## Block diagram
 
 ```
- RFIN --[LG 5.9n]--[CIN 3p]--+-- gate ---------------------------------+
-                             |                                         |
-           RB 5k <-- CF 2p <-- RF 2k <-- mirror (MB, diode)            |
-                                                                       |
- IBIAS = vcasc (MBC diode on MB) --> M2 gate, driver supply, CVC 3.9p  |
-                                                                       |
+ RFIN --[LG 5.9n]--[CIN 3p]--+-- R2 --- gate -----------------------------+
+                             |                                            |
+           RB 5k <-- CF 2p <-- RF 2k <-- mirror = IBIAS pin (MB gate)     |
+                                                                          |
+ lna_bias: MQ copies IBIAS, MP1/MP2 return it into MC over RX
+           --> vcasc (M2 gate, driver supply, CVC 3.9p), voff (tap of RX)
+                                                                          |
  lna_core: M1 (2 units), M3, M5 (1 unit each) on gate, CX gate-src,
            compensation capacitor and switch per branch,
-           cascode M2, steering pairs M41/M42 and M61/M62
+           cascode M2, steering pairs M41/M42 and M61/M62, MB under MBC
                | src                               | drain
-             [LS 1.1n]                             +--[LD 6.3n]-- VDD
+             [LS 1.1n]                             +--[LD 6n]-- VDD
                |                                   |
               VSS            lna_match: RD 1.36k and 2p to VSS at the drain,
                              C1 0.51p series, CP 0.21p and RSH 237 to VSS -- RFOUT
- EN1 ST1 -> lna_drive -> casc_out1, casc_dump1, comp1    (drivers supplied from vcasc)
+ EN1 ST1 -> lna_drive -> casc_out1, casc_dump1, comp1    (supplied from vcasc, off levels at voff)
  EN2 ST2 -> lna_drive -> casc_out2, casc_dump2, comp2
  VDD -> lna_supply: 22 pF of MIM plus a 22 pF, 12 ohm snubber
 ```
@@ -45,7 +48,7 @@ Power follows the units that are on and gain follows the units at the output. A 
 | RFIN | in | 50 ohm RF input, 2.40 to 2.48 GHz, DC blocked inside |
 | RFOUT | out | 50 ohm RF output, DC blocked inside |
 | EN1, ST1, EN2, ST2 | in | static mode pins at VDD levels |
-| IBIAS | in | bias current, 100 uA sunk into the replica; the pin sits at vcasc (about 1.6 V) |
+| IBIAS | in | bias current, 100 uA into the gate of the replica MB; the pin sits one gate-source voltage up, 0.75 to 0.84 V, so a pfet_01v8 mirror on VDD can feed it |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Layout
