@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := sp noise ripple supply top steps
+BENCHES := sp noise ripple supply top steps overdrive
 CORNER ?= tt
 
 # recorded runs, outside CI

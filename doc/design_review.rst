@@ -177,7 +177,7 @@ Its cases are B1 to B6 at the end of the table.
      - The plan budgeted vcasc at 1.1 to 1.3 V, and the stack of two
        diodes gave 1.58 to 1.74 V.
      - minor
-     - Covered by the bias of B1. vcasc is now 1.35 to 1.37 V, under
+     - Covered by the bias of B1. vcasc is now 1.33 to 1.40 V, under
        VDD - 0.2 V at 1.62 V.
      - covered by B1 and B2.
    * - B6
@@ -217,8 +217,12 @@ from the units at full power than at half. The disabled units also move
 part of the gate charge to their floating drain nodes, which do not sit
 at the source.
 
-The steps themselves move by up to 1.3 dB across the corners (CI's
-``signoff run signoff/lna.toml`` on commit dc9b04a):
+The windows were set from the first cut's steps on the schematic (CI's
+``signoff run signoff/lna.toml`` on commit dc9b04a). The widened output match
+(B6) lowers the drain load, so the output conductance of the cascodes costs
+HG-FP less gain than before, and every step grew by 0.3 to 0.6 dB. The windows
+were kept as they were. The table gives the first cut's steps and those of
+the extracted core with the new match (CI's run on commit 9740f08):
 
 .. list-table::
    :header-rows: 1
@@ -229,32 +233,61 @@ The steps themselves move by up to 1.3 dB across the corners (CI's
      - ss_cold
      - ff_cold
      - Window
-   * - MG-MP
+   * - MG-MP, first cut
      - -0.86
      - -0.85
      - -0.69
      - -1.08
      - -1.4 to -0.4
-   * - LG-LP
+   * - MG-MP, extracted
+     - -1.15
+     - -1.30
+     - -1.25
+     - -1.03
+     - -1.4 to -0.4
+   * - LG-LP, first cut
      - -2.66
      - -2.55
      - -2.20
      - -3.15
      - -3.5 to -1.9
-   * - LG-MP
+   * - LG-LP, extracted
+     - -3.16
+     - -3.46
+     - -3.33
+     - -2.91
+     - -3.5 to -1.9
+   * - LG-MP, first cut
      - -3.86
      - -3.60
      - -3.40
      - -4.53
      - -4.9 to -3.0
-   * - LG-FP
+   * - LG-MP, extracted
+     - -4.40
+     - -4.55
+     - -4.54
+     - -4.31
+     - -4.9 to -3.0
+   * - LG-FP, first cut
      - -4.88
      - -4.51
      - -4.40
      - -5.69
      - -6.1 to -4.0
+   * - LG-FP, extracted
+     - -5.47
+     - -5.52
+     - -5.55
+     - -5.48
+     - -6.1 to -4.0
 
-Each window spans the four corners' steps and 0.3 dB more on each side.
+Note that LG-LP now sits 0.04 dB inside its window at ss_hot, and 0.15 dB
+inside at the closest crossing (doc/records.rst). The steps now lie near the
+plan's expectations (-1.4, -3.6, -4.9 and -6.0 dB).
+
+Each window spanned the first cut's four corners' steps and 0.3 dB more on
+each side.
 A decoder that ignores ST puts LG-FP at 0 dB and LG-MP at the MG-MP step,
 and a dump term without EN puts LG-LP near the LG-FP step, so every such
 slip lands 1.5 dB or more outside its window.
@@ -262,22 +295,23 @@ slip lands 1.5 dB or more outside its window.
 Findings of the first cut
 -------------------------
 
-The first cut showed three places where the plan's estimates did not hold.
+The first cut showed four places where the plan's estimates did not hold.
 Each is written up in a design note of this folder.
 
-* vcasc sits near 1.6 V at tt, not 1.1 to 1.3 V. The threshold of
-  nfet_01v8 at 0.15 um is near 0.7 V, so the stack of MB and MBC needs two
-  gate-source voltages of about 0.76 and 0.84 V.
+* vcasc sat near 1.6 V at tt, not 1.1 to 1.3 V, because the threshold of
+  nfet_01v8 at 0.15 um is near 0.7 V and the stack of MB and MBC needs two
+  gate-source voltages. The bias of B1 puts it at 1.33 to 1.40 V
+  (top bench in CI on commit 9740f08).
 * A disabled branch shows less gate capacitance than an enabled one, not
   more. The compensation switch is therefore closed while its branch is
-  disabled (comp = !EN).
-* The gate line settles within 1 % in 300 ns at tt and ff_cold, but reads
-  2.8 % off at ss_hot and 2.7 % at ss_cold (top bench, ``signoff sim`` on
-  the schematic at each corner), because IBIAS alone
-  charges CIN and CF. The main-gain rows are met at every corner.
+  disabled (comp = !EN). On the extracted core the difference is 18 fF,
+  and each compensation capacitor is a 3.6 um square.
+* The gate line read 2.8 % off 300 ns after power-up at the ss corners,
+  because IBIAS alone charged CIN, CF and vcasc. Since vcasc has a source
+  of its own, the gate line settles within 0.11 % at every corner
+  (``make settling``, doc/records.rst).
 * The supply current settles within 1 % in 150 ns of a mode change at
-  ff_cold only (settling_error_pct of the supply bench in the CI run of
-  commit dc9b04a, schematic: 1.4 % at tt, 2.7 %
-  at ss_hot). Each rising cascode gate takes its MIM's charge from vcasc.
-  The supply bench therefore gives each code 600 ns and averages its last
-  30 ns.
+  ff_cold only (1.13 % at tt, 1.66 % at ss_hot and 1.88 % at ss_cold,
+  ``make settling``). Each rising cascode gate takes its MIM's charge from
+  vcasc. The supply bench therefore gives each code 600 ns and averages its
+  last 30 ns.

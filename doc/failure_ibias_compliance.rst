@@ -28,8 +28,8 @@ pfet_01v8 mirror (MP1, MP2) returns it into MC, diode-connected at M2's
 density over the poly resistor RX. The cascode sources then sit at the
 drop of RX, near 0.55 V, and MBC, also at M2's density under the same
 vcasc, keeps MB's drain within 65 to 80 mV of the input devices' drains.
-vcasc comes to 1.35 V at tt and 1.37 V at ss_hot, which leaves MP2 0.25 V
-of headroom at 1.62 V.
+vcasc comes to 1.37 V at tt and 1.40 V at ss_hot (top bench in CI on commit
+9740f08, extracted core), which leaves MP2 0.22 V of headroom at 1.62 V.
 
 The project row ibias_headroom holds VDD at the pin minus V(IBIAS) to at
 least 0.4 V at every corner. The supply bench on the schematic (``signoff
