@@ -1,0 +1,127 @@
+# Model bench: block simulations, the model, and the transistors beside it
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from lna import blocks, model
+from lna.modes import LABELS, MODES
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "model.sp"
+TOP = ROOT / "netlist" / "lna.spice"
+INDUCTOR = ROOT / "netlist" / "ind_q10.spice"
+
+
+def write_deck(folder, header, netlist, ls_loss):
+    """Deck of benches/model.sp with the corner's header, the cells and LS's loss."""
+    title, body = DECK.read_text().split("\n", 1)
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        f".include {INDUCTOR}",
+        f".param ls_loss={ls_loss!r}",
+        body,
+    ]
+    path = Path(folder) / "model_run.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run_ngspice(deck):
+    """Run one deck in its own folder; raise on any failure."""
+    folder = deck.parent
+    log = folder / "model_run.log"
+    print(f"running ngspice on {deck.name}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    text = log.read_text() if log.exists() else ""
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}; see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered:
+            raise RuntimeError(f"ngspice: {line.strip()} (see {log})")
+    return log
+
+
+def measure_mode(folder, code, kelvin, ls_loss):
+    """Mode of the model from the core's DC sweep, AC and .noise in one form."""
+    vgs, vs, total, drain, bias = blocks.sweep(folder, code)
+    taylor = blocks.fit_surface(vgs, vs, total, bias)
+    g1 = taylor[(1, 0)]
+    output_g1 = blocks.fit_surface(vgs, vs, drain, bias)[(1, 0)]
+    if not (g1 > 0 and 0 < output_g1 <= 1.01 * g1):
+        raise ValueError(f"code {code}: g1 {g1:.4g} S with {output_g1:.4g} S at the output")
+    admittances = blocks.core_admittances(folder, code)
+    source_node = admittances[blocks.CARRIER][1, 1] + 1 / ls_loss
+    density = blocks.drain_noise_density(folder, code, source_node)
+    return model.Mode(
+        g1=g1, g2=taylor[(2, 0)], g3=taylor[(3, 0)],
+        source_terms={power: value for power, value in taylor.items()
+                      if power[1] > 0 and sum(power) > 1},
+        output_fraction=output_g1 / g1,
+        gamma=density / (4 * model.BOLTZMANN * kelvin * g1),
+        core={frequency: blocks.core_elements(y) for frequency, y in admittances.items()},
+    )
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    # Inductors and R2 as the top netlist has them
+    found = blocks.inductors(TOP, INDUCTOR)
+    lg, ls, ld = (model.Inductor(*found[name]) for name in ("XLG", "XLS", "XLD"))
+    r2 = blocks.resistor(TOP, "R2")
+
+    # Block simulations
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ls.ohms)
+    run_ngspice(deck)
+    print(f"core current {blocks.bias_point(folder)['i(vsa)'] * 1e3:.4f} mA in HG-FP bias",
+          file=sys.stderr)
+    lna = model.Lna(lg=lg, ls=ls, ld=ld, r2=r2, passives=blocks.passive_blocks(folder),
+                    kelvin=kelvin)
+
+    # Model of each mode
+    figures = {}
+    for mode, forms in MODES.items():
+        print(f"model of {LABELS[mode]} from code {forms[0]}", file=sys.stderr)
+        parameters = measure_mode(folder, forms[0], kelvin, ls.ohms)
+        figures[f"model_s21_{mode}_db"] = model.db(model.s21(lna, parameters))
+        figures[f"model_s11_{mode}_db"] = model.db(model.s11(lna, parameters))
+        figures[f"model_nf_{mode}_db"] = model.noise_figure_db(lna, parameters)
+        figures[f"model_iip3_{mode}_dbm"] = model.iip3_dbm(lna, parameters)
+        figures[f"model_g1_{mode}_ms"] = parameters.g1 * 1e3
+        figures[f"model_gamma_{mode}"] = parameters.gamma
+
+    # Transistors, every form
+    transistor = {}
+    for mode, forms in MODES.items():
+        for code in forms:
+            transistor[code] = model.db(blocks.whole_lna(folder, code)[0])
+        figures[f"tran_s21_{mode}_db"] = min(transistor[code] for code in forms)
+
+    figures["iip3_lgfp_dbm"] = figures["model_iip3_lgfp_dbm"]
+    figures["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - transistor["1111"])
+    steps = {}
+    for mode, forms in MODES.items():
+        if mode == "hgfp":
+            continue
+        model_step = figures[f"model_s21_{mode}_db"] - figures["model_s21_hgfp_db"]
+        figures[f"model_step_{mode}_db"] = model_step
+        steps[mode] = [abs(transistor[code] - transistor["1111"] - model_step) for code in forms]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for mode, errors in steps.items():
+        for error in errors:
+            print(f"step_error_{mode}_db = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
