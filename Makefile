@@ -10,6 +10,7 @@ RUNS := runs/records.toml
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_1v62_passives_low,ff_hot_1v62_passives_high,ff_cold_passives_high,tt_passives_high,tt_passives_low
 SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 TYPICAL_AND_FF_COLD := tt,ff_cold
+TWO_TONE_CORNERS ?= tt,ff_cold
 JOBS ?= 2
 
 # Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
@@ -25,7 +26,7 @@ define recorded_run
 endef
 
 .PHONY: all gmid test table ci cgate layout layout-png powerup-late powerup-pmirror crossings \
-	largest-input feedback settling power-no-ls-drop clean
+	largest-input feedback settling power-no-ls-drop two-tone clean
 
 all: gmid test
 
@@ -86,6 +87,10 @@ power-no-ls-drop:
 # recorded run: IBIAS from a pfet_01v8 mirror on VDD at the slow cold corner
 powerup-pmirror:
 	$(call recorded_run,powerup_pmirror,powerup_pmirror,ss_cold)
+
+# recorded run: two-tone IIP3 on transistors against the model
+two-tone:
+	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 
 clean:
 	rm -rf build

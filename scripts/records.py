@@ -31,6 +31,7 @@ TARGETS = {
     "powerup_pmirror": "make powerup-pmirror",
     "settling": "make settling",
     "power_no_ls_drop": "make power-no-ls-drop",
+    "two_tone": "make two-tone",
 }
 
 
@@ -91,6 +92,14 @@ def list_table(header, rows, widths=None):
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
     return lines
+
+
+def run_corners(run, benches):
+    """Corners that a run holds for any of its benches, the signoff corners first."""
+    found = {path.name for bench in benches for path in (spec_folder(run) / bench).glob("*")
+             if path.is_dir()}
+    return [corner for corner in SIGNOFF_CORNERS if corner in found] + sorted(
+        found - set(SIGNOFF_CORNERS))
 
 
 def figure_table(figures, names, corner):
@@ -280,6 +289,27 @@ def power_no_ls_drop_table(run):
     return list_table(["Case at tt", "power_hgfp_mw (mW)", "core_current_ma (mA)"], rows)
 
 
+# Two-tone IIP3 against the model
+def two_tone_table(run):
+    rows = []
+    for corner in run_corners(run, ["two_tone", "model"]):
+        measured = figures_of(run, "two_tone", corner)
+        model = figures_of(run, "model", corner)
+        for mode in ("lgfp", "hgfp"):
+            transistors = measured.get(f"iip3_tran_{mode}_dbm")
+            predicted = model.get(f"model_iip3_{mode}_dbm")
+            slopes = [measured.get(f"im3_slope_{mode}_{side}") for side in ("lower", "upper")]
+            difference = None if transistors is None or predicted is None else transistors - predicted
+            rows.append([LABELS[mode], corner, number(transistors),
+                         " and ".join(number(slope, 3) for slope in slopes),
+                         number(predicted), number(difference, 2)])
+    if not rows:
+        return ["The run holds no corner of the two_tone or model bench."]
+    header = ["Mode", "Corner", "IIP3 on transistors (dBm)", "IM3 slope, lower and upper",
+              "IIP3 from the model (dBm)", "transistors minus model (dB)"]
+    return list_table(header, rows)
+
+
 TABLES = {
     "crossings": crossings_table,
     "largest_input": largest_input_table,
@@ -288,6 +318,7 @@ TABLES = {
     "powerup_pmirror": powerup_pmirror_table,
     "settling": settling_table,
     "power_no_ls_drop": power_no_ls_drop_table,
+    "two_tone": two_tone_table,
 }
 
 
@@ -298,6 +329,8 @@ def main(argv=None):
     parser.add_argument("--status", type=int, required=True, help="exit status of signoff sim")
     parser.add_argument("--commit", default=None, help="commit that the run was made on (default HEAD)")
     parser.add_argument("--date", default=None, help="day of the run (default today)")
+    parser.add_argument("--command", default=None,
+                        help="command that made the run (default the run's make target)")
     options = parser.parse_args(argv)
 
     # Build the run's block
@@ -308,7 +341,7 @@ def main(argv=None):
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
     source = core_source(options.run)
     block = [begin_marker(options.run), "",
-             f"Run with ``{TARGETS[options.run]}`` on commit {options.commit or commit_text()}, "
+             f"Run with ``{options.command or TARGETS[options.run]}`` on commit {options.commit or commit_text()}, "
              f"{options.date or datetime.date.today().isoformat()}, {options.seconds} s, {outcome}. "
              f"Core netlist: {source}. Every other block is its schematic.", ""]
     block += TABLES[options.run](options.run)

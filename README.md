@@ -158,6 +158,7 @@ Recorded runs, outside CI, each writing its tables into doc/records.rst:
 - `make powerup-pmirror`: power-up at ss_cold with IBIAS from a pfet_01v8 mirror on VDD, beside a copy fed from the ideal source.
 - `make settling`: settling after power-up and after a mode change, at the four signoff corners.
 - `make power-no-ls-drop`: HG-FP power with LS's DC drop removed, at tt.
+- `make two-tone`: two-tone IIP3 on the transistors in LG-FP and HG-FP beside the model's figures, at the corners in TWO_TONE_CORNERS (tt and ff_cold unless set).
 
 ## Layout of the repository
 
