@@ -68,6 +68,14 @@ def load_rows(config):
     return rows
 
 
+def load_corners(config):
+    """Corners of a configuration and its includes, by name."""
+    data = tomllib.loads(Path(config).read_text())
+    corners = load_corners(data["include"]) if "include" in data else {}
+    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return corners
+
+
 def netlist_source(config):
     """Which netlists the configuration simulates: extracted where a cell has a layout."""
     data = tomllib.loads(Path(config).read_text())
@@ -109,13 +117,29 @@ def holds(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def table(config, values_csvs, run_name):
+def row_values(values_csvs):
+    """Every value of each row at each corner, from signoff's values.csv files."""
     figures = defaultdict(lambda: defaultdict(list))
     for values_csv in values_csvs:
         with open(values_csv, newline="") as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].replace(",", " ").split()[0]
                 figures[record["row"]][corner].append(float(record["value"]))
+    return figures
+
+
+def write_between(path, begin, end, text):
+    """Replace what lies between two marker lines of a file."""
+    content = Path(path).read_text()
+    if begin not in content or end not in content:
+        sys.exit(f"{path}: no markers {begin!r} and {end!r}")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(head + begin + "\n" + text + "\n" + end + tail)
+
+
+def table(config, values_csvs, run_name):
+    figures = row_values(values_csvs)
     # signoff's values.csv names a bench "schematic" while any of its blocks is,
     # so the source is taken from the configuration's drawn cells instead
     simulated = netlist_source(config)
@@ -161,12 +185,7 @@ def main():
     if not args.readme:
         print(text)
         return
-    readme = Path(args.readme).read_text()
-    if BEGIN not in readme or END not in readme:
-        sys.exit(f"{args.readme}: no results markers")
-    head, rest = readme.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(args.readme).write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+    write_between(args.readme, BEGIN, END, text)
     print(f"wrote the results table into {args.readme}")
 
 
