@@ -22,6 +22,10 @@ CROSSINGS = ["ss_cold_passives_low", "ss_hot_passives_low", "ff_hot_1v62_passive
              "ff_hot_1v62_passives_high", "ff_cold_passives_high", "tt_passives_high",
              "tt_passives_low"]
 
+# Files that the record and datasheet targets write
+GENERATED = {"doc/records.rst", "doc/datasheet.md", "doc/datasheet_s21.png", "doc/datasheet_s11.png",
+             "doc/datasheet_nf.png"}
+
 # Make target of each run
 TARGETS = {
     "crossings": "make crossings",
@@ -42,6 +46,43 @@ def end_marker(run):
     return f".. end {run}"
 
 
+# First line of a run's block
+RUN_LINE = re.compile(r"Run with ``(?P<target>[^`]+)`` on commit (?P<commit>[^,]+), (?P<date>[^,]+), "
+                      r"(?P<seconds>\d+) s, (?P<outcome>[^.]+)\. Core netlist: (?P<core>[^.]+)\.")
+
+
+def read_block(run, text=None):
+    """The run line and the list-tables of a run's block in doc/records.rst.
+
+    Returns the run line's fields and a list of tables, each a list of rows whose
+    first row is the header. A block that is missing or does not parse raises ValueError.
+    """
+    text = RECORDS.read_text() if text is None else text
+    begin, end = begin_marker(run), end_marker(run)
+    if begin not in text or end not in text:
+        raise ValueError(f"records: no block for {run}")
+    block = text.split(begin, 1)[1].split(end, 1)[0]
+    match = RUN_LINE.search(" ".join(block.split()))
+    if not match:
+        raise ValueError(f"records: the block of {run} has no run line")
+
+    # Collect the rows of each list-table
+    tables = []
+    for line in block.splitlines():
+        if line.strip() == ".. list-table::":
+            tables.append([])
+        elif line.startswith("   * - ") and tables:
+            tables[-1].append([line[len("   * - "):].strip()])
+        elif line.startswith("     - ") and tables and tables[-1]:
+            tables[-1][-1].append(line[len("     - "):].strip())
+    if not tables:
+        raise ValueError(f"records: the block of {run} has no table")
+    for table in tables:
+        if len(table) < 2 or any(len(row) != len(table[0]) for row in table):
+            raise ValueError(f"records: a table of {run} has rows of unequal length")
+    return match.groupdict(), tables
+
+
 def spec_folder(run):
     return ROOT / "build" / "runs" / run / "spec"
 
@@ -49,11 +90,6 @@ def spec_folder(run):
 def figures_of(run, bench, corner):
     """Figures that a bench and its post script printed at one corner."""
     return printed_figures(spec_folder(run), bench, corner)
-
-
-def log_lines(run, bench, corner):
-    path = spec_folder(run) / bench / corner / "run.log"
-    return path.read_text().splitlines() if path.exists() else []
 
 
 def core_source(run):
@@ -65,12 +101,12 @@ def core_source(run):
 
 
 def commit_text():
-    """Short hash of HEAD, marked when tracked files other than the records differ from it."""
+    """Short hash of HEAD, marked when tracked files other than the generated docs differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True).stdout.splitlines()
-    changed = [line[3:] for line in changes if line[3:] != "doc/records.rst"]
+    changed = [line[3:] for line in changes if line[3:] not in GENERATED]
     return f"{commit} with uncommitted changes" if changed else commit
 
 
@@ -157,24 +193,23 @@ ABOVE = re.compile(r"^largest_input_(\w+)_dbm is above 0 dBm: .* at most ([-+0-9
 START = re.compile(r"^largest_input: (\w+) at -20 dBm reaches ([-+0-9.e]+) V at (\w+) in code (\d{4})")
 
 
+LARGEST_INPUT_CORNERS = ["tt", "ff_cold"]
+
+
 def device_pair(text):
     device, pair = text.split("_")
     return f"{device.upper()} V{pair}"
 
 
-def largest_input_table(run):
-    corners = ["tt", "ff_cold"]
-    header = ["Mode"]
-    for corner in corners:
-        header += [f"largest input at {corner} (dBm)", f"limited by at {corner}",
-                   f"at -20 dBm, {corner}"]
-    rows = []
-    missing = []
-    for mode in MODES:
-        cells = [LABELS[mode]]
-        for corner in corners:
-            figures = figures_of(run, "largest_input", corner)
-            lines = log_lines(run, "largest_input", corner)
+def largest_input_limits(spec):
+    """Each mode's largest input, limiting device and stress at -20 dBm, as text or None,
+    {mode: {corner: (limit, by, start)}}, from the spec folder of a largest_input run."""
+    limits = {mode: {} for mode in MODES}
+    for corner in LARGEST_INPUT_CORNERS:
+        figures = printed_figures(spec, "largest_input", corner)
+        log = Path(spec) / "largest_input" / corner / "run.log"
+        lines = log.read_text().splitlines() if log.exists() else []
+        for mode in MODES:
             limit = by = start = None
             for line in lines:
                 line = line.strip()
@@ -189,6 +224,23 @@ def largest_input_table(run):
                     by = f"none, at most {float(match[2]):.3f} V at 0 dBm"
                 elif (match := START.match(line)) and match[1] == mode:
                     start = f"{float(match[2]):.3f} V, {device_pair(match[3])} (code {match[4]})"
+            limits[mode][corner] = (limit, by, start)
+    return limits
+
+
+def largest_input_table(run):
+    corners = LARGEST_INPUT_CORNERS
+    header = ["Mode"]
+    for corner in corners:
+        header += [f"largest input at {corner} (dBm)", f"limited by at {corner}",
+                   f"at -20 dBm, {corner}"]
+    rows = []
+    missing = []
+    limits = largest_input_limits(spec_folder(run))
+    for mode in MODES:
+        cells = [LABELS[mode]]
+        for corner in corners:
+            limit, by, start = limits[mode][corner]
             if limit is None or start is None:
                 missing.append(f"{LABELS[mode]} at {corner}")
             cells += [limit or "no figure", by or "no figure", start or "no figure"]
