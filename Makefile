@@ -12,6 +12,10 @@ SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 TYPICAL_AND_FF_COLD := tt,ff_cold
 JOBS ?= 2
 
+# finished run that the datasheet's tables and plots come from
+RUN ?= build/signoff/lna
+RUN_NAME ?= signoff run signoff/lna.toml on commit $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())')
+
 # Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
 # tables into doc/records.rst. The tables are written even when the run fails,
 # and the target then fails with signoff's status.
@@ -24,8 +28,8 @@ define recorded_run
 		--commit "$$commit" && exit $$status
 endef
 
-.PHONY: all gmid test table ci cgate layout layout-png powerup-late powerup-pmirror crossings \
-	largest-input feedback settling power-no-ls-drop clean
+.PHONY: all gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
+	crossings largest-input feedback settling power-no-ls-drop clean
 
 all: gmid test
 
@@ -52,6 +56,14 @@ layout:
 # picture of the drawn core for the docs
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# datasheet tables from the run, the records and the drawn core
+datasheet: layout
+	$(PYTHON) scripts/datasheet_tables.py "$(RUN_NAME)" $(RUN)
+
+# datasheet plots from the run
+plots:
+	$(PYTHON) scripts/datasheet_plots.py "$(RUN_NAME)" $(RUN)
 
 # design bench for the compensation capacitors
 cgate:

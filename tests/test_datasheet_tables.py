@@ -1,0 +1,312 @@
+# Datasheet table tests
+
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_plots  # noqa: E402
+import datasheet_tables as tables  # noqa: E402
+import records  # noqa: E402
+from lna.modes import MODES  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+VDD = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
+
+
+def write_log(folder, bench, corner, figures):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def write_run(folder, model=True):
+    """A finished run in which every figure is known."""
+    for corner in CORNERS:
+        sp, noise, supply, model_figures = {}, {}, {}, {"iip3_lgfp_dbm": -7.5, "s21_error_db": 0.2}
+        for index, mode in enumerate(MODES):
+            sp |= {f"s21_{mode}_db": 12.5 - index, f"s11_{mode}_db": -20 + index, f"mu_{mode}": 1.2}
+            noise[f"nf_{mode}_db"] = 2.0 + index + (1.0 if corner == "ss_hot" else 0.0)
+            model_figures |= {f"model_s21_{mode}_db": 12.0 - index, f"model_s11_{mode}_db": -19.0,
+                              f"model_nf_{mode}_db": 2.5, f"model_iip3_{mode}_dbm": -12.0 + index,
+                              f"tran_s21_{mode}_db": 12.5 - index, f"step_error_{mode}_db": 0.1}
+            for code in MODES[mode]:
+                supply[f"current_{code}_ma"] = 4.0 - 0.5 * index
+        supply["power_hgfp_mw"] = VDD[corner] * (4.0 + 0.1)
+        supply["ibias_headroom_v"] = 0.9
+        write_log(folder, "sp", corner, sp)
+        write_log(folder, "noise", corner, noise)
+        write_log(folder, "supply", corner, supply)
+        if model:
+            write_log(folder, "model", corner, model_figures)
+    (folder / "report.json").write_text(json.dumps({"name": "lna", "verdict": "OPEN", "figures": {}}))
+
+
+def write_gds(path):
+    import gdstk
+
+    library = gdstk.Library()
+    cell = library.new_cell("lna_core")
+    cell.add(gdstk.rectangle((0, 0), (10, 5), layer=68, datatype=20))
+    cell.add(gdstk.Label("far", (100, 100), layer=68, texttype=5))
+    library.write_gds(str(path))
+
+
+def block(text, name):
+    return text.split(tables.begin_marker(name), 1)[1].split(tables.end_marker(name), 1)[0]
+
+
+# Budget arithmetic, known answers
+
+def test_noise_floor_and_allowed_noise_figure():
+    print("kTB at 290 K in 1 Hz and 2 MHz, and the receiver's noise figure")
+    assert tables.noise_floor_dbm(1) == pytest.approx(-173.975, abs=1e-3)
+    assert tables.noise_floor_dbm(2e6) == pytest.approx(-110.965, abs=1e-3)
+    assert tables.allowed_nf_db(-85, 2e6, 10.5) == pytest.approx(15.465, abs=1e-3)
+    assert tables.allowed_nf_db(-85, 4e6, 10.5) == pytest.approx(15.465 - 3.010, abs=1e-3)
+
+
+def test_needed_iip3_is_10_db_above_the_largest_input():
+    print("IIP3 for a -20 dBm input")
+    assert tables.needed_iip3_dbm(-20) == -10
+
+
+def test_bad_bandwidth_fails():
+    print("zero bandwidth")
+    with pytest.raises(ValueError):
+        tables.noise_floor_dbm(0)
+
+
+# Supply figures
+
+@pytest.mark.parametrize("first, second", [(3.3, 3.1), (3.1, 3.3)])
+def test_mode_current_takes_the_highest_form(first, second):
+    print(f"LG-LP forms at {first} and {second} mA")
+    figures = {"current_0000_ma": first, "current_0101_ma": second}
+    assert tables.mode_current_ma(figures, "lglp") == 3.3
+
+
+@pytest.mark.parametrize("high", ["1100", "1101", "0011", "0111"])
+def test_mode_current_finds_the_highest_of_four_forms(high):
+    print(f"MG-MP with code {high} highest")
+    figures = {f"current_{code}_ma": 3.4 if code == high else 3.0 + 0.01 * index
+               for index, code in enumerate(MODES["mgmp"])}
+    assert tables.mode_current_ma(figures, "mgmp") == 3.4
+
+
+def test_mode_current_with_a_form_missing_fails():
+    print("LG-LP with one form missing")
+    with pytest.raises(KeyError):
+        tables.mode_current_ma({"current_0000_ma": 3.0}, "lglp")
+
+
+def test_mode_current_not_finite_fails():
+    print("LG-LP with a NaN form")
+    with pytest.raises(ValueError):
+        tables.mode_current_ma({"current_0000_ma": 3.0, "current_0101_ma": float("nan")}, "lglp")
+
+
+def test_power_counts_the_bias():
+    print("HG-FP power at tt from 3.942 mA")
+    assert tables.power_mw(3.942, 1.8) == pytest.approx(7.2756)
+    with pytest.raises(ValueError):
+        tables.power_mw(0.0, 1.8)
+
+
+def test_power_that_disagrees_with_the_bench_fails():
+    print("bench power 10 % off its own current")
+    tables.check_power({"current_1111_ma": 4.0, "power_hgfp_mw": 7.38}, 1.8)
+    with pytest.raises(ValueError):
+        tables.check_power({"current_1111_ma": 4.0, "power_hgfp_mw": 8.1}, 1.8)
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_hot"], ["ss_hot", "tt"]])
+def test_worst_over_corners_in_both_orders(order):
+    print(f"corners in the order {order}")
+    values = {corner: {"tt": 2.3, "ss_hot": 3.0}[corner] for corner in order}
+    assert tables.worst_over(values, lowest=False) == ("ss_hot", 3.0)
+    assert tables.worst_over(values, lowest=True) == ("tt", 2.3)
+
+
+# Run folders
+
+def test_run_without_report_fails(tmp_path):
+    print("run folder with no report.json")
+    write_run(tmp_path)
+    (tmp_path / "report.json").unlink()
+    with pytest.raises(ValueError, match="report.json"):
+        tables.Run([tmp_path], "a run")
+    tables.Run([tmp_path], "a run", sim=True)
+
+
+def test_garbled_report_fails(tmp_path):
+    print("report.json that is not JSON")
+    write_run(tmp_path)
+    (tmp_path / "report.json").write_text("{verdict")
+    with pytest.raises(ValueError, match="unreadable"):
+        tables.Run([tmp_path], "a run")
+
+
+def test_folder_without_spec_fails(tmp_path):
+    print("empty folder")
+    with pytest.raises(ValueError, match="spec"):
+        tables.Run([tmp_path], "a run", sim=True)
+
+
+def test_garbled_figure_reads_as_missing(tmp_path):
+    print("noise figure printed as text")
+    write_log(tmp_path, "noise", "tt", {"nf_hgfp_db": "abc"})
+    run = tables.Run([tmp_path], "a run", sim=True)
+    assert run.figure("noise", "tt", "nf_hgfp_db") is None
+    assert run.figure("noise", "ss_hot", "nf_hgfp_db") is None
+    assert run.missing == ["noise bench at tt: no figure nf_hgfp_db", "noise bench: not run at ss_hot"]
+
+
+# Records
+
+RECORD = """.. begin settling: generated by scripts/records.py, do not edit by hand
+
+Run with ``make settling`` on commit abc1234, 2026-12-24, 10 s, completed. Core netlist: extracted core. Every
+other block is its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - tt
+     - ss_hot
+   * - gate_v
+     - gate settled (V)
+     - 0.7666
+     - {cell}
+
+.. end settling
+"""
+
+
+def test_records_block_reads():
+    print("settling block of two corners")
+    line, found = records.read_block("settling", RECORD.format(cell="0.7709"))
+    assert line["target"] == "make settling" and line["commit"] == "abc1234"
+    assert tables.records_row(found[0], "gate_v") == {"tt": "0.7666", "ss_hot": "0.7709"}
+
+
+def test_garbled_records_fail():
+    print("settling block with a word for a figure, a short row and no run line")
+    _, found = records.read_block("settling", RECORD.format(cell="n/a"))
+    with pytest.raises(ValueError, match="n/a"):
+        tables.records_row(found[0], "gate_v")
+    with pytest.raises(ValueError, match="no row"):
+        tables.records_row(found[0], "vcasc_v")
+    with pytest.raises(ValueError, match="unequal"):
+        records.read_block("settling", RECORD.replace("     - {cell}\n", ""))
+    with pytest.raises(ValueError, match="run line"):
+        records.read_block("settling", RECORD.replace("Run with", "Ran").format(cell="1"))
+    with pytest.raises(ValueError, match="no block"):
+        records.read_block("crossings", RECORD.format(cell="1"))
+
+
+def test_largest_input_from_the_committed_records():
+    print("largest input block of doc/records.rst")
+    _, found = records.read_block("largest_input")
+    limits = tables.largest_input_from_records(found[0])
+    assert set(limits) == set(MODES)
+    for corners in limits.values():
+        for limit, by, _ in corners.values():
+            assert limit and by
+
+
+def test_garbled_largest_input_fails():
+    print("largest input that reads as a word, and a mode left out")
+    header = ["Mode", "largest input at tt (dBm)", "limited by at tt",
+              "largest input at ff_cold (dBm)", "limited by at ff_cold"]
+    rows = [[label, "-14", "M2 Vds", "-19", "M2 Vds"] for label in ["HG-FP", "MG-MP", "LG-LP", "LG-MP", "LG-FP"]]
+    tables.largest_input_from_records([header] + rows)
+    rows[0][1] = "lots"
+    with pytest.raises(ValueError, match="lots"):
+        tables.largest_input_from_records([header] + rows)
+    with pytest.raises(ValueError, match="LG-FP"):
+        tables.largest_input_from_records([header] + rows[:4])
+
+
+def test_largest_input_folder_without_a_run_fails(tmp_path):
+    print("largest input folder with no largest_input run")
+    with pytest.raises(ValueError):
+        tables.largest_input_table(str(tmp_path))
+
+
+# Layout
+
+def test_core_size_leaves_labels_out(tmp_path):
+    print("10 by 5 um rectangle with a label far off")
+    write_gds(tmp_path / "core.gds")
+    assert tables.core_size_um(tmp_path / "core.gds") == pytest.approx((10.0, 5.0))
+    with pytest.raises(FileNotFoundError):
+        tables.core_size_um(tmp_path / "none.gds")
+
+
+# Whole datasheet
+
+@pytest.fixture
+def datasheet(tmp_path):
+    path = tmp_path / "datasheet.md"
+    shutil.copy(ROOT / "doc" / "datasheet.md", path)
+    write_gds(tmp_path / "core.gds")
+    return path
+
+
+def test_whole_run_fills_every_cell(tmp_path, datasheet):
+    print("run with every bench at every corner")
+    write_run(tmp_path / "run")
+    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                          "--gds", str(tmp_path / "core.gds")])
+    assert status == 0
+    text = datasheet.read_text()
+    for name in ["figures", "model", "budget"]:
+        assert tables.NOT_RUN not in block(text, name)
+    figures = block(text, "figures")
+    assert "| power, IBIAS included (mW), HG-FP | 7.38 | 6.64 | 6.64 | 8.12 |" in figures
+    assert "| VDD current, IBIAS excluded (mA), LG-LP | 3.00 |" in figures
+    assert "| IIP3 at 2.44 GHz (dBm), LG-FP | -8.00 |" in figures
+    assert "From a test run (verdict SIGNOFF OPEN)." in figures
+    budget = block(text, "budget")
+    assert "| HG-FP noise figure | at most 4.5 dB | 3.00 dB at ss_hot |" in budget
+    assert "| HG-FP S21 at 2.44 GHz | at least 10 dB | 12.50 dB at tt |" in budget
+    assert "| 10.00 | 5.00 | 50 |" in block(text, "area")
+
+
+def test_run_without_the_model_writes_not_run_and_fails(tmp_path, datasheet, capsys):
+    print("run before the model bench exists")
+    write_run(tmp_path / "run", model=False)
+    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                          "--gds", str(tmp_path / "core.gds")])
+    assert status == 1
+    assert "model figures are missing" in capsys.readouterr().out
+    text = datasheet.read_text()
+    assert "| IIP3 at 2.44 GHz (dBm), LG-FP | not run | not run | not run | not run |" in text
+    assert "| LG-FP IIP3 | at least -10 dBm | not run |" in text
+    assert "| S21 at 2.44 GHz (dB), HG-FP | 12.50 |" in text
+
+
+def test_garbled_run_leaves_the_datasheet_alone(tmp_path, datasheet):
+    print("run whose report.json is garbled")
+    write_run(tmp_path / "run")
+    (tmp_path / "run" / "report.json").write_text("[")
+    before = datasheet.read_text()
+    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                          "--gds", str(tmp_path / "core.gds")])
+    assert status == 1
+    assert datasheet.read_text() == before
+
+
+def test_plots_need_the_noise_of_every_corner(tmp_path):
+    print("noise bench missing at ff_cold")
+    write_run(tmp_path)
+    shutil.rmtree(tmp_path / "spec" / "noise" / "ff_cold")
+    with pytest.raises(ValueError, match="ff_cold"):
+        datasheet_plots.noise_figures(tables.Run([tmp_path], "a run"))
