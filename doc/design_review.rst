@@ -35,10 +35,11 @@ Its cases are B1 to B6 at the end of the table.
        extraction). Long fingers contacted at one end add about 0.4 dB to the
        noise figure at ss_hot.
      - serious
-     - Fingers of 3 um contacted at both ends. The schematic carries the
-       estimate (0.5 ohm for 160 fingers) as R2 in the core's estimate group.
-     - noise bench on the schematic with R2 in place, hand figure in the
-       datasheet (later).
+     - Fingers of 3 um contacted at both ends. The top netlist carries the
+       estimate (0.5 ohm for 160 fingers) as R2, since the core's extraction
+       has capacitance only.
+     - noise bench with R2 in place, and the hand figure in the
+       datasheet's section on estimates.
    * - R3
      - ngspice holds the source at the circuit temperature and the load adds
        its own noise, so at ss_hot the printed figure can move by 0.6 dB

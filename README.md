@@ -122,7 +122,7 @@ The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` i
 |---|---|---|---|---|---|---|---|
 | core_s21_hgfp | at least 10 | dB | 12.52 | 11.87 | 12.73 | extracted lna_core | met |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints: the two model rows (iip3_lgfp and model_agreement), the model, its fault, the computed gain steps, the datasheet and the two-tone record. Three planted faults must be caught on every run: a dump decode that loses EN (caught by lglp_current), a decoder that ignores ST (caught by step_lgfp), and drain straps dropped on the n1 track of the layout (caught by LVS).
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints: the two model rows (iip3_lgfp and model_agreement), the model, its fault, the computed gain steps, the datasheet's figures from a whole run with the model, and the two-tone record. Three planted faults must be caught on every run: a dump decode that loses EN (caught by lglp_current), a decoder that ignores ST (caught by step_lgfp), and drain straps dropped on the n1 track of the layout (caught by LVS).
 
 The runs that CI does not make (crossings, largest input of every mode, drain-gate feedback, late IBIAS, IBIAS from a pfet_01v8 mirror, settling, power without LS's DC drop) are recorded in doc/records.rst, each with its commit and date. Every row is met at all seven crossings.
 
@@ -147,7 +147,7 @@ Run what CI runs (packages, gm/ID tables, tests, the layout, then `signoff run` 
 
 On this machine (8 cores) the whole of `.ci/run` took 523 s on a clean clone of commit 9740f08, with an empty HOME. The extracted core holds each finger as a device of its own, which makes the transient benches several times slower than on the schematic.
 
-Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (the core's GDS in build/gds/lna_core.gds), `make layout-png` (doc/lna_core_layout.png).
+Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (the core's GDS in build/gds/lna_core.gds), `make layout-png` (doc/lna_core_layout.png), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
 
 Recorded runs, outside CI, each writing its tables into doc/records.rst:
 
@@ -168,7 +168,7 @@ Recorded runs, outside CI, each writing its tables into doc/records.rst:
 | lna/ | measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | gdstk script that draws lna_core |
-| scripts/ | gm/ID sweep, the results-table and records generators, the check of inline top netlists, and the layout picture |
+| scripts/ | gm/ID sweep, the results-table, records and datasheet generators, the check of inline top netlists, and the layout picture |
 | signoff/ | configuration, the locked limits and the pending list |
 | runs/ | configuration of the recorded runs: the crossing corners and the benches without rows |
-| doc/ | design review table, notes on each design failure, and the records of the runs outside CI |
+| doc/ | datasheet, design review table, notes on each design failure, and the records of the runs outside CI |
