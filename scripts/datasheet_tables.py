@@ -29,9 +29,7 @@ IIP3_ABOVE_INPUT_DB = 10.0
 # Bias current of every bench, added to the VDD current as the supply bench does
 IBIAS_MA = 0.1
 
-# Figures that the model bench prints at each corner
-MODEL_FIGURES = ["model_s21_{mode}_db", "model_s11_{mode}_db", "model_nf_{mode}_db",
-                 "model_iip3_{mode}_dbm", "tran_s21_{mode}_db"]
+# Modes whose gain step against HG-FP the model bench prints
 STEPPED_MODES = [mode for mode in MODES if mode != "hgfp"]
 
 
@@ -223,7 +221,7 @@ def figures_table(run, transistors, config):
     def add(label, cells, source):
         rows.append([label] + cells + [source])
 
-    # Printed figures of the sp, noise and model benches
+    # Take the printed figures of the sp, noise and model benches
     simulated = short_source(transistors)
     printed = [("S21 at 2.44 GHz (dB)", "sp", "s21_{mode}_db", 2, f"sp bench, {simulated}"),
                ("worst S11, 2.40 to 2.48 GHz (dB)", "sp", "s11_{mode}_db", 2, f"sp bench, {simulated}"),
@@ -236,7 +234,7 @@ def figures_table(run, transistors, config):
                      for corner in CORNERS]
             add(f"{label}, {LABELS[mode]}", cells, source)
 
-    # Supply current and power of each mode's highest form
+    # Compute the supply current and power of each mode's highest form
     currents = {mode: [] for mode in MODES}
     powers = {mode: [] for mode in MODES}
     for corner in CORNERS:
