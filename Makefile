@@ -13,6 +13,10 @@ TYPICAL_AND_FF_COLD := tt,ff_cold
 TWO_TONE_CORNERS ?= tt,ff_cold
 JOBS ?= 2
 
+# finished run that the datasheet's tables and plots come from
+RUN ?= build/signoff/lna
+RUN_NAME ?= signoff run signoff/lna.toml on commit $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())')
+
 # Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
 # tables into doc/records.rst. The tables are written even when the run fails,
 # and the target then fails with signoff's status.
@@ -25,8 +29,8 @@ define recorded_run
 		--commit "$$commit" && exit $$status
 endef
 
-.PHONY: all gmid test table ci cgate layout layout-png powerup-late powerup-pmirror crossings \
-	largest-input feedback settling power-no-ls-drop two-tone clean
+.PHONY: all gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
+	crossings largest-input feedback settling power-no-ls-drop two-tone clean
 
 all: gmid test
 
@@ -53,6 +57,14 @@ layout:
 # picture of the drawn core for the docs
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# datasheet tables from the run, the records and the drawn core
+datasheet: layout
+	$(PYTHON) scripts/datasheet_tables.py "$(RUN_NAME)" $(RUN)
+
+# datasheet plots from the run
+plots:
+	$(PYTHON) scripts/datasheet_plots.py "$(RUN_NAME)" $(RUN)
 
 # design bench for the compensation capacitors
 cgate:
