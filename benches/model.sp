@@ -84,7 +84,7 @@ alter ivdde acmag = 1
 ac lin 3 2.44g 4.88g
 wrdata model_passive_1.txt v(lga) v(gbiasa) v(draind) v(rfoutd) v(vdde)
 destroy all
-ac lin 1 10meg 10meg
+ac lin 1 20meg 20meg
 wrdata model_passive_1_low.txt v(lga) v(gbiasa) v(draind) v(rfoutd) v(vdde)
 destroy all
 alter ilga acmag = 0
@@ -95,7 +95,7 @@ alter irfoutd acmag = 1
 ac lin 3 2.44g 4.88g
 wrdata model_passive_2.txt v(lga) v(gbiasa) v(draind) v(rfoutd)
 destroy all
-ac lin 1 10meg 10meg
+ac lin 1 20meg 20meg
 wrdata model_passive_2_low.txt v(lga) v(gbiasa) v(draind) v(rfoutd)
 destroy all
 alter igbiasa acmag = 0
@@ -126,7 +126,7 @@ foreach code 1111 1100 0000 1000 1010
   wrdata model_ac_{$code}_gate.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   wrdata model_lna_{$code}.txt v(rfinb) v(rfoutb)
   destroy all
-  ac lin 1 10meg 10meg
+  ac lin 1 20meg 20meg
   wrdata model_ac_{$code}_gate_low.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   destroy all
   alter vga acmag = 0
@@ -134,7 +134,7 @@ foreach code 1111 1100 0000 1000 1010
   ac lin 3 2.44g 4.88g
   wrdata model_ac_{$code}_src.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   destroy all
-  ac lin 1 10meg 10meg
+  ac lin 1 20meg 20meg
   wrdata model_ac_{$code}_src_low.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   destroy all
   alter vsa acmag = 0
@@ -142,7 +142,7 @@ foreach code 1111 1100 0000 1000 1010
   ac lin 3 2.44g 4.88g
   wrdata model_ac_{$code}_drain.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   destroy all
-  ac lin 1 10meg 10meg
+  ac lin 1 20meg 20meg
   wrdata model_ac_{$code}_drain_low.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
   destroy all
   alter vda acmag = 0

@@ -139,7 +139,7 @@ def read_table(path, names, rows=None):
 
 # Frequencies of the block simulations, by the suffix of their files
 CARRIER = 2.44e9
-POINTS = {"": (2.44e9, 3.66e9, 4.88e9), "_low": (10e6,)}
+POINTS = {"": (2.44e9, 3.66e9, 4.88e9), "_low": (20e6,)}
 PORT_VECTORS = ["v(gatea)", "v(srca)", "v(draina)", "i(vga)", "i(vsa)", "i(vda)"]
 SWEEP_POINTS = 61
 

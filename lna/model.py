@@ -11,8 +11,8 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 CENTRE = 2.44e9
 
-# Two-tone spacing of the IIP3 figure
-TONE_SPACING = 10e6
+# Two-tone spacing of the IIP3 figure, as in the two_tone bench
+TONE_SPACING = 20e6
 
 # Admittance that stands for a short where a branch has no impedance
 SHORT = 1e12
