@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was worked as a concrete case.
 The table keeps the failing case, its severity, the fix and the test or run
-that covers it. A case marked "later" is covered by work that comes with the
-model, and stands on the pending list until then.
+that covers it.
 
 The landed first cut was reviewed in turn, by reading its netlists and
 operating points at the four corners and by short runs on the schematic.
@@ -91,8 +90,9 @@ Its cases are B1 to B6 at the end of the table.
        by up to 2.4 dB.
      - minor
      - Each mode is computed with its own input loop.
-     - sp bench rows step_error_MODE (below); the model bench prints LG-LP
-       S21 against the transistors (later).
+     - model bench rows step_computed_MODE at every corner, which hold each
+       form's step against the model's within 0.6 dB, and its printed S21 of
+       every mode (LG-LP included) against the transistors.
    * - R9
      - The IBIAS source is not the VDD source, so I(VDD) alone understates
        the power.
@@ -127,12 +127,12 @@ Its cases are B1 to B6 at the end of the table.
        and full power would ship broken.
      - serious
      - Rows of the project's own hold the S21 step of every form of every
-       mode against HG-FP inside a window. A step computed at each corner
-       by the model, held within 0.6 dB, replaces the window once the
-       model exists (pending).
-     - sp bench rows step_mgmp, step_lglp, step_lgmp and step_lgfp at every
-       corner, and the planted fault that ignores ST and must fail
-       step_lgfp.
+       mode against HG-FP inside a window, and the model bench holds each
+       form's step within 0.6 dB of the step that the model computes at the
+       same corner.
+     - sp bench rows step_mgmp, step_lglp, step_lgmp and step_lgfp and
+       model bench rows step_computed_MODE at every corner, and the planted
+       fault that ignores ST and must fail step_lgfp.
    * - B1
      - The stacked replica put the IBIAS pin two gate-source voltages up, at
        1.60 V at tt and 1.74 V at ss_cold, above VDD at the pin (1.62 V).

@@ -2,9 +2,11 @@
 
 sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Four static pins enable each branch and steer its current either to the output or to VDD, which gives five modes of gain and power from one matched input.
 
-The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction (capacitance only) in place of its schematic. The other blocks are schematics with estimated wire loads, and the Python model is not built yet.
+The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction (capacitance only) in place of its schematic. The other blocks are schematics with estimated wire loads.
 
 The bias is a low-voltage cascode mirror. IBIAS enters at the gate of the replica MB, under its cascode MBC, and lna_bias makes vcasc from a copy of IBIAS, one cascode gate-source voltage above the drop of a poly resistor, so the cascode sources sit near 0.55 V. The off cascode of every enabled branch is held at voff, a tap just under that level, so that no core device sees more than 1.98 V at -20 dBm in LG-FP.
+
+The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of every mode from block simulations of the drawn core at the same corner. The model bench (`model`, lna/model_bench.py with benches/model.sp) ramps the core's gate at five source-node offsets for the drain current's Taylor terms in vgs and vs, takes the core's branches and the bias, match and supply networks from AC runs and the input devices' drain noise from .noise, and reads the inductors and R2 from the top netlist. It solves the node equations at the gate, the source node and the drain, and takes IIP3 from a third-order Volterra series of that loop. The same bench simulates the whole LNA on transistors, and rows hold the model's HG-FP S21 within 0.5 dB of it (model_agreement) and each mode's gain step within 0.6 dB (step_computed_MODE). LG-FP IIP3 (iip3_lgfp) is the model's figure.
 
 ## Block diagram
 
@@ -158,15 +160,15 @@ Recorded runs, outside CI, each writing its tables into doc/records.rst:
 - `make powerup-pmirror`: power-up at ss_cold with IBIAS from a pfet_01v8 mirror on VDD, beside a copy fed from the ideal source.
 - `make settling`: settling after power-up and after a mode change, at the four signoff corners.
 - `make power-no-ls-drop`: HG-FP power with LS's DC drop removed, at tt.
-- `make two-tone`: two-tone IIP3 on the transistors in LG-FP and HG-FP beside the model's figures, at the corners in TWO_TONE_CORNERS (tt and ff_cold unless set).
+- `make two-tone`: two-tone IIP3 on the transistors in LG-FP and HG-FP beside the model's figures, at the corners in TWO_TONE_CORNERS (tt and ss_cold, the corner of the model's lowest LG-FP IIP3, unless set).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block: lna (top), lna_core, lna_bias, lna_drive, lna_match, lna_supply, ind_q10 |
-| benches/ | ngspice testbenches: sp, noise, ripple, supply, top, steps, overdrive, cgate, powerup_late, and the recorded runs' largest_input, sp_feedback and supply_no_ls_drop |
-| lna/ | measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain |
+| benches/ | ngspice testbenches: sp, noise, ripple, supply, top, steps, overdrive, cgate, powerup_late, the model's block simulations (model.sp), and the recorded runs' largest_input, sp_feedback, supply_no_ls_drop and two_tone |
+| lna/ | the model and its bench, and the measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain, two-tone IIP3 |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | gdstk script that draws lna_core |
 | scripts/ | gm/ID sweep, the results-table, records and datasheet generators, the check of inline top netlists, and the layout picture |
