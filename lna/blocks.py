@@ -21,6 +21,11 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def netlist_fields(line):
+    """Fields of a netlist line, each brace expression kept whole with its spaces."""
+    return re.findall(r"[^\s{]*\{[^}]*\}|\S+", line)
+
+
 def netlist_lines(path):
     """Lines of a SPICE file with continuations joined and comments dropped."""
     lines = []
@@ -53,13 +58,22 @@ def evaluate(expression, names):
         if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
             return _OPERATORS[type(node.op)](walk(node.operand))
         raise ValueError(f"unsupported expression {expression!r}")
-    return walk(ast.parse(expression.strip().strip("{}"), mode="eval"))
+
+    # Refuse an unbalanced brace, which stripping would hide
+    text = expression.strip()
+    if text.startswith("{") != text.endswith("}"):
+        raise ValueError(f"unbalanced braces in {expression!r}")
+    try:
+        tree = ast.parse(text.strip("{}").strip(), mode="eval")
+    except SyntaxError as error:
+        raise ValueError(f"unreadable expression {expression!r}") from error
+    return walk(tree)
 
 
 def inductor_loss(inductor_file, henry):
     """Series resistance that the lumped inductor subcircuit gives for inductance henry."""
     for line in netlist_lines(inductor_file):
-        fields = line.split()
+        fields = netlist_fields(line)
         if fields[0].lower().startswith("r") and len(fields) >= 4:
             return evaluate(fields[3], {"l": henry})
     raise ValueError(f"{inductor_file}: no series resistor")
@@ -69,7 +83,7 @@ def inductors(top_file, inductor_file):
     """Inductance and loss of each ind_q10 instance of the top netlist, by instance name."""
     found = {}
     for line in netlist_lines(top_file):
-        fields = line.split()
+        fields = netlist_fields(line)
         if len(fields) >= 4 and fields[0].lower().startswith("x") and fields[3] == "ind_q10":
             settings = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
             if "l" not in settings:
@@ -85,7 +99,7 @@ def inductors(top_file, inductor_file):
 def resistor(top_file, name):
     """Value of a plain resistor of the top netlist."""
     for line in netlist_lines(top_file):
-        fields = line.split()
+        fields = netlist_fields(line)
         if fields[0].upper() == name.upper():
             if len(fields) < 4:
                 raise ValueError(f"{top_file}: {name} has no value")
