@@ -69,6 +69,28 @@ def measure_mode(folder, code, kelvin, ls_loss):
     )
 
 
+def comparison(figures, transistor):
+    """Transistor S21 of each mode, the model's S21 error and its steps against every form.
+
+    figures holds model_s21_MODE_db and model_iip3_lgfp_dbm; transistor maps each
+    code to its S21 in dB. Returns the new figures and each mode's step errors.
+    """
+    compared = {}
+    for mode, forms in MODES.items():
+        compared[f"tran_s21_{mode}_db"] = min(transistor[code] for code in forms)
+
+    compared["iip3_lgfp_dbm"] = figures["model_iip3_lgfp_dbm"]
+    compared["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - transistor["1111"])
+    steps = {}
+    for mode, forms in MODES.items():
+        if mode == "hgfp":
+            continue
+        model_step = figures[f"model_s21_{mode}_db"] - figures["model_s21_hgfp_db"]
+        compared[f"model_step_{mode}_db"] = model_step
+        steps[mode] = [abs(transistor[code] - transistor["1111"] - model_step) for code in forms]
+    return compared, steps
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -99,21 +121,10 @@ def main():
         figures[f"model_gamma_{mode}"] = parameters.gamma
 
     # Transistors, every form
-    transistor = {}
-    for mode, forms in MODES.items():
-        for code in forms:
-            transistor[code] = model.db(blocks.whole_lna(folder, code)[0])
-        figures[f"tran_s21_{mode}_db"] = min(transistor[code] for code in forms)
-
-    figures["iip3_lgfp_dbm"] = figures["model_iip3_lgfp_dbm"]
-    figures["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - transistor["1111"])
-    steps = {}
-    for mode, forms in MODES.items():
-        if mode == "hgfp":
-            continue
-        model_step = figures[f"model_s21_{mode}_db"] - figures["model_s21_hgfp_db"]
-        figures[f"model_step_{mode}_db"] = model_step
-        steps[mode] = [abs(transistor[code] - transistor["1111"] - model_step) for code in forms]
+    transistor = {code: model.db(blocks.whole_lna(folder, code)[0])
+                  for forms in MODES.values() for code in forms}
+    compared, steps = comparison(figures, transistor)
+    figures.update(compared)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
