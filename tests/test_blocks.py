@@ -10,7 +10,7 @@ from lna import blocks, model
 
 CASES = Path(__file__).parent / "cases"
 OMEGA = 2 * math.pi * model.CENTRE
-FREQUENCIES = (2.44e9, 3.66e9, 4.88e9, 10e6)
+FREQUENCIES = (2.44e9, 3.66e9, 4.88e9, 20e6)
 
 
 def write_vectors(path, scale_name, scale, vectors):
@@ -269,7 +269,7 @@ def test_core_admittances_wrong_frequency_raises(tmp_path):
 
 
 def test_core_admittances_missing_port_raises(tmp_path):
-    print("drain drive missing at 10 MHz")
+    print("drain drive missing at 20 MHz")
     write_core(tmp_path, "1010", known_matrices(), DRIVES)
     (tmp_path / "model_ac_1010_drain_low.txt").unlink()
     with pytest.raises(FileNotFoundError):

@@ -190,7 +190,7 @@ def test_zero_source_terms_give_textbook_iip3():
 
 
 def test_inductive_degeneration_volterra():
-    print("LS of 1 nH and 2 ohm, second-order products at 10 MHz and 4.88 GHz")
+    print("LS of 1 nH and 2 ohm, second-order products at the tone spacing and 4.88 GHz")
     g1, g2, g3 = 0.05, 0.2, 0.3
     ls = model.Inductor(1e-9, 2.0)
     lna, mode = circuit(g1, g2=g2, g3=g3, ls=ls)
