@@ -26,9 +26,9 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s+from=.*)?$")
 
 
 def printed_figures(spec_folder, bench, corner):
-    """Figures that a bench and its post script printed at one corner."""
+    """Figures that a bench, its post script or its command printed at one corner."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(spec_folder) / bench / corner / log
         if path.exists():
             for line in path.read_text().splitlines():
