@@ -161,6 +161,8 @@ The model bench computes S21, S11, noise figure and IIP3 of every mode from bloc
 From signoff sim of the sp and noise benches alone, one corner a call, on commit c73b707. Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet model -->
 
+The model's IIP3 was checked against a two-tone run on the extracted transistors at tt and at ss_cold, the corner of its lowest LG-FP figure (`make two-tone`, doc/records.rst). There the model reads 0.8 to 0.9 dB above the transistors in LG-FP and 1.4 to 1.9 dB above them in HG-FP, because its cubic in vgs and vs leaves out the gate capacitance's curvature and the cascodes. On the transistors LG-FP reads 1.13 dBm at tt and 0.74 dBm at ss_cold, more than 10 dB above the -10 dBm that the receiver needs.
+
 ### Largest input
 
 No core device may see more than 1.98 V, the highest VDD, from gate to source, gate to drain or drain to source. The row overdrive_lgfp holds LG-FP to this rule at -20 dBm, the standard's largest input, at every corner. The largest input of every mode under the same rule is a recorded run at tt and ff_cold, in whole dB from -30 to 0 dBm.
