@@ -441,16 +441,22 @@ def area_table(gds):
     return lines + ["", f"Outer edges of the drawn shapes of {gds}, drawn by `make layout`, guard ring included."]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the datasheet's tables from a signoff run.")
+def run_arguments(description):
+    """Parser with the arguments that name and locate the run."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("run_name", help="the run, as the datasheet names it")
     parser.add_argument("folders", nargs="*", default=["build/signoff/lna"],
                         help="a finished signoff run's folder (default build/signoff/lna)")
     parser.add_argument("--sim", action="store_true",
                         help="the folders are signoff sim folders, with no report.json")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    return parser
+
+
+def main(argv=None):
+    parser = run_arguments("Write the datasheet's tables from a signoff run.")
     parser.add_argument("--largest-input", help="run folder of make largest-input (default: doc/records.rst)")
     parser.add_argument("--gds", default="build/gds/lna_core.gds")
-    parser.add_argument("--datasheet", default="doc/datasheet.md")
     options = parser.parse_intermixed_args(argv)
     os.chdir(ROOT)
 
