@@ -2,7 +2,7 @@ Block simulations for the LNA model
 
 * Core block: lna_core with its bias and drivers
 * The gate and drain are held by sources and the source node sits on a
-* noiseless resistor equal to LS's loss, so that DC sweep, AC and .noise
+* noiseless resistor equal to LS's loss, so that the gate ramps, AC and .noise
 * see the bias of the whole LNA and nothing but the core's own noise.
 vdda vdda 0 dc {vdd}
 iibiasa 0 ibiasa dc 100u

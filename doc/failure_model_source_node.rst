@@ -37,9 +37,10 @@ source of its own, taken from the drain and source-node responses of the
 AC runs, so that the drain sees only its real output admittance. The gate
 is ramped at five source-node offsets, and a polynomial surface in vgs and
 vs gives every term up to the third order. The Volterra series of the loop
-carries both controls. The model bench then reads HG-FP S21 within 0.12 dB
-of the transistors and LG-FP IIP3 within 1 dB of the two-tone run at tt;
-doc/records.rst keeps the comparison at tt and at ss_cold.
+carries both controls. The model then reads HG-FP S21 within 0.12 dB of the
+transistors at every corner (CI on commit e97b635), and LG-FP IIP3 0.8 dB
+above the two-tone run at tt. doc/records.rst keeps that comparison at tt and
+at ss_cold.
 
 The DC sweep of the first cut was also replaced by a slow transient ramp.
 Under the HSPICE-compatible mode that signoff sets, every point of a DC

@@ -49,7 +49,7 @@ def run_ngspice(deck):
 
 
 def measure_mode(folder, code, kelvin, ls_loss):
-    """Mode of the model from the core's DC sweep, AC and .noise in one form."""
+    """Mode of the model from the core's gate ramps, AC runs and .noise in one form."""
     vgs, vs, total, drain, bias = blocks.sweep(folder, code)
     taylor = blocks.fit_surface(vgs, vs, total, bias)
     g1 = taylor[(1, 0)]

@@ -14,7 +14,7 @@ import records  # noqa: E402
 from lna import sparam  # noqa: E402
 from lna.modes import LABELS, MODES  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
-from results_table import CORNERS, load_corners, netlist_source, printed_figures, write_between  # noqa: E402
+from results_table import CORNERS, load_corners, netlist_source, printed_figures, printed_values, write_between  # noqa: E402
 
 NOT_RUN = "not run"
 CONFIG = "signoff/lna.toml"
@@ -132,6 +132,15 @@ class Run:
             self.note(f"{bench} bench at {corner}: no figure {name}")
             return None
         return figures[name]
+
+    def largest(self, bench, corner, name):
+        """Largest of the values printed under one name, such as one a form, or None."""
+        if self.figure(bench, corner, name) is None:
+            return None
+        for folder in self.folders:
+            if (folder / "spec" / bench / corner).is_dir():
+                return max(printed_values(folder / "spec", bench, corner)[name])
+        return None
 
     def note(self, text):
         if text not in self.missing:
@@ -273,7 +282,7 @@ def model_table(run, transistors):
     labels = {"model_s21_{mode}_db": ("S21 at 2.44 GHz, model (dB)", "model bench, Python model"),
               "tran_s21_{mode}_db": ("S21 at 2.44 GHz, transistors (dB)",
                                      f"model bench, {short_source(transistors)}"),
-              "model_s11_{mode}_db": ("worst S11 in band, model (dB)", "model bench, Python model"),
+              "model_s11_{mode}_db": ("S11 at 2.44 GHz, model (dB)", "model bench, Python model"),
               "model_nf_{mode}_db": ("noise figure at 2.44 GHz, model (dB)", "model bench, Python model")}
     for pattern, (label, source) in labels.items():
         for mode in MODES:
@@ -281,8 +290,8 @@ def model_table(run, transistors):
                         + [number(run.figure("model", corner, pattern.format(mode=mode)))
                            for corner in CORNERS] + [source])
     for mode in STEPPED_MODES:
-        rows.append([f"gain step against HG-FP, model minus transistors (dB), {LABELS[mode]}"]
-                    + [number(run.figure("model", corner, f"step_error_{mode}_db")) for corner in CORNERS]
+        rows.append([f"gain step against HG-FP, model against transistors, worst form (dB), {LABELS[mode]}"]
+                    + [number(run.largest("model", corner, f"step_error_{mode}_db")) for corner in CORNERS]
                     + [f"model bench, model and {short_source(transistors)}"])
     rows.append(["HG-FP S21, model against transistors, row model_agreement (dB)"]
                 + [number(run.figure("model", corner, "s21_error_db")) for corner in CORNERS]

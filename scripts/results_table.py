@@ -25,17 +25,22 @@ END = "<!-- end of results table -->"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s+from=.*)?$")
 
 
-def printed_figures(spec_folder, bench, corner):
-    """Figures that a bench, its post script or its command printed at one corner."""
-    figures = {}
+def printed_values(spec_folder, bench, corner):
+    """Every value that a bench, its post script or its command printed at one corner, by name."""
+    values = {}
     for log in ("run.log", "post.log", "command.log"):
         path = Path(spec_folder) / bench / corner / log
         if path.exists():
             for line in path.read_text().splitlines():
                 match = FIGURE.match(line.strip())
                 if match:
-                    figures[match.group(1)] = float(match.group(2))
-    return figures
+                    values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
+def printed_figures(spec_folder, bench, corner):
+    """Figures that a bench printed at one corner, the last value of a name printed more than once."""
+    return {name: values[-1] for name, values in printed_values(spec_folder, bench, corner).items()}
 
 
 def mode_table(spec_folder, corner="tt"):
@@ -138,6 +143,20 @@ def write_between(path, begin, end, text):
     Path(path).write_text(head + begin + "\n" + text + "\n" + end + tail)
 
 
+# Figures of the model bench that are the model's own, and those that set it against transistors
+MODEL_FIGURES = {"iip3_lgfp_dbm"}
+
+
+def row_source(row, simulated):
+    """Where a row's figure comes from: the transistors, the model, or the model against them."""
+    bench, figure = row["figure"].split(".", 1)
+    if bench != "model":
+        return simulated
+    if figure in MODEL_FIGURES:
+        return f"Python model, from block simulations ({simulated})"
+    return f"Python model against transistors ({simulated})"
+
+
 def table(config, values_csvs, run_name):
     figures = row_values(values_csvs)
     # signoff's values.csv names a bench "schematic" while any of its blocks is,
@@ -156,7 +175,7 @@ def table(config, values_csvs, run_name):
             cells.append(f"{worst(row, found):.4g}" if found else "not run")
         stretch = " (stretch)" if row.get("stretch") else ""
         every = [value for found in figures[name].values() for value in found]
-        source = simulated if every else "none"
+        source = row_source(row, simulated) if every else "none"
         if not every:
             status = "no figure"
         else:

@@ -132,6 +132,17 @@ def test_worst_over_corners_in_both_orders(order):
     assert tables.worst_over(values, lowest=True) == ("tt", 2.3)
 
 
+@pytest.mark.parametrize("values", [[0.05, 0.3, 0.1], [0.3, 0.1, 0.05]])
+def test_step_error_takes_the_worst_form_in_either_order(tmp_path, values):
+    print(f"step errors printed in the order {values}")
+    spec = tmp_path / "spec" / "model" / "tt"
+    spec.mkdir(parents=True)
+    (spec / "command.log").write_text("".join(f"step_error_lgmp_db = {value}\n" for value in values))
+    run = tables.Run([tmp_path], "test run", sim=True)
+    assert run.largest("model", "tt", "step_error_lgmp_db") == 0.3
+    assert run.largest("model", "tt", "step_error_lgfp_db") is None
+
+
 # Run folders
 
 def test_run_without_report_fails(tmp_path):
