@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lna.model import Core, Passives, PiNetwork
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -155,7 +157,7 @@ def read_table(path, names, rows=None):
 CARRIER = 2.44e9
 POINTS = {"": (2.44e9, 3.66e9, 4.88e9), "_low": (20e6,)}
 PORT_VECTORS = ["v(gatea)", "v(srca)", "v(draina)", "i(vga)", "i(vsa)", "i(vda)"]
-SWEEP_POINTS = 61
+RAMP_POINTS = 61
 
 
 def _check_points(table, points, path):
@@ -185,7 +187,6 @@ def core_admittances(folder, code):
 
 def core_elements(y):
     """Branches of the core from its admittance matrix (gate, source node, drain)."""
-    from lna.model import Core
     gate_source = -y[0, 1]
     gate_drain = -y[0, 2]
     transconductance = -y[1, 0] - gate_source
@@ -235,7 +236,7 @@ def sweep(folder, code):
     for offset in SOURCE_OFFSETS:
         path = Path(folder) / f"model_sweep_{code}_{offset}.txt"
         table = read_table(path, ["v(gatea)", "v(srca)", "i(vsa)", "i(vda)"])
-        if table["scale"][0] != 0 or len(table["scale"]) < SWEEP_POINTS:
+        if table["scale"][0] != 0 or len(table["scale"]) < RAMP_POINTS:
             raise ValueError(f"{path}: the ramp does not start at its bias or has too few points")
         vgs = table["v(gatea)"] - table["v(srca)"]
         if offset == "0":
@@ -268,7 +269,6 @@ def drain_noise_density(folder, code, source_node_admittance):
 
 def passive_blocks(folder):
     """Bias and match two-ports and the supply impedance, by frequency."""
-    from lna.model import Passives, PiNetwork
     found = {}
     for suffix, points in POINTS.items():
         first_path = Path(folder) / f"model_passive_1{suffix}.txt"

@@ -145,7 +145,7 @@ def drain_load(lna, frequency):
 def solve(lna, mode, frequency, emf=0.0, gate=0.0, source=0.0, drain=0.0, gate_open=False):
     """Gate, source-node and drain voltages for an EMF behind Z1 and currents into each node."""
     core = mode.core[frequency]
-    ratio, z1 = gate_thevenin(lna, frequency)
+    _, z1 = gate_thevenin(lna, frequency)
     source_admittance = 0.0 if gate_open else 1 / z1
     degeneration = _admittance(lna.ls.impedance(frequency))
     load, _ = drain_load(lna, frequency)
@@ -201,7 +201,6 @@ def noise_factor(lna, mode, frequency=CENTRE):
     kelvin = lna.kelvin
     ratio, z1 = gate_thevenin(lna, frequency)
     load, out_ratio = drain_load(lna, frequency)
-    passives = lna.passives[frequency]
     core = mode.core[frequency]
 
     def output(**sources):
@@ -225,10 +224,7 @@ def noise_factor(lna, mode, frequency=CENTRE):
     added += drain_density * (1 - mode.output_fraction) * abs(output(source=1.0)) ** 2
 
     # LD, the supply and the match, the load's own share taken out
-    tank = 1 / (lna.ld.impedance(frequency) + passives.supply)
-    output_admittance = passives.match.shunt_out + 1 / LOAD_OHMS
-    match_in = passives.match.shunt_in + 1 / (1 / passives.match.series + 1 / output_admittance)
-    thermal = tank.real + match_in.real - abs(out_ratio) ** 2 / LOAD_OHMS
+    thermal = load.real - abs(out_ratio) ** 2 / LOAD_OHMS
     added += 4 * BOLTZMANN * kelvin * thermal * abs(output(drain=1.0)) ** 2
     return 1 + added / source
 

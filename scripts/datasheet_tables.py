@@ -14,7 +14,7 @@ import records  # noqa: E402
 from lna import sparam  # noqa: E402
 from lna.modes import LABELS, MODES  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
-from results_table import CORNERS, load_corners, netlist_source, printed_figures, printed_values, write_between  # noqa: E402
+from results_table import CORNERS, load_corners, netlist_source, printed_values, write_between  # noqa: E402
 
 NOT_RUN = "not run"
 CONFIG = "signoff/lna.toml"
@@ -111,16 +111,21 @@ class Run:
             elif not sim:
                 raise ValueError(f"{folder} has no report.json, so its run did not finish")
 
-    def figures(self, bench, corner):
-        """Figures that a bench printed at one corner, from the first folder that ran it."""
+    def values(self, bench, corner):
+        """Every value that a bench printed at one corner, by name, from the first folder that ran it."""
         for folder in self.folders:
             if (folder / "spec" / bench / corner).is_dir():
-                figures = printed_figures(folder / "spec", bench, corner)
-                for name, value in figures.items():
-                    if not math.isfinite(value):
-                        raise ValueError(f"{bench} at {corner}: {name} is {value}")
-                return figures
+                values = printed_values(folder / "spec", bench, corner)
+                for name, found in values.items():
+                    if not all(math.isfinite(value) for value in found):
+                        raise ValueError(f"{bench} at {corner}: {name} is not finite")
+                return values
         return None
+
+    def figures(self, bench, corner):
+        """Figures that a bench printed at one corner, the last value of a repeated name."""
+        values = self.values(bench, corner)
+        return None if values is None else {name: found[-1] for name, found in values.items()}
 
     def figure(self, bench, corner, name):
         """One printed figure, or None with the gap noted."""
@@ -137,10 +142,7 @@ class Run:
         """Largest of the values printed under one name, such as one a form, or None."""
         if self.figure(bench, corner, name) is None:
             return None
-        for folder in self.folders:
-            if (folder / "spec" / bench / corner).is_dir():
-                return max(printed_values(folder / "spec", bench, corner)[name])
-        return None
+        return max(self.values(bench, corner)[name])
 
     def note(self, text):
         if text not in self.missing:
