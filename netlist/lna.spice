@@ -1,5 +1,5 @@
 * Reconfigurable 2.4 GHz LNA
-.subckt lna rfin rfout en1 st1 en2 st2 ibias vdd vss
+.subckt lna rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd vss
 
 * input and degeneration inductors
 XLG rfin lg ind_q10 l=5.9n
@@ -15,9 +15,15 @@ Xbias lg gline ibias vcasc voff vdd vss lna_bias
 * kept here because the core's extraction carries capacitance only
 R2 gline gate 0.5
 
-Xcore gate src drain vdd vcasc ibias casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
-Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 vcasc voff vss lna_drive
-Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 vcasc voff vss lna_drive
+Xcore gate src drain vdd vcasc ibias casc_out1a casc_dump1a casc_out1b casc_dump1b comp1
++ casc_out2a casc_dump2a casc_out2b casc_dump2b comp2 vss lna_core
+
+* one driver a half-branch; half a never takes the fine bit
+Xdrive1a en1 st1 vss casc_out1a casc_dump1a comp1 vcasc voff vss lna_drive
+Xdrive1b en1 st1 fn1 casc_out1b casc_dump1b comp1 vcasc voff vss lna_drive
+Xdrive2a en2 st2 vss casc_out2a casc_dump2a comp2 vcasc voff vss lna_drive
+Xdrive2b en2 st2 fn2 casc_out2b casc_dump2b comp2 vcasc voff vss lna_drive
+
 Xmatch drain rfout vss lna_match
 Xsupply vdd vss lna_supply
 .ends lna

@@ -12,17 +12,20 @@ XRB filt gate vss sky130_fd_pr__res_high_po_0p35 l=5
 XCIN gate lg sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * copy of IBIAS for the cascode bias
-* the PMOS mirror is 40 um wide so that it keeps 0.25 V of headroom under vcasc at 1.62 V
+* The PMOS mirror is 80 um wide, so that MP2 keeps about 70 mV over its
+* saturation voltage under vcasc at 1.62 V and 85 C. MQ is not cascoded: its
+* drain sits at VDD less MP1's Vsg, so the copy, and vcasc with it, follows VDD
+* at DC. A cascode gated from vcasc would leave the loop a zero-current state.
 XMQ pmir mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMP1 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78
-XMP2 vcasc pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78
+XMP1 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.1
+XMP2 vcasc pmir vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.1
 
 * vcasc, one cascode Vgs above the drop of RX
 * MC runs at M2's density, so the cascode sources sit at the RX drop, near 0.55 V.
 * voff, 0.9 of that drop, is the off level of a dumping branch's output cascode.
 XMC vcasc vcasc vref vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XRXA vref voff vss sky130_fd_pr__res_high_po_5p73 l=8
-XRXB voff vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRXA vref voff vss sky130_fd_pr__res_high_po_5p73 l=7.7
+XRXB voff vss vss sky130_fd_pr__res_high_po_0p69 l=8.7
 
 * vcasc held at RF
 XCVC vcasc vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
