@@ -5,14 +5,16 @@ import sys
 from pathlib import Path
 
 from lna import sparam
-from lna.modes import MODES, UNUSED
+from lna.modes import MODES, UNITS, UNUSED
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
 SWEEP = (0.1e9, 10e9)
 
-# Units of four whose current reaches the output
-OUTPUT_UNITS = {"mgmp": 3, "lglp": 2, "lgmp": 2, "lgfp": 2}
+FULL = MODES["hgfp"][0]
+
+# Units of four whose current reaches the output, in every mode stepped from HG-FP
+OUTPUT_UNITS = {mode: units[1] for mode, units in UNITS.items() if mode != "hgfp"}
 
 
 def measure_code(folder, code):
@@ -48,7 +50,7 @@ def mode_figures(mode, results):
         f"mu_{mode}_s22inv": results[mu_code]["mu_s22inv"],
     }
     if mode in OUTPUT_UNITS:
-        full = results["1111"]
+        full = results[FULL]
         measured = {code: results[code]["s21_db"] - full["s21_db"] for code in forms}
         error = {
             code: abs(measured[code] - sparam.computed_step_db(
@@ -86,7 +88,7 @@ def main(argv):
 
     # Print each figure whose forms all read
     for mode in MODES:
-        needed = set(MODES[mode]) | ({"1111"} if mode in OUTPUT_UNITS else set())
+        needed = set(MODES[mode]) | ({FULL} if mode in OUTPUT_UNITS else set())
         if not needed <= set(results):
             print(f"mode {mode}: not measured", file=sys.stderr)
             continue
