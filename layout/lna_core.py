@@ -29,16 +29,21 @@ STRIP = 290
 PITCH = GATE + STRIP
 FINGER = 3000
 HALF = 20
+QUARTER = 10
 PIECE = HALF * PITCH + STRIP
+SLOT = QUARTER * PITCH + STRIP
 GAP = 2500
 CENTRE_GAP = 3000
 PAIR_GAP = 1000
-TRACK_Y = 3950
+TRACK_Y = 4100
 TRACK_WIDTH = 500
 TRACK_PITCH = 800
-TRACKS = ["vcasc", "casc_out1", "casc_out2", "casc_dump1", "casc_dump2", "n1", "n3", "n5"]
+TRACKS = ["vcasc", "casc_out1a", "casc_out1b", "casc_out2a", "casc_out2b",
+          "casc_dump1a", "casc_dump1b", "casc_dump2a", "casc_dump2b",
+          "n1", "n3a", "n3b", "n5a", "n5b"]
 CASCODE_Y = TRACK_Y + len(TRACKS) * TRACK_PITCH + 250
 GATE_BUS = (-2300, -600)
+SOURCE_BUS = (200, 1400)
 DRAIN_BUS = (CASCODE_Y + 3600, CASCODE_Y + 4600)
 VDD_BUS = (CASCODE_Y + 5600, CASCODE_Y + 7000)
 STRAP = 1500
@@ -111,7 +116,7 @@ def ground(x0, y0, x1, y1):
 class Mos:
     """An nfet_01v8 of vertical fingers; strip 0 and every even strip is the source."""
 
-    def __init__(self, x0, y0, fingers, width=FINGER, bars=()):
+    def __init__(self, x0, y0, fingers, width=FINGER, bars=(), rows=1):
         self.x0, self.y0 = x0, y0
         self.x1 = x0 + fingers * PITCH + STRIP
         self.y1 = y0 + width
@@ -119,11 +124,16 @@ class Mos:
         self.centres = [x0 + i * PITCH + STRIP // 2 for i in range(fingers + 1)]
         self.gates = [x0 + STRIP + i * PITCH + GATE // 2 for i in range(fingers)]
 
+        # Gate bars carry rows of licons stacked away from the diffusion
+        self.contact_far = 400 + 340 * (rows - 1)
+        self.li_far = 230 + 170 * rows + 190 * (rows - 1)
+        self.rows = rows
+
         # Draw diffusion, implant and poly fingers
         rect(DIFF, x0, y0, self.x1, self.y1)
         rect(NSDM, x0 - 125, y0 - 125, self.x1 + 125, self.y1 + 125)
-        bottom = y0 - 480 if "bottom" in bars else y0 - 130
-        top = self.y1 + 480 if "top" in bars else self.y1 + 130
+        bottom = y0 - self.contact_far - 80 if "bottom" in bars else y0 - 130
+        top = self.y1 + self.contact_far + 80 if "top" in bars else self.y1 + 130
         for x in self.gates:
             rect(POLY, x - GATE // 2, bottom, x + GATE // 2, top)
 
@@ -143,35 +153,52 @@ class Mos:
             return self.y0 - far, self.y0 - near
         return self.y1 + near, self.y1 + far
 
+    def metal_bar(self, side):
+        """The y span of the metal 1 over a gate bar."""
+        return self.beyond(side, 200, self.li_far + 30)
+
     def gate_bar(self, side):
         # Contact the gates on a poly bar 130 nm off the diffusion
         first, last = self.gates[0] - 85, self.gates[-1] + 85
-        low, high = self.beyond(side, 230, 400)
-        rect(POLY, self.x0, self.beyond(side, 130, 480)[0], self.x1, self.beyond(side, 130, 480)[1])
-        rect(NPC, first - 100, self.beyond(side, 130, 500)[0], last + 100, self.beyond(side, 130, 500)[1])
-        for x in self.gates:
-            rect(LICON, x - 85, low, x + 85, high)
+        rect(POLY, self.x0, self.beyond(side, 130, self.contact_far + 80)[0],
+             self.x1, self.beyond(side, 130, self.contact_far + 80)[1])
+        rect(NPC, first - 100, self.beyond(side, 130, self.contact_far + 100)[0],
+             last + 100, self.beyond(side, 130, self.contact_far + 100)[1])
+        for row in range(self.rows):
+            low, high = self.beyond(side, 230 + 340 * row, 400 + 340 * row)
+            for x in self.gates:
+                rect(LICON, x - 85, low, x + 85, high)
+        low, high = self.beyond(side, 230, self.li_far)
         rect(LI, first - 80, low, last + 80, high)
         cuts(MCON, first - 80, low, last + 80, high, 170, 190)
-        rect(MET1, first - 140, self.beyond(side, 200, 430)[0], last + 140, self.beyond(side, 200, 430)[1])
+        rect(MET1, first - 140, self.metal_bar(side)[0], last + 140, self.metal_bar(side)[1])
 
-    def band(self, parity, low, high, upper=True):
-        """Strap the strips of one parity on metal 2, and metal 3 if upper, from low to high."""
+    def band(self, parity, low, high, upper=True, strips=None):
+        """Strap the strips of one parity on metal 2, and metal 3 if upper, from low to high.
+
+        strips limits the band to those strips, for a drain shared out between two nets.
+        """
         # Metal 1 covers a strip only inside its own band, which keeps it
         # clear of the other band and of its neighbours over most of the finger
         bottom, top = self.y0 + low, self.y0 + high
-        for i, x in enumerate(self.centres):
-            if i % 2 == parity:
-                cuts(MCON, x - 85, max(bottom, self.li_bottom) + 60, x + 85,
-                     min(top, self.li_top) - 60, 170, 190)
-                rect(MET1, x - 130, bottom, x + 130, top)
-                cuts(VIA1, x - 75, bottom + 85, x + 75, top - 85, 150, 170)
-        rect(MET2, self.x0, bottom, self.x1, top)
+        if strips is None:
+            strips = range(parity, len(self.centres), 2)
+            left, right = self.x0, self.x1
+        else:
+            left, right = self.centres[strips[0]] - 130, self.centres[strips[-1]] + 130
+        for i in strips:
+            x = self.centres[i]
+            cuts(MCON, x - 85, max(bottom, self.li_bottom) + 60, x + 85,
+                 min(top, self.li_top) - 60, 170, 190)
+            rect(MET1, x - 130, bottom, x + 130, top)
+            cuts(VIA1, x - 75, bottom + 85, x + 75, top - 85, 150, 170)
+        rect(MET2, left, bottom, right, top)
         if upper:
-            for i, x in enumerate(self.centres[1:-1], start=1):
+            for i in range(strips[0] + 1, strips[-1]):
                 if i % 2 != parity:
+                    x = self.centres[i]
                     cuts(VIA2, x - 100, bottom + 85, x + 100, top - 85, 200, 200)
-            rect(MET3, self.x0, bottom, self.x1, top)
+            rect(MET3, left, bottom, right, top)
         return bottom, top
 
     def tie_down(self, parity):
@@ -202,10 +229,14 @@ def mim(x0, y0, size):
     rect(MET4, x0, y0, x0 + size, y0 + size)
 
 
+def snap(value):
+    return value // 5 * 5
+
+
 # Columns, left to right: common centroid of M1 (A), M3 (B) and M5 (C)
 # about the bias replica (M)
 ORDER = "ABCAMACBA"
-widths = {"A": PIECE, "B": 2 * PIECE + PAIR_GAP, "C": 2 * PIECE + PAIR_GAP,
+widths = {"A": PIECE, "B": 4 * SLOT + 3 * PAIR_GAP, "C": 4 * SLOT + 3 * PAIR_GAP,
           "M": 4 * PITCH + STRIP}
 columns = []
 x = 0
@@ -214,9 +245,17 @@ for index, kind in enumerate(ORDER):
     after = CENTRE_GAP if "M" in ORDER[index:index + 2] else GAP
     x += widths[kind] + after
 right_edge = x - GAP
-branch = {"A": "n1", "B": "n3", "C": "n5"}
-steering = {"B": ("casc_out1", "casc_dump1"), "C": ("casc_out2", "casc_dump2")}
+centre = columns[4][1] + widths["M"] // 2
+branch = {"B": "1", "C": "2"}
+node = {"1a": "n3a", "1b": "n3b", "2a": "n5a", "2b": "n5b"}
 track_y = {name: TRACK_Y + i * TRACK_PITCH for i, name in enumerate(TRACKS)}
+
+# Span of each drain track, over the columns that use it
+track_span = {name: (-500, right_edge + 500) for name in TRACKS}
+for kind, net in (("A", ["n1"]), ("B", ["n3a", "n3b"]), ("C", ["n5a", "n5b"])):
+    starts = [x0 for k, x0 in columns if k == kind]
+    for name in net:
+        track_span[name] = (min(starts), max(starts) + widths[kind])
 
 
 def tab(device, x, net):
@@ -230,9 +269,62 @@ def strap(layer, x0, y0, y1, width=STRAP):
     rect(layer, x0, y0, x0 + width, y1)
 
 
+def riser(x0, net, width=STRAP):
+    # Join an input drain band to the cascode sources above, and to its track
+    strap(MET3, x0, 1700, CASCODE_Y + 1400, width)
+    y = track_y[net]
+    cuts(VIA2, x0 + 85, y + 85, x0 + width - 85, y + TRACK_WIDTH - 85, 200, 200)
+
+
+def cascode(x0, fingers, gate_net, drain_net):
+    # Draw a cascode piece with its gate tabs and its drain taken to a bus
+    device = Mos(x0, CASCODE_Y, fingers, bars=("bottom",))
+    device.band(0, 200, 1400)
+    device.band(1, 1700, 2800)
+    width = device.x1 - device.x0
+    for x in (x0 + width // 4, device.x1 - width // 4):
+        tab(device, snap(x), gate_net)
+
+    # Drain on metal 3 to the drain bus, vdd on metal 4 over it
+    # A single narrow vdd strap keeps its crossing of the drain bus small
+    if drain_net == "drain":
+        if fingers == HALF:
+            starts = [x0 + 1500, device.x1 - 1500 - STRAP]
+        else:
+            starts = [snap((x0 + device.x1 - STRAP) // 2)]
+        for s in starts:
+            strap(MET3, s, CASCODE_Y + 1700, DRAIN_BUS[1])
+    else:
+        s = snap((device.x0 + device.x1) // 2) - 500
+        stack(s, CASCODE_Y + 1700, s + 1000, CASCODE_Y + 2800, MET3, MET4)
+        strap(MET4, s, CASCODE_Y + 1700, VDD_BUS[1], 1000)
+    return device
+
+
+def input_piece(x0):
+    # Draw a 20-finger input piece, gate contacted at both ends with two licons a finger
+    device = Mos(x0, 0, HALF, bars=("bottom", "top"), rows=2)
+    device.band(0, *SOURCE_BUS)
+
+    # Close the gate ring and drop it onto the gate bus at three points
+    bottom = device.metal_bar("bottom")
+    top = device.metal_bar("top")
+    rect(MET1, device.x0 - 550, bottom[0], device.x0 - 150, top[1])
+    rect(MET1, device.x1 + 150, bottom[0], device.x1 + 550, top[1])
+    rect(MET1, device.x0 - 550, bottom[0], device.x1 + 550, bottom[1])
+    rect(MET1, device.x0 - 550, top[0], device.x1 + 550, top[1])
+    for x in (device.x0 - 550, (device.x0 + device.x1) // 2 - 500, device.x1 - 450):
+        stack(x, -1500, x + 1000, -200, MET1, MET3)
+    return device
+
+
 for kind, x0 in columns:
     if kind == "M":
         # Bias replica MB, gate contacted at the top, source on a local tap
+        # MB keeps its source on vss rather than on the src bus. The bus now
+        # drops under 1.2 mV at its ends, against the 6.7 mV that LS drops at
+        # HG-FP and that the replica never saw, so tapping the bus would not
+        # make the replica track.
         mb = Mos(x0, 0, 4, bars=("top",))
         mb.tie_down(0)
         mb.band(1, 1700, 2800)
@@ -253,74 +345,67 @@ for kind, x0 in columns:
         label(MET4, "mirror", x0 - 1400, 6000)
         continue
 
-    # Input half, centred in its column, gate contacted at both ends
-    offset = (widths[kind] - PIECE) // 2
-    half = Mos(x0 + offset, 0, HALF, bars=("bottom", "top"))
-    half.band(0, 200, 1400)
-    half.band(1, 1700, 2800)
-
-    # Close the gate ring and drop it onto the gate bus at three points
-    rect(MET1, half.x0 - 550, -430, half.x0 - 150, 3430)
-    rect(MET1, half.x1 + 150, -430, half.x1 + 550, 3430)
-    rect(MET1, half.x0 - 550, -430, half.x1 + 550, -200)
-    rect(MET1, half.x0 - 550, 3200, half.x1 + 550, 3430)
-    for x in (half.x0 - 550, (half.x0 + half.x1) // 2 - 500, half.x1 - 450):
-        stack(x, -1500, x + 1000, -200, MET1, MET3)
-
-    # Cascode pieces above: M2 over A, the steering pair over B and C
     if kind == "A":
-        pieces = [(Mos(x0, CASCODE_Y, HALF, bars=("bottom",)), "vcasc", "drain")]
-    else:
-        out, dump = steering[kind]
-        left = Mos(x0, CASCODE_Y, HALF, bars=("bottom",))
-        right = Mos(x0 + PIECE + PAIR_GAP, CASCODE_Y, HALF, bars=("bottom",))
-        mirrored = x0 > columns[4][1]
-        pieces = [(left, dump if mirrored else out, "vdd" if mirrored else "drain"),
-                  (right, out if mirrored else dump, "drain" if mirrored else "vdd")]
-
-    # Join the input drains to the cascode sources with metal 3 straps
-    for piece, gate_net, drain_net in pieces:
-        piece.band(0, 200, 1400)
+        # M1 piece with an M2 piece above, joined by two straps on n1
+        piece = input_piece(x0)
         piece.band(1, 1700, 2800)
-        if kind == "A":
-            starts = [piece.x0 + 1500, piece.x1 - 1500 - STRAP]
-        else:
-            starts = [max(piece.x0, half.x0) + 1000]
-        for s in starts:
-            strap(MET3, s, 1700, CASCODE_Y + 1400)
-            y = track_y[branch[kind]]
-            cuts(VIA2, s + 85, y + 85, s + STRAP - 85, y + TRACK_WIDTH - 85, 200, 200)
-        for x in (piece.x0 + PIECE // 4, piece.x1 - PIECE // 4):
-            tab(piece, x // 5 * 5, gate_net)
+        cascode(x0, HALF, "vcasc", "drain")
+        for s in (x0 + 1500, piece.x1 - 1500 - STRAP):
+            riser(s, "n1")
+        continue
 
-        # Take the cascode drain to its bus: drain on metal 3, vdd on metal 4
-        # A single narrow vdd strap keeps its crossing of the drain bus small
-        if drain_net == "drain":
-            for s in (piece.x0 + 1500, piece.x1 - 1500 - STRAP):
-                strap(MET3, s, CASCODE_Y + 1700, DRAIN_BUS[1])
-        else:
-            s = (piece.x0 + piece.x1) // 2 // 5 * 5 - 500
-            stack(s, CASCODE_Y + 1700, s + 1000, CASCODE_Y + 2800, MET3, MET4)
-            strap(MET4, s, CASCODE_Y + 1700, VDD_BUS[1], 1000)
-    label(MET3, branch[kind], starts[0] + STRAP // 2, 5000)
+    # Branch column: one diffusion whose drains are shared out between the
+    # branch's halves, ten fingers each, under four steering pieces in the
+    # same order. The right-hand columns are mirrored, so that each half and
+    # each of its steering pieces sits at plus and minus x about the centre.
+    mirrored = x0 > centre
+    halves = [branch[kind] + "a", branch[kind] + "b"]
+    roles = ["out", "dump"]
+    if mirrored:
+        halves.reverse()
+        roles.reverse()
+    piece = input_piece(x0 + (widths[kind] - PIECE) // 2)
+    for index, half in enumerate(halves):
+        strips = range(1 + QUARTER * index, QUARTER * (index + 1), 2)
+        piece.band(1, 1700, 2800, strips=strips)
+        pair = []
+        for role in roles:
+            slot = x0 + (2 * index + len(pair)) * (SLOT + PAIR_GAP)
+            pair.append(cascode(slot, QUARTER, f"casc_{role}{half}", "drain" if role == "out" else "vdd"))
+
+        # Join the pair's sources across the gap between its pieces
+        for layer in (MET2, MET3):
+            rect(layer, pair[0].x1, CASCODE_Y + 200, pair[1].x0, CASCODE_Y + 1400)
+
+        # Rise from the half's drains where they lie under its pair
+        low = max(piece.centres[strips[0]] - 130, pair[0].x0)
+        high = min(piece.centres[strips[-1]] + 130, pair[1].x1)
+        width = min(STRAP, high - low) // 10 * 10
+        riser(snap((low + high - width) // 2), node[half], width)
 
 # End dummies
 left_dummy = dummy(-2000 - (PITCH + STRIP))
 right_dummy = dummy(right_edge + 2000)
 
-# Buses and tracks across the array
+# Gate, drain and supply buses, and the tracks between the rows
 rect(MET3, -2500, GATE_BUS[0], right_edge + 500, GATE_BUS[1])
-rect(MET2, SWITCH_X, 200, right_edge, 1400)
-rect(MET3, CX_X + 7140, 200, right_edge, 1400)
 rect(MET3, -500, DRAIN_BUS[0], right_edge + 500, DRAIN_BUS[1])
 rect(MET4, -500, VDD_BUS[0], right_edge + 500, VDD_BUS[1])
 for name, y in track_y.items():
-    rect(MET2, -500, y, right_edge + 500, y + TRACK_WIDTH)
-    label(MET2, name, -250, y + TRACK_WIDTH // 2)
-label(MET3, "gate", columns[4][1] + 1000, (GATE_BUS[0] + GATE_BUS[1]) // 2)
-label(MET3, "drain", right_edge // 2, (DRAIN_BUS[0] + DRAIN_BUS[1]) // 2)
-label(MET4, "vdd", right_edge // 2, (VDD_BUS[0] + VDD_BUS[1]) // 2)
-label(MET3, "src", -2000, 800)
+    start, end = track_span[name]
+    rect(MET2, start, y, end, y + TRACK_WIDTH)
+    label(MET2, name, start + 250, y + TRACK_WIDTH // 2)
+label(MET3, "gate", centre, (GATE_BUS[0] + GATE_BUS[1]) // 2)
+label(MET3, "drain", centre, (DRAIN_BUS[0] + DRAIN_BUS[1]) // 2)
+label(MET4, "vdd", centre, (VDD_BUS[0] + VDD_BUS[1]) // 2)
+
+# Source bus on metals 2, 3 and 4, fed at the array centre
+# LS lands on the metal 4 at the centre, so that every input piece and its
+# mirror image see the same drop along the bus.
+rect(MET2, SWITCH_X, SOURCE_BUS[0], right_edge, SOURCE_BUS[1])
+rect(MET3, CX_X + 7140, SOURCE_BUS[0], right_edge, SOURCE_BUS[1])
+stack(-3500, SOURCE_BUS[0], right_edge, SOURCE_BUS[1], MET3, MET4)
+label(MET4, "src", centre, (SOURCE_BUS[0] + SOURCE_BUS[1]) // 2)
 
 # CX and the compensation capacitors beside the array, top plates on the gate
 mim(CX_X, -2500, 7000)
@@ -341,8 +426,8 @@ switch2.band(0, 200, 2300, upper=False)
 switch2.band(1, 2600, 4800)
 rect(MET3, SWITCH_X, 4800, COMP_X - 140, 7000)
 rect(MET2, SWITCH_X, 1200, switch1.x1, 2400)
-label(MET1, "comp1", (switch1.x0 + switch1.x1) // 2, sum(switch1.beyond("bottom", 200, 430)) // 2)
-label(MET1, "comp2", (switch2.x0 + switch2.x1) // 2, sum(switch2.beyond("top", 200, 430)) // 2)
+label(MET1, "comp1", (switch1.x0 + switch1.x1) // 2, sum(switch1.metal_bar("bottom")) // 2)
+label(MET1, "comp2", (switch2.x0 + switch2.x1) // 2, sum(switch2.metal_bar("top")) // 2)
 label(MET3, "cc1", -17000, -2000)
 label(MET3, "cc2", -17000, 6000)
 
