@@ -11,9 +11,12 @@ XLD vdd drain ind_q10 l=6n
 
 Xbias lg gline ibias vcasc voff vdd vss lna_bias
 
-* gate resistance estimate of 160 fingers of 3 um contacted at both ends
-* kept here because the core's extraction carries capacitance only
-R2 gline gate 0.5
+* gate resistance estimate, kept here because the core's extraction carries capacitance only
+* hand sum from the PDK's sheet and contact values: each 3 um finger is 80 ohm (a twelfth of
+* 964 ohm of poly) plus its two ends in parallel, each 145 ohm (53 of poly neck and bar, 84 for
+* two licons, 8 of li1 and mcons), so 153 ohm a finger and 0.96 ohm for 160; the gate rings and
+* their via stacks add 0.07 ohm and the met3 gate bus, fed at the array centre, 0.36 ohm
+R2 gline gate 1.39
 
 Xcore gate src drain vdd vcasc ibias casc_out1a casc_dump1a casc_out1b casc_dump1b comp1
 + casc_out2a casc_dump2a casc_out2b casc_dump2b comp2 vss lna_core
