@@ -40,11 +40,11 @@ XMBC mirror vcasc mbd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.
 XCX gate src sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * compensation capacitors and their switches, one a branch
-* a disabled unit loses 18 fF of gate capacitance, so each switch closes while its branch is disabled;
-* a 3.6 um square steps 17.7 fF through the 20 um switch and its wiring (cgate bench, tt, extracted core)
-XCC1 gate cc1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* a disabled unit loses 18.5 fF of gate capacitance, so each switch closes while its branch is disabled;
+* a 3.66 um square steps 18.5 fF through the 20 um switch and its wiring (cgate bench, tt, extracted core)
+XCC1 gate cc1 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
 XMS1 cc1 comp1 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XCC2 gate cc2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCC2 gate cc2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
 XMS2 cc2 comp2 src vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * array end dummies, one finger each because the kit's bin at w=6 fails its -40 C parameter check
