@@ -321,10 +321,10 @@ def input_piece(x0):
 for kind, x0 in columns:
     if kind == "M":
         # Bias replica MB, gate contacted at the top, source on a local tap
-        # MB keeps its source on vss rather than on the src bus. The bus now
-        # drops under 1.2 mV at its ends, against the 6.7 mV that LS drops at
-        # HG-FP and that the replica never saw, so tapping the bus would not
-        # make the replica track.
+        # MB keeps its source on vss, off the src bus. On the bus it would see
+        # the 6.2 mV across LS as well as the bus's own 0.7 to 1.5 mV at HG-FP,
+        # and the core current would rise by about a tenth, a change of bias
+        # rather than of wiring. The bus alone costs 1.7 % of the core current.
         mb = Mos(x0, 0, 4, bars=("top",))
         mb.tie_down(0)
         mb.band(1, 1700, 2800)

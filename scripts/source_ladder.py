@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+# Source-bus ladder of the drawn core
+#
+# This is a hand estimate, not an extraction. The src bus of each layout is
+# cut into short cells on metals 2 to 4, each cell's resistance taken from
+# the drawn widths and the PDK's typical sheet and cut resistances, and the
+# network is reduced to one node a 20-finger input piece, the feed where LS
+# lands (the src label) and the bus's left end (CX and the compensation
+# switches). The schematic core of netlist/lna_core.spice is then simulated
+# with every input piece's source on its own node of that ladder.
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Keep numpy's linear algebra on one thread, because runs share the machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import gdstk  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "scripts" / "source_ladder.sp"
+CORE = ROOT / "netlist" / "lna_core.spice"
+
+# Typical sheet resistances (ohm per square) and cut resistances (ohm a cut)
+# of the PDK's Magic extraction rules
+SHEET = {"met2": 0.125, "met3": 0.047, "met4": 0.047}
+CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
+
+LAYERS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20),
+          "diff": (65, 20), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+LABEL_LAYERS = {70: "met3", 71: "met4"}
+BUS = ["met2", "met3", "met4"]
+CELL = 0.22
+PIECE_WIDTH = 20 * 0.44 + 0.29
+STRIP_PITCH = 0.44
+
+# Input pieces left to right, MB excluded: M1 (A), M3 (B), M5 (C)
+ORDER = "ABCAACBA"
+DEVICES = {"A": ["XM1A", "XM1B", "XM1C", "XM1D"], "B": ["XM3A", "XM3B"], "C": ["XM5A", "XM5B"]}
+
+CORNERS = {
+    "tt": ("tt", "nom", "typical", 27, 1.8),
+    "ss_hot": ("ss", "high", "high", 85, 1.62),
+}
+
+
+def draw(case, revision, folder):
+    """Run a layout script, the worktree's or one from git, into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "lna_core.py"
+    if revision:
+        text = subprocess.run(["git", "show", f"{revision}:layout/lna_core.py"], cwd=ROOT,
+                              check=True, capture_output=True, text=True).stdout
+    else:
+        text = (ROOT / "layout" / "lna_core.py").read_text()
+    script.write_text(text)
+    gds = folder / "lna_core.gds"
+    subprocess.run([sys.executable, str(script), str(gds)], check=True, capture_output=True)
+    print(f"{case}: drew {gds.relative_to(ROOT)}")
+    return gds
+
+
+def read_layout(gds):
+    """Boxes by layer name, the src label, and the input pieces, from the top cell."""
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    keys = {value: name for name, value in LAYERS.items()}
+    boxes = {name: [] for name in LAYERS}
+    for polygon in top.polygons:
+        name = keys.get((polygon.layer, polygon.datatype))
+        if name:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes[name].append(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
+    labels = [text for text in top.labels if text.text == "src"]
+    if len(labels) != 1 or labels[0].layer not in LABEL_LAYERS:
+        raise ValueError(f"{gds}: expected one src label on metal 3 or 4")
+    feed = (LABEL_LAYERS[labels[0].layer], *labels[0].origin)
+    pieces = sorted(box for box in boxes["diff"] if abs(box[1]) < 1e-6 and abs(box[3] - 3.0) < 1e-6
+                    and abs(box[2] - box[0] - PIECE_WIDTH) < 1e-3)
+    if len(pieces) != len(ORDER):
+        raise ValueError(f"{gds}: found {len(pieces)} input pieces, expected {len(ORDER)}")
+    return boxes, feed, pieces
+
+
+def span(boxes, x, line):
+    """The bottom and top of the shapes that cross the bus line at x, or None."""
+    hits = [box for box in boxes if box[0] <= x <= box[2] and box[1] <= line <= box[3]]
+    if not hits:
+        return None
+    return min(box[1] for box in hits), max(box[3] for box in hits)
+
+
+def count(cuts, x0, x1, y0, y1):
+    return sum(1 for box in cuts if x0 <= (box[0] + box[2]) / 2 < x1 and y0 <= (box[1] + box[3]) / 2 <= y1)
+
+
+def ladder(boxes, feed, pieces):
+    """Reduce the bus to a conductance matrix between the pieces, the feed and the left end."""
+    _, feed_x, line = feed
+    bus = {name: [box for box in boxes[name] if box[1] <= line <= box[3]] for name in BUS}
+    left = max(bus["met3"], key=lambda box: box[2] - box[0])[0]
+    right = max(box[2] for name in BUS for box in bus[name])
+    centres = np.arange(left + CELL / 2, right, CELL)
+    cells = len(centres)
+    spans = {name: [span(bus[name], x, line) for x in centres] for name in BUS}
+
+    # Number the nodes: a cell of each layer, then the pieces
+    index = {(name, k): i * cells + k for i, name in enumerate(BUS) for k in range(cells)}
+    size = len(BUS) * cells + len(pieces)
+    matrix = np.zeros((size, size))
+
+    def join(a, b, conductance):
+        matrix[a, a] += conductance
+        matrix[b, b] += conductance
+        matrix[a, b] -= conductance
+        matrix[b, a] -= conductance
+
+    # Add each layer along the bus, and the cuts between layers
+    for name in BUS:
+        for k in range(cells - 1):
+            if spans[name][k] and spans[name][k + 1]:
+                width = min(top - bottom for bottom, top in spans[name][k:k + 2])
+                join(index[name, k], index[name, k + 1], width / (SHEET[name] * CELL))
+    for lower, upper, via in (("met2", "met3", "via2"), ("met3", "met4", "via3")):
+        for k, x in enumerate(centres):
+            if spans[lower][k] and spans[upper][k]:
+                y0 = max(spans[lower][k][0], spans[upper][k][0])
+                y1 = min(spans[lower][k][1], spans[upper][k][1])
+                cuts = count(boxes[via], x - CELL / 2, x + CELL / 2, y0, y1)
+                if cuts:
+                    join(index[lower, k], index[upper, k], cuts / CUT[via])
+
+    # Land each source strip on metal 2 through its own mcons and via1
+    for p, (x0, _, x1, _) in enumerate(pieces):
+        node = len(BUS) * cells + p
+        for strip in range(0, 21, 2):
+            x = x0 + 0.145 + strip * STRIP_PITCH
+            k = int((x - left) // CELL)
+            band = spans["met2"][k]
+            if band is None:
+                raise ValueError(f"source strip at {x:.3f} um has no metal 2 bus over it")
+            mcons = count(boxes["mcon"], x - 0.15, x + 0.15, *band)
+            vias = count(boxes["via1"], x - 0.15, x + 0.15, *band)
+            if not mcons or not vias:
+                raise ValueError(f"source strip at {x:.3f} um has {mcons} mcons and {vias} via1 in the bus")
+            join(node, index["met2", k], 1 / (CUT["mcon"] / mcons + CUT["via1"] / vias))
+
+    # Keep the pieces, the feed and the left end; drop nodes off the network
+    feed_node = index[feed[0], int((feed_x - left) // CELL)]
+    left_node = index["met3", 0]
+    ports = [len(BUS) * cells + p for p in range(len(pieces))] + [feed_node, left_node]
+    live = [i for i in range(size) if matrix[i, i] > 0]
+    inner = [i for i in live if i not in ports]
+    a = matrix[np.ix_(ports, ports)]
+    b = matrix[np.ix_(ports, inner)]
+    c = matrix[np.ix_(inner, inner)]
+    return a - b @ np.linalg.solve(c, b.T), left, right
+
+
+def resistance_to_feed(reduced):
+    """Resistance from each piece to the feed, every other port open."""
+    feed = len(reduced) - 2
+    keep = [i for i in range(len(reduced)) if i != feed]
+    inverse = np.linalg.inv(reduced[np.ix_(keep, keep)])
+    return [inverse[i, i] for i in range(feed)]
+
+
+def drops(reduced, currents):
+    """Voltage of each piece's node above the feed, for the given piece currents."""
+    feed = len(reduced) - 2
+    keep = [i for i in range(len(reduced)) if i != feed]
+    injected = np.zeros(len(keep))
+    injected[:len(currents)] = currents
+    return np.linalg.solve(reduced[np.ix_(keep, keep)], injected)[:len(currents)]
+
+
+def halve(line):
+    """A device line split into two instances of half its fingers."""
+    def scale(match):
+        return f"{match.group(1)}={float(match.group(2)) / 2:g}"
+    return re.sub(r"\b(w|nf|ad|as|pd|ps)=([0-9.]+)", scale, line)
+
+
+def variant(reduced, title):
+    """The schematic core with each piece's source on a node of the ladder, or on src if reduced is None."""
+    lines = CORE.read_text().splitlines()
+    devices = {line.split()[0]: line for line in lines if line.startswith("XM")}
+    out = [f"* {title}", "* generated by scripts/source_ladder.py from netlist/lna_core.spice"]
+    used = {name for names in DEVICES.values() for name in names}
+    fixed = iter(DEVICES["A"])
+    for line in lines[1:]:
+        name = line.split()[0] if line.strip() else ""
+        if name in used:
+            continue
+        if name in ("XCX", "XMS1", "XMS2") and reduced is not None:
+            line = re.sub(r"\bsrc\b", "bus_left", line)
+        if line.startswith(".ends"):
+            break
+        out.append(line)
+
+    # Input pieces, each on its own source node with a current sense
+    out.append("* input pieces, left to right")
+    for p, kind in enumerate(ORDER, start=1):
+        if kind == "A":
+            names = [next(fixed)]
+        else:
+            names = DEVICES[kind]
+        for name in names:
+            if devices[name].count(" src ") != 1:
+                raise ValueError(f"{CORE}: {name} has no single src terminal")
+            line = devices[name].replace(" src ", f" piece{p} ")
+            if kind != "A":
+                line = halve(line)
+            out.append(f"{name}_P{p}" + line[len(name):])
+        out.append(f"vpiece{p} piece{p} {'bus' + str(p) if reduced is not None else 'src_sum'} 0")
+
+    # Ladder between the pieces, the feed and the left end
+    if reduced is not None:
+        out.append("* source bus ladder")
+        nodes = [f"bus{p}" for p in range(1, len(ORDER) + 1)] + ["bus_feed", "bus_left"]
+        out.append("vsense bus_feed src 0")
+        for i in range(len(nodes)):
+            for j in range(i + 1, len(nodes)):
+                conductance = -reduced[i, j]
+                if conductance > 1e-6:
+                    out.append(f"rbus_{nodes[i]}_{nodes[j]} {nodes[i]} {nodes[j]} {1 / conductance:.6g}")
+    else:
+        out.append("vsense src_sum src 0")
+    out.append(".ends lna_core")
+    return "\n".join(out) + "\n"
+
+
+def corner_header(corner):
+    process, res, rescap, temp, vdd = CORNERS[corner]
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{res}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    for name in files:
+        if not (kit / name).is_file():
+            raise FileNotFoundError(f"no PDK model file {kit / name}")
+    lines = [f"* {corner}: {process}, {vdd} V, {temp} C",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {kit / name}" for name in files]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, core_text, corner):
+    """Run the deck in folder and return its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(corner))
+    (folder / "lna_core_ladder.spice").write_text(core_text)
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    expected = ["core_current_ma", "s21_db"] + [f"piece{p}_ma" for p in range(1, len(ORDER) + 1)]
+    missing = [name for name in expected if name not in figures]
+    if result.returncode or missing:
+        raise RuntimeError(f"{folder}: ngspice exit {result.returncode}, missing {missing}; see run.log")
+    return {name: float(figures[name]) for name in expected}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--before", default="01e1558", help="git revision of the layout before the repair")
+    parser.add_argument("--corners", default="tt", help="corners, with commas between them")
+    parser.add_argument("--out", default=str(ROOT / "build" / "ladder"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    corners = args.corners.split(",")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise SystemExit(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
+
+    # Draw both layouts and reduce each source bus to its ladder
+    cases = {"ideal": None}
+    for case, revision in (("before", args.before), ("after", None)):
+        boxes, feed, pieces = read_layout(draw(case, revision, out / case))
+        reduced, left, right = ladder(boxes, feed, pieces)
+        cases[case] = reduced
+        centre = (pieces[0][0] + pieces[-1][2]) / 2
+        print(f"{case}: bus from {left:.2f} to {right:.2f} um, fed on {feed[0]} at "
+              f"{feed[1] - centre:+.2f} um from the array centre")
+        for p, (resistance, box) in enumerate(zip(resistance_to_feed(reduced), pieces), start=1):
+            print(f"  piece {p} ({ORDER[p - 1]}) at {(box[0] + box[2]) / 2 - centre:+7.2f} um: "
+                  f"{1000 * resistance:6.1f} mohm to the feed")
+
+    # Simulate HG-FP with each core
+    print("Schematic core with a hand ladder on its source bus, not the extraction")
+    results = {}
+    for corner in corners:
+        for case, reduced in cases.items():
+            title = {"ideal": "LNA core, schematic, every input piece on src through a current sense",
+                     "before": f"LNA core, schematic, source bus ladder of the layout at {args.before}",
+                     "after": "LNA core, schematic, source bus ladder of the worktree's layout"}[case]
+            print(f"{corner} {case}: simulating")
+            results[corner, case] = simulate(out / f"{case}_{corner}", variant(reduced, title), corner)
+
+    # Print the figures
+    print()
+    print("| Corner | Bus | Core current (mA) | S21 (dB) | Pieces, least to greatest (mA) "
+          "| Bus drop, least to greatest (mV) |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        for case, reduced in cases.items():
+            figures = results[corner, case]
+            shares = [figures[f"piece{p}_ma"] for p in range(1, len(ORDER) + 1)]
+            if reduced is None:
+                drop = "none"
+            else:
+                volts = drops(reduced, [share / 1000 for share in shares])
+                drop = f"{1000 * min(volts):.2f} to {1000 * max(volts):.2f}"
+            print(f"| {corner} | {case} | {figures['core_current_ma']:.3f} | {figures['s21_db']:.2f} | "
+                  f"{min(shares):.3f} to {max(shares):.3f} | {drop} |")
+
+
+if __name__ == "__main__":
+    main()
