@@ -25,8 +25,12 @@ ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc {vdd}
 rst2 st2_drive st2 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 * Source probe, a copy of the source into a noiseless load
 vprobe probe_drive 0 dc 0 ac 1
@@ -48,18 +52,22 @@ set wr_vecnames
 option numdgt=12
 let high = @vvdd[dc]
 
-* Run each code, ignored bits at 0 and at 1
-foreach code 1111 1100 1101 0011 0111 0000 0101 1000 1001 0010 0110 1010
+* Run each code, EN1 ST1 FN1 EN2 ST2 FN2, ignored bits at 0 and at 1
+foreach code 110110 111110 110111 111111 111100 111101 100111 101111 100100 101101 110000 110011 000110 011110 111000 111011 000111 011111 100000 101011 000100 011101 000000 011011
   setplot const
   let code_value = $code
-  let level_en1 = high*floor(code_value/1000)
-  let level_st1 = high*(floor(code_value/100) - 10*floor(code_value/1000))
-  let level_en2 = high*(floor(code_value/10) - 10*floor(code_value/100))
-  let level_st2 = high*(code_value - 10*floor(code_value/10))
+  let level_en1 = high*floor(code_value/100000)
+  let level_st1 = high*(floor(code_value/10000) - 10*floor(code_value/100000))
+  let level_fn1 = high*(floor(code_value/1000) - 10*floor(code_value/10000))
+  let level_en2 = high*(floor(code_value/100) - 10*floor(code_value/1000))
+  let level_st2 = high*(floor(code_value/10) - 10*floor(code_value/100))
+  let level_fn2 = high*(code_value - 10*floor(code_value/10))
   alter ven1 dc = level_en1
   alter vst1 dc = level_st1
+  alter vfn1 dc = level_fn1
   alter ven2 dc = level_en2
   alter vst2 dc = level_st2
+  alter vfn2 dc = level_fn2
 
   * Drop the old plots so that a failed run writes no file
   destroy all

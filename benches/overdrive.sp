@@ -14,7 +14,7 @@ lvdd vdd_feed vdd 2n
 iibias 0 ibias dc 100u
 ribias ibias 0 1meg
 
-* Mode pins, LG-FP (1 0 1 0)
+* Mode pins, LG-FP (1 0 0 1 0 0)
 ven1 en1_drive 0 dc {vdd}
 ren1 en1_drive en1 1k
 vst1 st1_drive 0 dc 0
@@ -23,8 +23,12 @@ ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc 0
 rst2 st2_drive st2 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
 .include ../netlist/lna_core.spice
@@ -36,10 +40,10 @@ xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
 
 .control
 save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
-+ v(xdut.casc_out1) v(xdut.casc_dump1) v(xdut.comp1)
-+ v(xdut.casc_out2) v(xdut.casc_dump2) v(xdut.comp2)
-+ v(xdut.xcore.n1) v(xdut.xcore.n3) v(xdut.xcore.n5) v(xdut.xcore.mbd)
-+ v(xdut.xcore.cc1) v(xdut.xcore.cc2)
++ v(xdut.casc_out1a) v(xdut.casc_dump1a) v(xdut.casc_out1b) v(xdut.casc_dump1b) v(xdut.comp1)
++ v(xdut.casc_out2a) v(xdut.casc_dump2a) v(xdut.casc_out2b) v(xdut.casc_dump2b) v(xdut.comp2)
++ v(xdut.xcore.n1) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
++ v(xdut.xcore.mbd) v(xdut.xcore.cc1) v(xdut.xcore.cc2)
 
 * Settle 30 ns from the operating point, then 12 carrier cycles
 tran 5p 34.918n 0 5p
@@ -52,38 +56,38 @@ end
 * The dummies are tied to vss on every terminal and are left out.
 let window = time ge 30n
 
+* Input devices, M1 as one node for its four halves
 let peak_m1_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
 let peak_m1_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n1))*window)
 let peak_m1_ds = vecmax(abs(v(xdut.xcore.n1) - v(xdut.src))*window)
+foreach half m3a:n3a m3b:n3b m5a:n5a m5b:n5b
+  strslice device $half 0 3
+  strslice node $half 4 3
+  let peak_{$device}_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+  let peak_{$device}_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.{$node}))*window)
+  let peak_{$device}_ds = vecmax(abs(v(xdut.xcore.{$node}) - v(xdut.src))*window)
+end
 
-let peak_m3_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-let peak_m3_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n3))*window)
-let peak_m3_ds = vecmax(abs(v(xdut.xcore.n3) - v(xdut.src))*window)
-
-let peak_m5_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-let peak_m5_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n5))*window)
-let peak_m5_ds = vecmax(abs(v(xdut.xcore.n5) - v(xdut.src))*window)
-
+* Cascode of the fixed device
 let peak_m2_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.n1))*window)
 let peak_m2_gd = vecmax(abs(v(xdut.vcasc) - v(xdut.drain))*window)
 let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n1))*window)
 
-let peak_m41_gs = vecmax(abs(v(xdut.casc_out1) - v(xdut.xcore.n3))*window)
-let peak_m41_gd = vecmax(abs(v(xdut.casc_out1) - v(xdut.drain))*window)
-let peak_m41_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n3))*window)
+* Steering pairs, one a half
+foreach half m41a:m42a:1a:n3a m41b:m42b:1b:n3b m61a:m62a:2a:n5a m61b:m62b:2b:n5b
+  strslice output $half 0 4
+  strslice dump $half 5 4
+  strslice name $half 10 2
+  strslice node $half 13 3
+  let peak_{$output}_gs = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.xcore.{$node}))*window)
+  let peak_{$output}_gd = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.drain))*window)
+  let peak_{$output}_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.{$node}))*window)
+  let peak_{$dump}_gs = vecmax(abs(v(xdut.casc_dump{$name}) - v(xdut.xcore.{$node}))*window)
+  let peak_{$dump}_gd = vecmax(abs(v(xdut.casc_dump{$name}) - v(vdd))*window)
+  let peak_{$dump}_ds = vecmax(abs(v(vdd) - v(xdut.xcore.{$node}))*window)
+end
 
-let peak_m42_gs = vecmax(abs(v(xdut.casc_dump1) - v(xdut.xcore.n3))*window)
-let peak_m42_gd = vecmax(abs(v(xdut.casc_dump1) - v(vdd))*window)
-let peak_m42_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n3))*window)
-
-let peak_m61_gs = vecmax(abs(v(xdut.casc_out2) - v(xdut.xcore.n5))*window)
-let peak_m61_gd = vecmax(abs(v(xdut.casc_out2) - v(xdut.drain))*window)
-let peak_m61_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n5))*window)
-
-let peak_m62_gs = vecmax(abs(v(xdut.casc_dump2) - v(xdut.xcore.n5))*window)
-let peak_m62_gd = vecmax(abs(v(xdut.casc_dump2) - v(vdd))*window)
-let peak_m62_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n5))*window)
-
+* Bias replica and its cascode
 let peak_mb_gs = vecmax(abs(v(ibias) - 0)*window)
 let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
 let peak_mb_ds = vecmax(abs(v(xdut.xcore.mbd) - 0)*window)
@@ -92,6 +96,7 @@ let peak_mbc_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.mbd))*window)
 let peak_mbc_gd = vecmax(abs(v(xdut.vcasc) - v(ibias))*window)
 let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
 
+* Compensation switches
 let peak_ms1_gs = vecmax(abs(v(xdut.comp1) - v(xdut.src))*window)
 let peak_ms1_gd = vecmax(abs(v(xdut.comp1) - v(xdut.xcore.cc1))*window)
 let peak_ms1_ds = vecmax(abs(v(xdut.xcore.cc1) - v(xdut.src))*window)
@@ -102,7 +107,7 @@ let peak_ms2_ds = vecmax(abs(v(xdut.xcore.cc2) - v(xdut.src))*window)
 
 * Take the largest
 let overdrive_lgfp_v = 0
-foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
+foreach device m1 m3a m3b m5a m5b m2 m41a m42a m41b m42b m61a m62a m61b m62b mb mbc ms1 ms2
   foreach pair gs gd ds
     let peak = peak_{$device}_{$pair}
     let overdrive_lgfp_v = overdrive_lgfp_v + (peak - overdrive_lgfp_v)*(peak gt overdrive_lgfp_v)

@@ -14,7 +14,7 @@ lvdd vdd_feed vdd 2n
 iibias 0 ibias dc 100u
 ribias ibias 0 1meg
 
-* Mode pins, HG-FP
+* Mode pins, HG-FP (1 1 0 1 1 0)
 ven1 en1_drive 0 dc {vdd}
 ren1 en1_drive en1 1k
 vst1 st1_drive 0 dc {vdd}
@@ -23,8 +23,12 @@ ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc {vdd}
 rst2 st2_drive st2 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
 .include ../netlist/lna_core.spice

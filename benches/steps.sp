@@ -24,12 +24,16 @@ ven1 pen1 0 dc {vdd}
 vst1 pst1 0 dc {vdd}
 ven2 pen2 0 dc {vdd}
 vst2 pst2 0 dc {vdd}
+vfn1 pfn1 0 dc 0
+vfn2 pfn2 0 dc 0
 rpen1 pen1 en1 1k
 rpst1 pst1 st1 1k
+rpfn1 pfn1 fn1 1k
 rpen2 pen2 en2 1k
 rpst2 pst2 st2 1k
+rpfn2 pfn2 fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
 save v(rfout)
@@ -37,7 +41,7 @@ let pin_high = @ven1[dc]
 set stale = 0
 set plot_last = const
 
-* HG-FP, 1 1 1 1
+* HG-FP, 1 1 0 1 1 0
 ac lin 1 2.44g 2.44g
 set plot_hgfp = $curplot
 strcmp same $plot_hgfp $plot_last
@@ -46,7 +50,18 @@ if $same = 0
 end
 set plot_last = $plot_hgfp
 
-* MG-MP through branch 1, 1 1 0 0
+* FP35 through FN1, 1 1 1 1 1 0
+alter vfn1 dc = pin_high
+ac lin 1 2.44g 2.44g
+set plot_fp35 = $curplot
+strcmp same $plot_fp35 $plot_last
+if $same = 0
+  set stale = 1
+end
+set plot_last = $plot_fp35
+alter vfn1 dc = 0
+
+* MG-MP through branch 1, 1 1 0 0 0 0
 alter ven2 dc = 0
 alter vst2 dc = 0
 ac lin 1 2.44g 2.44g
@@ -57,7 +72,7 @@ if $same = 0
 end
 set plot_last = $plot_mgmp
 
-* MG-MP through branch 2, 0 0 1 1
+* MG-MP through branch 2, 0 0 0 1 1 0
 alter ven1 dc = 0
 alter vst1 dc = 0
 alter ven2 dc = pin_high
@@ -70,7 +85,7 @@ if $same = 0
 end
 set plot_last = $plot_mgmp_alt
 
-* LG-LP, 0 0 0 0
+* LG-LP, 0 0 0 0 0 0
 alter ven2 dc = 0
 alter vst2 dc = 0
 ac lin 1 2.44g 2.44g
@@ -86,14 +101,16 @@ end
 setplot const
 if $stale = 0
   let s21_hgfp_db = db(2*{$plot_hgfp}.v(rfout))
+  let s21_fp35_db = db(2*{$plot_fp35}.v(rfout))
   let s21_mgmp_db = db(2*{$plot_mgmp}.v(rfout))
   let s21_mgmp_alt_db = db(2*{$plot_mgmp_alt}.v(rfout))
   let s21_lglp_db = db(2*{$plot_lglp}.v(rfout))
+  let step_hg_fp35_db = s21_hgfp_db - s21_fp35_db
   let step_hg_mg_db = s21_hgfp_db - s21_mgmp_db
   let step_hg_mg_alt_db = s21_hgfp_db - s21_mgmp_alt_db
   let step_mg_lg_db = s21_mgmp_db - s21_lglp_db
-  print s21_hgfp_db s21_mgmp_db s21_mgmp_alt_db s21_lglp_db
-  print step_hg_mg_db step_hg_mg_alt_db step_mg_lg_db
+  print s21_hgfp_db s21_fp35_db s21_mgmp_db s21_mgmp_alt_db s21_lglp_db
+  print step_hg_fp35_db step_hg_mg_db step_hg_mg_alt_db step_mg_lg_db
 else
   echo no steps printed because an ac run made no plot of its own
 end
