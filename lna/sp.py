@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from lna import sparam
-from lna.modes import MODES, UNITS, UNUSED
+from lna.modes import MODES, SPECIFIED, UNITS, UNUSED
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
@@ -15,6 +15,18 @@ FULL = MODES["hgfp"][0]
 
 # Units of four whose current reaches the output, in every mode stepped from HG-FP
 OUTPUT_UNITS = {mode: units[1] for mode, units in UNITS.items() if mode != "hgfp"}
+
+
+def open_fine_pins(code):
+    """The code that a chip applies with FN1 and FN2 left open, both fine bits at 0."""
+    return code[:2] + "0" + code[3:5] + "0"
+
+
+def open_forms():
+    """Forms of the specified modes and the unused codes with FN1 and FN2 open."""
+    forms = {mode: list(dict.fromkeys(open_fine_pins(code) for code in MODES[mode])) for mode in SPECIFIED}
+    unused = list(dict.fromkeys(open_fine_pins(code) for code in UNUSED))
+    return forms, unused
 
 
 def measure_code(folder, code):
@@ -34,9 +46,9 @@ def measure_code(folder, code):
     }
 
 
-def mode_figures(mode, results):
+def mode_figures(mode, results, forms=None):
     """Worst figures of a mode over its forms; results maps code to measure_code's dict."""
-    forms = MODES[mode]
+    forms = MODES[mode] if forms is None else forms
     _, s21 = sparam.lowest({code: results[code]["s21_db"] for code in forms})
     _, s11 = sparam.highest({code: results[code]["s11_db"] for code in forms})
     _, s22 = sparam.highest({code: results[code]["s22_db"] for code in forms})
@@ -73,12 +85,25 @@ def unused_figures(code, result):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"])
+    arguments = list(argv[1:])
+    forms, unused = MODES, UNUSED
+
+    # Take the codes of the open-pin deck, where only the specified modes can be applied
+    if "--fine-pins" in arguments:
+        index = arguments.index("--fine-pins")
+        if arguments[index + 1:index + 2] != ["open"]:
+            print("sp: --fine-pins takes 'open'", file=sys.stderr)
+            return 1
+        del arguments[index:index + 2]
+        forms, unused = open_forms()
+    folder = Path(arguments[0] if arguments else os.environ["SIGNOFF_DIR"])
     failed = False
 
     # Read every code
     results = {}
-    for code in [code for forms in MODES.values() for code in forms] + UNUSED:
+    for code in [code for codes in forms.values() for code in codes] + unused:
+        if code in results:
+            continue
         print(f"reading code {code}", file=sys.stderr)
         try:
             results[code] = measure_code(folder, code)
@@ -87,13 +112,13 @@ def main(argv):
             failed = True
 
     # Print each figure whose forms all read
-    for mode in MODES:
-        needed = set(MODES[mode]) | ({FULL} if mode in OUTPUT_UNITS else set())
+    for mode in forms:
+        needed = set(forms[mode]) | ({FULL} if mode in OUTPUT_UNITS else set())
         if not needed <= set(results):
             print(f"mode {mode}: not measured", file=sys.stderr)
             continue
         try:
-            figures = mode_figures(mode, results)
+            figures = mode_figures(mode, results, forms[mode])
         except ValueError as error:
             print(f"mode {mode}: {error}", file=sys.stderr)
             failed = True
@@ -101,7 +126,7 @@ def main(argv):
         for name, value in figures.items():
             for item in value if isinstance(value, list) else [value]:
                 print(f"{name} = {item:.6g}")
-    for code in UNUSED:
+    for code in unused:
         if code in results:
             for name, value in unused_figures(code, results[code]).items():
                 print(f"{name} = {value:.6g}")
