@@ -19,7 +19,7 @@ vrf src 0 sin(0 {2*sqrt(2*50*1e-7)} 2.44g 0 0 0)
 rsrc src rfin 50
 rload rfout 0 50
 
-* mode pins, HG-FP, rising with the supply
+* mode pins, HG-FP (1 1 0 1 1 0), EN and ST rising with the supply
 ven1 pen1 0 pwl(0 0 50n {vdd})
 vst1 pst1 0 pwl(0 0 50n {vdd})
 ven2 pen2 0 pwl(0 0 50n {vdd})
@@ -28,8 +28,12 @@ rpen1 pen1 en1 1k
 rpst1 pst1 st1 1k
 rpen2 pen2 en2 1k
 rpst2 pst2 st2 1k
+vfn1 pfn1 0 dc 0
+vfn2 pfn2 0 dc 0
+rpfn1 pfn1 fn1 1k
+rpfn2 pfn2 fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
 save v(rfout) v(xdut.vcasc) v(xdut.gate)
@@ -63,7 +67,7 @@ else
   let time = 725n + vector(1952)*25n/1952
   setscale time
   let rfout = interpolate({$run}.v(rfout))
-  wrdata tone_1111.txt rfout
+  wrdata tone_110110.txt rfout
 end
 .endc
 

@@ -38,15 +38,18 @@ rload_ideal rfout_ideal 0 50
 rsrc_mirror rfin_mirror 0 50
 rload_mirror rfout_mirror 0 50
 
-* mode pins, HG-FP, rising with the supply
+* mode pins, HG-FP (1 1 0 1 1 0), EN and ST rising with the supply
 vpin pin 0 pwl(0 0 50n {vdd})
 rpen1 pin en1 1k
 rpst1 pin st1 1k
 rpen2 pin en2 1k
 rpst2 pin st2 1k
+vpin_low pin_low 0 dc 0
+rpfn1 pin_low fn1 1k
+rpfn2 pin_low fn2 1k
 
-xideal rfin_ideal rfout_ideal en1 st1 en2 st2 ibias_ideal vdd_ideal 0 lna
-xmirror rfin_mirror rfout_mirror en1 st1 en2 st2 ibias_mirror vdd_mirror 0 lna
+xideal rfin_ideal rfout_ideal en1 st1 fn1 en2 st2 fn2 ibias_ideal vdd_ideal 0 lna
+xmirror rfin_mirror rfout_mirror en1 st1 fn1 en2 st2 fn2 ibias_mirror vdd_mirror 0 lna
 
 .control
 save i(vsup_ideal) i(vsup_mirror) i(vsense) i(vcopy) v(ibias_ideal) v(ibias_mirror) v(vdd_mirror)

@@ -13,7 +13,7 @@ ribias ibias 0 1meg
 rsrc rfin 0 50
 rload rfout 0 50
 
-* Mode pins, HG-FP
+* Mode pins, HG-FP (1 1 0 1 1 0)
 ven1 en1_drive 0 dc {vdd}
 ren1 en1_drive en1 1k
 vst1 st1_drive 0 dc {vdd}
@@ -22,13 +22,17 @@ ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc {vdd}
 rst2 st2_drive st2 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 * Top level inline, with LS lossy at RF only
 * The deck holds its own copy of the top netlist, because ngspice cannot reach
 * the loss resistor inside the LS instance from here.
-.subckt lna rfin rfout en1 st1 en2 st2 ibias vdd vss
+.subckt lna rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd vss
 
 * input and degeneration inductors
 XLG rfin lg ind_q10 l=5.9n
@@ -40,6 +44,7 @@ RLS ls_loss vss {2*3.14159265*2.44e9*1.1n/10}
 LLSDC ls_loss vss 100n
 
 * drain tank
+* 6 nH with C1 of the output divider centres the output match at 2.44 GHz on the extracted core
 XLD vdd drain ind_q10 l=6n
 
 Xbias lg gline ibias vcasc voff vdd vss lna_bias
@@ -48,9 +53,15 @@ Xbias lg gline ibias vcasc voff vdd vss lna_bias
 * kept here because the core's extraction carries capacitance only
 R2 gline gate 0.5
 
-Xcore gate src drain vdd vcasc ibias casc_out1 casc_dump1 comp1 casc_out2 casc_dump2 comp2 vss lna_core
-Xdrive1 en1 st1 casc_out1 casc_dump1 comp1 vcasc voff vss lna_drive
-Xdrive2 en2 st2 casc_out2 casc_dump2 comp2 vcasc voff vss lna_drive
+Xcore gate src drain vdd vcasc ibias casc_out1a casc_dump1a casc_out1b casc_dump1b comp1
++ casc_out2a casc_dump2a casc_out2b casc_dump2b comp2 vss lna_core
+
+* one driver a half-branch; half a never takes the fine bit
+Xdrive1a en1 st1 vss casc_out1a casc_dump1a comp1 vcasc voff vss lna_drive
+Xdrive1b en1 st1 fn1 casc_out1b casc_dump1b comp1 vcasc voff vss lna_drive
+Xdrive2a en2 st2 vss casc_out2a casc_dump2a comp2 vcasc voff vss lna_drive
+Xdrive2b en2 st2 fn2 casc_out2b casc_dump2b comp2 vcasc voff vss lna_drive
+
 Xmatch drain rfout vss lna_match
 Xsupply vdd vss lna_supply
 .ends lna

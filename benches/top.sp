@@ -37,7 +37,13 @@ rpst1 pst1 st1 1k
 rpen2 pen2 en2 1k
 rpst2 pst2 st2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+* fine pins at 0 throughout, the new modes have a deck of their own
+vfn1 pfn1 0 dc 0
+vfn2 pfn2 0 dc 0
+rpfn1 pfn1 fn1 1k
+rpfn2 pfn2 fn2 1k
+
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
 save v(rfout) v(xdut.vcasc) v(xdut.gate)
@@ -72,9 +78,9 @@ set numdgt = 15
 if time[length(time) - 1] < 1799.999n
   echo tran stopped early, no windows written
 else
-  foreach window 1111:575n 1100:750n 1101:780n 0011:955n 0111:985n 0000:1160n 0101:1190n 1000:1365n 1001:1395n 0010:1570n 0110:1600n 1010:1775n
-    strslice code $window 0 4
-    strslice start $window 5 6
+  foreach window 110110:575n 110000:750n 110010:780n 000110:955n 010110:985n 000000:1160n 010010:1190n 100000:1365n 100010:1395n 000100:1570n 010100:1600n 100100:1775n
+    strslice code $window 0 6
+    strslice start $window 7 6
     setplot new
     let time = $start + vector(1952)*25n/1952
     setscale time

@@ -20,8 +20,13 @@ SOURCE_AMPLITUDE_V = 2 * math.sqrt(2 * SOURCE_OHMS * AVAILABLE_W)
 MODES = tuple(modes.MODES)
 MODE_LABELS = modes.LABELS
 
-# codes run by the top testbench, ignored bits at 0 and at 1
-TOP_CODES = tuple(code for forms in modes.MODES.values() for code in forms)
+# codes of the top testbench, EN1 ST1 FN1 EN2 ST2 FN2
+# The modes of the specification with their ignored steering bits at 0 and at 1, FN1 and FN2 at 0
+TOP_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
+             "010010", "100000", "100010", "000100", "010100", "100100")
+
+# codes of the top_fine testbench, every form of the new modes
+FINE_CODES = tuple(code for mode in modes.FINE for code in modes.MODES[mode])
 
 GRID_TOLERANCE = 1e-6
 CYCLE_TOLERANCE = 1e-3
@@ -32,23 +37,13 @@ class ToneError(Exception):
 
 
 def mode_of(code):
-    if len(code) != 4 or set(code) - {"0", "1"}:
-        raise ToneError(f"mode code {code!r} is not four bits")
-    en1, st1, en2, st2 = (bit == "1" for bit in code)
-    enabled = en1 + en2
-    to_output = (en1 and st1) + (en2 and st2)
-
-    if enabled == 2 and to_output == 2:
-        return "hgfp"
-    if enabled == 1 and to_output == 1:
-        return "mgmp"
-    if enabled == 0:
-        return "lglp"
-    if enabled == 1 and to_output == 0:
-        return "lgmp"
-    if enabled == 2 and to_output == 0:
-        return "lgfp"
-    raise ToneError(f"code {code} is an unused code")
+    try:
+        mode = modes.mode_of(code)
+    except ValueError as error:
+        raise ToneError(str(error)) from None
+    if mode == "unused":
+        raise ToneError(f"code {code} is an unused code")
+    return mode
 
 
 def read_window(path):
@@ -127,7 +122,11 @@ def main(argv=None):
                         help="run folder holding tone_CODE.txt (default $SIGNOFF_DIR)")
     parser.add_argument("--codes", default=",".join(TOP_CODES),
                         help="comma-separated mode codes that must have a window")
+    parser.add_argument("--fine", action="store_true",
+                        help="the windows of the top_fine testbench, every form of the new modes")
     options = parser.parse_args(argv)
+    if options.fine:
+        options.codes = ",".join(FINE_CODES)
     if not options.dir:
         print("tone: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
         return 1
