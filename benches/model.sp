@@ -7,10 +7,16 @@ Block simulations for the LNA model
 vdda vdda 0 dc {vdd}
 iibiasa 0 ibiasa dc 100u
 xbiasa lga gbiasa ibiasa vcasca voffa vdda 0 lna_bias
-xdrive1a en1 st1 casc_out1a casc_dump1a comp1a vcasca voffa 0 lna_drive
-xdrive2a en2 st2 casc_out2a casc_dump2a comp2a vcasca voffa 0 lna_drive
-xcorea gatea srca draina dumpa vcasca ibiasa casc_out1a casc_dump1a comp1a
-+ casc_out2a casc_dump2a comp2a 0 lna_core
+
+* One driver a half-branch, wired as in the top netlist
+* Half a never takes the fine bit, and both halves drive the branch's one
+* compensation switch.
+xdrive1aa en1 st1 0 casc_out1aa casc_dump1aa comp1a vcasca voffa 0 lna_drive
+xdrive1ba en1 st1 fn1 casc_out1ba casc_dump1ba comp1a vcasca voffa 0 lna_drive
+xdrive2aa en2 st2 0 casc_out2aa casc_dump2aa comp2a vcasca voffa 0 lna_drive
+xdrive2ba en2 st2 fn2 casc_out2ba casc_dump2ba comp2a vcasca voffa 0 lna_drive
+xcorea gatea srca draina dumpa vcasca ibiasa casc_out1aa casc_dump1aa casc_out1ba casc_dump1ba
++ comp1a casc_out2aa casc_dump2aa casc_out2ba casc_dump2ba comp2a 0 lna_core
 vga gatemid 0 dc 0 ac 0
 vramp gatea gatemid dc 0 pwl(0 0 100u -0.06 700u 0.06)
 vsa srca srcm dc 0 ac 0
@@ -45,17 +51,21 @@ ribiasb ibiasb 0 1meg
 vrfb emfb 0 dc 0 ac 1
 rsrcb emfb rfinb 50
 rloadb rfoutb 0 50
-xdut rfinb rfoutb en1 st1 en2 st2 ibiasb vddb 0 lna
+xdut rfinb rfoutb en1 st1 fn1 en2 st2 fn2 ibiasb vddb 0 lna
 
 * Mode pins, shared by the core block and the whole LNA
 ven1 pen1 0 dc {vdd}
 vst1 pst1 0 dc {vdd}
+vfn1 pfn1 0 dc 0
 ven2 pen2 0 dc {vdd}
 vst2 pst2 0 dc {vdd}
+vfn2 pfn2 0 dc 0
 rpen1 pen1 en1 1k
 rpst1 pst1 st1 1k
+rpfn1 pfn1 fn1 1k
 rpen2 pen2 en2 1k
 rpst2 pst2 st2 1k
+rpfn2 pfn2 fn2 1k
 
 .control
 set num_threads=1
@@ -102,12 +112,14 @@ alter igbiasa acmag = 0
 alter irfoutd acmag = 0
 
 * Core block in one form of each mode
-foreach code 1111 1100 0000 1000 1010
+foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000
   let code_value = $code
-  alter ven1 dc = high*floor(code_value/1000)
-  alter vst1 dc = high*(floor(code_value/100) - 10*floor(code_value/1000))
-  alter ven2 dc = high*(floor(code_value/10) - 10*floor(code_value/100))
-  alter vst2 dc = high*(code_value - 10*floor(code_value/10))
+  alter ven1 dc = high*floor(code_value/100000)
+  alter vst1 dc = high*(floor(code_value/10000) - 10*floor(code_value/100000))
+  alter vfn1 dc = high*(floor(code_value/1000) - 10*floor(code_value/10000))
+  alter ven2 dc = high*(floor(code_value/100) - 10*floor(code_value/1000))
+  alter vst2 dc = high*(floor(code_value/10) - 10*floor(code_value/100))
+  alter vfn2 dc = high*(code_value - 10*floor(code_value/10))
 
   * Ramp the gate 60 mV either side of its bias at five source-node offsets
   * A slow transient ramp stands in for a DC sweep, because under the
@@ -155,12 +167,14 @@ foreach code 1111 1100 0000 1000 1010
 end
 
 * Whole LNA in the other forms
-foreach code 1101 0011 0111 0101 1001 0010 0110
+foreach code 110111 111101 100111 101111 101101 110011 000110 011110 111011 000111 011111 101011 000100 011101 011011
   let code_value = $code
-  alter ven1 dc = high*floor(code_value/1000)
-  alter vst1 dc = high*(floor(code_value/100) - 10*floor(code_value/1000))
-  alter ven2 dc = high*(floor(code_value/10) - 10*floor(code_value/100))
-  alter vst2 dc = high*(code_value - 10*floor(code_value/10))
+  alter ven1 dc = high*floor(code_value/100000)
+  alter vst1 dc = high*(floor(code_value/10000) - 10*floor(code_value/100000))
+  alter vfn1 dc = high*(floor(code_value/1000) - 10*floor(code_value/10000))
+  alter ven2 dc = high*(floor(code_value/100) - 10*floor(code_value/1000))
+  alter vst2 dc = high*(floor(code_value/10) - 10*floor(code_value/100))
+  alter vfn2 dc = high*(code_value - 10*floor(code_value/10))
   ac lin 3 2.44g 4.88g
   wrdata model_lna_{$code}.txt v(rfinb) v(rfoutb)
   destroy all

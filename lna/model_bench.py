@@ -14,9 +14,25 @@ TOP = ROOT / "netlist" / "lna.spice"
 INDUCTOR = ROOT / "netlist" / "ind_q10.spice"
 
 
+def check_deck_codes(text):
+    """Raise unless the deck runs the core in each mode's first form and the whole LNA in the rest."""
+    lists = [line.split()[2:] for line in text.splitlines() if line.startswith("foreach code ")]
+    if len(lists) != 2:
+        raise ValueError(f"{DECK.name}: {len(lists)} code loops, expected the core's and the whole LNA's")
+    core, whole = lists
+    first = [forms[0] for forms in MODES.values()]
+    rest = sorted(code for forms in MODES.values() for code in forms[1:])
+    if core != first:
+        raise ValueError(f"{DECK.name}: core codes {core}, expected {first}")
+    if sorted(whole) != rest:
+        raise ValueError(f"{DECK.name}: whole-LNA codes {sorted(whole)}, expected {rest}")
+
+
 def write_deck(folder, header, netlist, ls_loss):
     """Deck of benches/model.sp with the corner's header, the cells and LS's loss."""
-    title, body = DECK.read_text().split("\n", 1)
+    text = DECK.read_text()
+    check_deck_codes(text)
+    title, body = text.split("\n", 1)
     lines = [
         title,
         f".include {header}",
@@ -75,19 +91,20 @@ def comparison(figures, transistor):
     figures holds model_s21_MODE_db and model_iip3_lgfp_dbm; transistor maps each
     code to its S21 in dB. Returns the new figures and each mode's step errors.
     """
+    reference = transistor[MODES["hgfp"][0]]
     compared = {}
     for mode, forms in MODES.items():
         compared[f"tran_s21_{mode}_db"] = min(transistor[code] for code in forms)
 
     compared["iip3_lgfp_dbm"] = figures["model_iip3_lgfp_dbm"]
-    compared["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - transistor["1111"])
+    compared["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - reference)
     steps = {}
     for mode, forms in MODES.items():
         if mode == "hgfp":
             continue
         model_step = figures[f"model_s21_{mode}_db"] - figures["model_s21_hgfp_db"]
         compared[f"model_step_{mode}_db"] = model_step
-        steps[mode] = [abs(transistor[code] - transistor["1111"] - model_step) for code in forms]
+        steps[mode] = [abs(transistor[code] - reference - model_step) for code in forms]
     return compared, steps
 
 

@@ -116,8 +116,8 @@ def write_sweeps(folder, code, points=71, start=0.0):
 
 def test_sweep_files_give_bias_and_fit(tmp_path):
     print("five written sweep files")
-    write_sweeps(tmp_path, "1111")
-    vgs, vs, total, drain, bias = blocks.sweep(tmp_path, "1111")
+    write_sweeps(tmp_path, "110110")
+    vgs, vs, total, drain, bias = blocks.sweep(tmp_path, "110110")
     assert bias == pytest.approx(BIAS, abs=1e-12)
     assert len(vgs) == 5 * 71
     fit = blocks.fit_surface(vgs, vs, total, bias)
@@ -129,17 +129,17 @@ def test_sweep_files_give_bias_and_fit(tmp_path):
 @pytest.mark.parametrize("points, start", [(50, 0.0), (71, 1e-6)])
 def test_short_or_late_ramp_raises(tmp_path, points, start):
     print(f"{points} points from {start * 1e6:.0f} us")
-    write_sweeps(tmp_path, "1111", points=points, start=start)
+    write_sweeps(tmp_path, "110110", points=points, start=start)
     with pytest.raises(ValueError):
-        blocks.sweep(tmp_path, "1111")
+        blocks.sweep(tmp_path, "110110")
 
 
 def test_missing_sweep_raises(tmp_path):
     print("offset 0.02 missing")
-    write_sweeps(tmp_path, "1111")
-    (tmp_path / "model_sweep_1111_0.02.txt").unlink()
+    write_sweeps(tmp_path, "110110")
+    (tmp_path / "model_sweep_110110_0.02.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        blocks.sweep(tmp_path, "1111")
+        blocks.sweep(tmp_path, "110110")
 
 
 # Core branches from the admittance matrix
@@ -254,8 +254,8 @@ DRIVES = [np.array([1.0, 0.079 + 0.008j, 0.0]), np.array([0.0, 1.0, 0.0]),
 def test_core_admittances_from_files(tmp_path):
     print("port files written from known admittance matrices")
     matrices = known_matrices()
-    write_core(tmp_path, "1010", matrices, DRIVES)
-    found = blocks.core_admittances(tmp_path, "1010")
+    write_core(tmp_path, "100100", matrices, DRIVES)
+    found = blocks.core_admittances(tmp_path, "100100")
     assert set(found) == set(FREQUENCIES)
     for frequency, y in matrices.items():
         assert found[frequency] == pytest.approx(y, rel=1e-9, abs=1e-15)
@@ -263,17 +263,17 @@ def test_core_admittances_from_files(tmp_path):
 
 def test_core_admittances_wrong_frequency_raises(tmp_path):
     print("port files 1 % off in frequency")
-    write_core(tmp_path, "1010", known_matrices(), DRIVES, frequency_error=1.01)
+    write_core(tmp_path, "100100", known_matrices(), DRIVES, frequency_error=1.01)
     with pytest.raises(ValueError):
-        blocks.core_admittances(tmp_path, "1010")
+        blocks.core_admittances(tmp_path, "100100")
 
 
 def test_core_admittances_missing_port_raises(tmp_path):
     print("drain drive missing at 20 MHz")
-    write_core(tmp_path, "1010", known_matrices(), DRIVES)
-    (tmp_path / "model_ac_1010_drain_low.txt").unlink()
+    write_core(tmp_path, "100100", known_matrices(), DRIVES)
+    (tmp_path / "model_ac_100100_drain_low.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        blocks.core_admittances(tmp_path, "1010")
+        blocks.core_admittances(tmp_path, "100100")
 
 
 # Passive blocks and the whole LNA
@@ -328,21 +328,21 @@ def write_lna(folder, code, rfin, rfout, points=blocks.POINTS[""]):
 
 def test_whole_lna_s_parameters(tmp_path):
     print("RFIN at 0.6 + 0.1j V and RFOUT at -1 + 2j V per volt of EMF")
-    write_lna(tmp_path, "0101", 0.6 + 0.1j, -1 + 2j)
-    s21, s11 = blocks.whole_lna(tmp_path, "0101")
+    write_lna(tmp_path, "011011", 0.6 + 0.1j, -1 + 2j)
+    s21, s11 = blocks.whole_lna(tmp_path, "011011")
     assert s21 == pytest.approx(-2 + 4j)
     assert s11 == pytest.approx(0.2 + 0.2j)
 
     # Matched input of 50 ohm reads 0.5 V
-    write_lna(tmp_path, "0101", 0.5, 1.0)
-    assert abs(blocks.whole_lna(tmp_path, "0101")[1]) < 1e-12
+    write_lna(tmp_path, "011011", 0.5, 1.0)
+    assert abs(blocks.whole_lna(tmp_path, "011011")[1]) < 1e-12
 
 
 def test_whole_lna_wrong_frequencies_raise(tmp_path):
     print("frequencies in the wrong order")
-    write_lna(tmp_path, "0101", 0.5, 1.0, points=(4.88e9, 3.66e9, 2.44e9))
+    write_lna(tmp_path, "011011", 0.5, 1.0, points=(4.88e9, 3.66e9, 2.44e9))
     with pytest.raises(ValueError):
-        blocks.whole_lna(tmp_path, "0101")
+        blocks.whole_lna(tmp_path, "011011")
 
 
 # Tables
@@ -380,11 +380,11 @@ def test_bad_noise_file_raises(name):
 
 
 @pytest.mark.parametrize("reader", [
-    lambda folder: blocks.drain_noise_density(folder, "1111", 0.05),
-    lambda folder: blocks.whole_lna(folder, "1111"),
-    lambda folder: blocks.core_admittances(folder, "1111"),
+    lambda folder: blocks.drain_noise_density(folder, "110110", 0.05),
+    lambda folder: blocks.whole_lna(folder, "110110"),
+    lambda folder: blocks.core_admittances(folder, "110110"),
     lambda folder: blocks.passive_blocks(folder),
-    lambda folder: blocks.sweep(folder, "1111"),
+    lambda folder: blocks.sweep(folder, "110110"),
     lambda folder: blocks.bias_point(folder),
 ], ids=["noise", "lna", "core", "passive", "sweep", "op"])
 def test_missing_file_raises(tmp_path, reader):

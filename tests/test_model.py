@@ -264,17 +264,25 @@ def test_drain_network_loss():
 
 # Model bench figures
 
-MODEL_S21 = {"hgfp": 12.0, "mgmp": 11.0, "lglp": 9.0, "lgmp": 8.0, "lgfp": 6.0}
+MODEL_S21 = {"hgfp": 12.0, "fp35": 11.0, "fp30": 9.8, "fp25": 8.4, "lgfp": 6.0,
+             "mgmp": 11.0, "mp25": 9.5, "lgmp": 8.0, "lglp": 9.0}
 
 
 def transistor_s21(swap):
-    """S21 of every form, MG-MP's lowest on 0011, or on 1100 when swapped."""
-    values = {"1111": 12.1, "1100": 11.4, "1101": 11.2, "0011": 10.5, "0111": 11.1,
-              "0000": 9.3, "0101": 8.8, "1000": 8.0, "1001": 7.7, "0010": 8.2, "0110": 7.9,
-              "1010": 6.2}
+    """S21 of every form, MG-MP's lowest on 000110, or on 110000 when swapped."""
+    values = {"110110": 12.1,
+              "111110": 11.2, "110111": 11.0,
+              "111111": 10.0,
+              "111100": 8.6, "111101": 8.5, "100111": 8.3, "101111": 8.7,
+              "100100": 6.2, "101101": 6.4,
+              "110000": 11.4, "110011": 11.2, "000110": 10.5, "011110": 11.1,
+              "111000": 9.9, "111011": 9.7, "000111": 9.5, "011111": 9.8,
+              "100000": 8.0, "101011": 7.7, "000100": 8.2, "011101": 7.9,
+              "000000": 9.3, "011011": 8.8}
     if swap:
-        values["1100"], values["0011"] = values["0011"], values["1100"]
-        values["0000"], values["0101"] = values["0101"], values["0000"]
+        values["110000"], values["000110"] = values["000110"], values["110000"]
+        values["000000"], values["011011"] = values["011011"], values["000000"]
+        values["111100"], values["100111"] = values["100111"], values["111100"]
     return values
 
 
@@ -286,17 +294,20 @@ def test_bench_takes_lowest_transistor_s21(swap):
     transistor = transistor_s21(swap)
     compared, steps = model_bench.comparison(figures, transistor)
 
-    assert set(compared) == {"tran_s21_hgfp_db", "tran_s21_mgmp_db", "tran_s21_lglp_db",
-                             "tran_s21_lgmp_db", "tran_s21_lgfp_db", "iip3_lgfp_dbm",
-                             "s21_error_db", "model_step_mgmp_db", "model_step_lglp_db",
-                             "model_step_lgmp_db", "model_step_lgfp_db"}
+    assert set(compared) == ({f"tran_s21_{mode}_db" for mode in MODEL_S21}
+                             | {f"model_step_{mode}_db" for mode in MODEL_S21 if mode != "hgfp"}
+                             | {"iip3_lgfp_dbm", "s21_error_db"})
     assert compared["tran_s21_hgfp_db"] == 12.1
+    assert compared["tran_s21_fp35_db"] == 11.0
+    assert compared["tran_s21_fp25_db"] == 8.3
     assert compared["tran_s21_mgmp_db"] == 10.5
+    assert compared["tran_s21_mp25_db"] == 9.5
     assert compared["tran_s21_lglp_db"] == 8.8
     assert compared["tran_s21_lgmp_db"] == 7.7
     assert compared["tran_s21_lgfp_db"] == 6.2
     assert compared["iip3_lgfp_dbm"] == 1.5
     assert compared["s21_error_db"] == pytest.approx(0.1)
+    assert compared["model_step_fp35_db"] == pytest.approx(-1.0)
     assert compared["model_step_mgmp_db"] == pytest.approx(-1.0)
     assert compared["model_step_lgfp_db"] == pytest.approx(-6.0)
 
@@ -308,5 +319,38 @@ def test_bench_takes_lowest_transistor_s21(swap):
         model_step = MODEL_S21[mode] - MODEL_S21["hgfp"]
         expected = [abs(transistor[code] - 12.1 - model_step) for code in codes]
         assert steps[mode] == pytest.approx(expected)
+    assert set(steps) == set(MODEL_S21) - {"hgfp"}
+    assert steps["fp35"] == pytest.approx([0.1, 0.1])
+    assert steps["fp30"] == pytest.approx([0.1])
     assert max(steps["mgmp"]) == pytest.approx(0.6)
     assert steps["lglp"] == pytest.approx([0.2, 0.3] if not swap else [0.3, 0.2])
+    assert steps["fp25"][0] == pytest.approx(0.1 if not swap else 0.2)
+
+
+def test_bench_refuses_missing_form():
+    print("transistor S21 without the second FP35 form")
+    figures = {f"model_s21_{mode}_db": value for mode, value in MODEL_S21.items()}
+    figures["model_iip3_lgfp_dbm"] = 1.5
+    transistor = transistor_s21(False)
+    del transistor["110111"]
+    with pytest.raises(KeyError):
+        model_bench.comparison(figures, transistor)
+
+
+# Codes of the block simulation deck
+
+def test_deck_runs_first_form_of_every_mode_then_the_rest():
+    print("code lists of benches/model.sp against lna.modes")
+    model_bench.check_deck_codes(model_bench.DECK.read_text())
+
+
+@pytest.mark.parametrize("old, new", [(" 011111 ", " "), (" 011111 ", " 011111 011111 "),
+                                      (" 111111 ", " 111011 "), (" 011111 ", " 0111x1 "),
+                                      ("foreach code 110110", "foreach codes 110110")],
+                         ids=["dropped", "repeated", "swapped", "garbled", "no loop"])
+def test_deck_with_wrong_codes_raises(old, new):
+    print(f"deck with {old.strip()!r} as {new.strip()!r}")
+    text = model_bench.DECK.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        model_bench.check_deck_codes(text.replace(old, new, 1))
