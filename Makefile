@@ -10,7 +10,7 @@ RUNS := runs/records.toml
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_1v62_passives_low,ff_hot_1v62_passives_high,ff_cold_passives_high,tt_passives_high,tt_passives_low
 SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 TYPICAL_AND_FF_COLD := tt,ff_cold
-TWO_TONE_CORNERS ?= tt,ss_cold
+TWO_TONE_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 JOBS ?= 2
 
 # finished run that the datasheet's tables and plots come from
@@ -100,8 +100,8 @@ power-no-ls-drop:
 powerup-pmirror:
 	$(call recorded_run,powerup_pmirror,powerup_pmirror,ss_cold)
 
-# recorded run: two-tone IIP3 on transistors against the model, at tt and at
-# ss_cold, the corner of the model's lowest LG-FP IIP3
+# recorded run: two-tone IIP3 on transistors against the model, at the four
+# signoff corners unless TWO_TONE_CORNERS is set
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 

@@ -159,6 +159,29 @@ foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000
   destroy all
   alter vda acmag = 0
 
+  * Gate and drain capacitance at offsets of their DC levels, for the
+  * curvature of the devices' charge; the drive runs above give the bias level
+  alter vga acmag = 1
+  foreach offset -0.04 -0.02 0.02 0.04
+    let gate_level = gate_bias + $offset
+    alter vga dc = gate_level
+    ac lin 1 2.44g 2.44g
+    wrdata model_cgate_{$code}_{$offset}.txt v(gatea) v(srca) i(vga)
+    destroy all
+  end
+  alter vga dc = gate_bias
+  alter vga acmag = 0
+  alter vda acmag = 1
+  foreach offset -0.3 -0.15 0.15 0.3
+    let drain_level = 0 - $offset
+    alter vda dc = drain_level
+    ac lin 1 2.44g 2.44g
+    wrdata model_cdrain_{$code}_{$offset}.txt v(draina) i(vda)
+    destroy all
+  end
+  alter vda dc = 0
+  alter vda acmag = 0
+
   * Drain noise of the enabled units, read at the source node
   noise v(srca) vga lin 1 2.44g 2.44g
   setplot noise1

@@ -24,8 +24,12 @@ ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc {vdd}
 rst2 st2_drive st2 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
 .include ../netlist/lna_core.spice
@@ -51,17 +55,21 @@ option reltol=1e-4
 
 * Run LG-FP and HG-FP at two levels each
 * A level is the available power of each tone in dBm below 0 dBm.
-foreach code 1010 1111
+foreach code 100100 110110
   setplot const
   let code_value = $code
-  let level_en1 = high*floor(code_value/1000)
-  let level_st1 = high*(floor(code_value/100) - 10*floor(code_value/1000))
-  let level_en2 = high*(floor(code_value/10) - 10*floor(code_value/100))
-  let level_st2 = high*(code_value - 10*floor(code_value/10))
+  let level_en1 = high*floor(code_value/100000)
+  let level_st1 = high*(floor(code_value/10000) - 10*floor(code_value/100000))
+  let level_fn1 = high*(floor(code_value/1000) - 10*floor(code_value/10000))
+  let level_en2 = high*(floor(code_value/100) - 10*floor(code_value/1000))
+  let level_st2 = high*(floor(code_value/10) - 10*floor(code_value/100))
+  let level_fn2 = high*(code_value - 10*floor(code_value/10))
   alter ven1 dc = level_en1
   alter vst1 dc = level_st1
+  alter vfn1 dc = level_fn1
   alter ven2 dc = level_en2
   alter vst2 dc = level_st2
+  alter vfn2 dc = level_fn2
 
   foreach level 30 24
     setplot const

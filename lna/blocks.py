@@ -249,6 +249,60 @@ def sweep(folder, code):
     return joined["vgs"], joined["vs"], joined["total"], joined["drain"], bias
 
 
+# Offsets of the capacitance runs from the DC level, which the drive runs give
+GATE_OFFSETS = ("-0.04", "-0.02", "0.02", "0.04")
+DRAIN_OFFSETS = ("-0.3", "-0.15", "0.15", "0.3")
+
+
+def charge_terms(levels, capacitances):
+    """Second- and third-order charge coefficients, {order: C/V^order}, of a capacitance curve."""
+    levels = np.asarray(levels, dtype=float)
+    if len(set(levels)) < 5 or levels.min() >= 0 or levels.max() <= 0:
+        raise ValueError(f"capacitance at {sorted(levels)} V does not span the bias with five levels")
+    fit = np.polynomial.polynomial.polyfit(levels, capacitances, 3)
+    return {2: fit[1] / 2, 3: fit[2] / 3}
+
+
+def _capacitances(folder, code, port, offsets, capacitance):
+    """Capacitance at the bias, from the port's drive run, and at each offset."""
+    runs = [(0.0, Path(folder) / f"model_ac_{code}_{port}.txt", PORT_VECTORS, POINTS[""])]
+    runs += [(float(offset), Path(folder) / f"model_c{port}_{code}_{offset}.txt", None, (CARRIER,))
+             for offset in offsets]
+    levels, values = [], []
+    for level, path, names, points in runs:
+        names = names or (["v(gatea)", "v(srca)", "i(vga)"] if port == "gate" else ["v(draina)", "i(vda)"])
+        table = read_table(path, names, rows=len(points))
+        _check_points(table, points, path)
+        value = capacitance({name: table[name][0] for name in names}) / (2 * math.pi * CARRIER)
+        if not value > 0:
+            raise ValueError(f"{path}: capacitance {value:.4g} F is not positive")
+        levels.append(level)
+        values.append(value)
+    return levels, values
+
+
+def gate_charge(folder, code, shunt):
+    """Charge terms of the input devices' Cgs, {(m, 0): coefficient of vgs^m}.
+
+    shunt is the admittance from the gate to ground and to the drain at the
+    carrier, which the gate drive also charges; it is taken out before
+    dividing by vgs.
+    """
+    def capacitance(row):
+        gate, source = row["v(gatea)"], row["v(srca)"]
+        return ((-row["i(vga)"] - shunt * gate) / (gate - source)).imag
+
+    levels, values = _capacitances(folder, code, "gate", GATE_OFFSETS, capacitance)
+    return {(order, 0): value for order, value in charge_terms(levels, values).items()}
+
+
+def drain_charge(folder, code):
+    """Charge terms of the core's drain, {k: coefficient of vd^k}."""
+    levels, values = _capacitances(folder, code, "drain", DRAIN_OFFSETS,
+                                   lambda row: (row["i(vda)"] / row["v(draina)"]).imag)
+    return charge_terms(levels, values)
+
+
 def bias_point(folder):
     path = Path(folder) / "model_op.txt"
     names = ["v(gatea)", "v(srca)", "v(vcasca)", "v(voffa)", "i(vsa)", "i(vda)", "i(vdumpa)"]

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field
+from itertools import permutations
 
 import numpy as np
 
@@ -70,6 +71,18 @@ class Mode:
     # the source node swings about as much as vgs, so the body effect's
     # curvature adds to g2 and g3
     source_terms: dict = field(default_factory=dict)
+
+    # Drain-voltage terms of the output current, {(m, n, k): coefficient of
+    # vgs^m vs^n vd^k} with k at least 1. The current runs from the drain
+    # through the cascodes and the input devices into the source node.
+    drain_terms: dict = field(default_factory=dict)
+
+    # Gate charge of the input devices beyond its linear part, {(m, n):
+    # coefficient of vgs^m vs^n} in coulombs, from gate to source node
+    gate_charge: dict = field(default_factory=dict)
+
+    # Drain charge beyond its linear part, {k: coefficient of vd^k} in coulombs
+    drain_charge: dict = field(default_factory=dict)
 
     def coefficient(self, m, n):
         if n == 0 and m in (2, 3):
@@ -236,49 +249,84 @@ def noise_figure_db(lna, mode, frequency=CENTRE):
 # Linearity
 
 def _controls(lna, mode, frequency, **sources):
-    """Device controls (vgs, vs) and drain voltage for the given sources."""
+    """Device controls (vgs, vs, vd) and drain voltage for the given sources."""
     gate, source, drain = solve(lna, mode, frequency, **sources)
-    return np.array([gate - source, source]), drain
+    return np.array([gate - source, source, drain]), drain
 
 
-def _device_current(lna, mode, frequency):
-    """Controls and drain voltage per ampere of device current, which enters the source node."""
-    return _controls(lna, mode, frequency, source=1.0, drain=-mode.core[frequency].transfer)
+@dataclass
+class Nonlinearity:
+    """Terms of order 2 and 3 of one current, {(m, n, k): coefficient of vgs^m vs^n vd^k}."""
+    terms: dict
+    kind: str              # device, drain, gate charge or drain charge
+
+    def injection(self, mode, frequency):
+        """Currents into gate, source node and drain per unit of the current, or of the charge."""
+        if self.kind == "device":
+            return 0.0, 1.0, -mode.core[frequency].transfer
+        if self.kind == "drain":
+            return 0.0, 1.0, -1.0
+        jomega = 2j * math.pi * frequency
+        if self.kind == "gate charge":
+            return -jomega, jomega, 0.0
+        return 0.0, 0.0, -jomega
+
+    def form(self, *vectors):
+        """Symmetric multilinear form of the terms whose order is the number of control vectors."""
+        total = 0.0
+        for powers, value in self.terms.items():
+            if sum(powers) != len(vectors):
+                continue
+            slots = [control for control, power in enumerate(powers) for _ in range(power)]
+            arrangements = list(permutations(vectors))
+            total += value * sum(np.prod([vector[slot] for vector, slot in zip(arrangement, slots)])
+                                 for arrangement in arrangements) / len(arrangements)
+        return total
+
+
+def nonlinearities(mode):
+    """Device current in vgs and vs, drain-voltage terms and gate charge of a mode."""
+    device = {(m, n, 0): mode.coefficient(m, n) for m in range(4) for n in range(4 - m) if m + n > 1}
+    found = [Nonlinearity({power: value for power, value in device.items() if value}, "device")]
+    if mode.drain_terms:
+        found.append(Nonlinearity(dict(mode.drain_terms), "drain"))
+    if mode.gate_charge:
+        found.append(Nonlinearity({(m, n, 0): value for (m, n), value in mode.gate_charge.items()},
+                                  "gate charge"))
+    if mode.drain_charge:
+        found.append(Nonlinearity({(0, 0, k): value for k, value in mode.drain_charge.items()},
+                                  "drain charge"))
+    return found
 
 
 def iip3_dbm(lna, mode, frequency=CENTRE, spacing=TONE_SPACING):
     """Input IIP3 in dBm of available power, by a third-order Volterra series of the loop.
 
-    The device current is a cubic in vgs and vs. Its second-order products at
+    Each nonlinearity is a cubic in vgs, vs and vd. Their second-order products at
     the tone spacing and at twice the carrier return through the loop and mix
     with the tones again.
     """
     ratio, _ = gate_thevenin(lna, frequency)
     tone, signal = _controls(lna, mode, frequency, emf=1.0)
-    _, product = _device_current(lna, mode, frequency)
-    at_spacing, _ = _device_current(lna, mode, spacing)
-    at_double, _ = _device_current(lna, mode, 2 * frequency)
-    c = mode.coefficient
+    image = np.conj(tone)
+    sources = nonlinearities(mode)
 
-    def quadratic(y, z):
-        return c(2, 0) * y[0] * z[0] + c(1, 1) * (y[0] * z[1] + y[1] * z[0]) / 2 + c(0, 2) * y[1] * z[1]
-
-    def cubic(y, z, w):
-        return (c(3, 0) * y[0] * z[0] * w[0]
-                + c(2, 1) * (y[0] * z[0] * w[1] + y[0] * z[1] * w[0] + y[1] * z[0] * w[0]) / 3
-                + c(1, 2) * (y[0] * z[1] * w[1] + y[1] * z[0] * w[1] + y[1] * z[1] * w[0]) / 3
-                + c(0, 3) * y[1] * z[1] * w[1])
+    def response(source, at):
+        gate, node, drain = source.injection(mode, at)
+        return _controls(lna, mode, at, gate=gate, source=node, drain=drain)
 
     # Second-order controls at the spacing and at twice the carrier
-    image = np.conj(tone)
-    difference = at_spacing * quadratic(tone, image)
-    double = at_double * quadratic(tone, tone)
+    difference = sum(response(source, spacing)[0] * source.form(tone, image) for source in sources)
+    double = sum(response(source, 2 * frequency)[0] * source.form(tone, tone) for source in sources)
 
-    # Third-order device current at 2f1 - f2 per cubed volt of loop EMF
-    kernel = cubic(tone, tone, image) + (2 / 3) * (
-        2 * quadratic(tone, difference) + quadratic(image, double))
-    if kernel == 0:
+    # Drain voltage at 2f1 - f2 per cubed volt of loop EMF
+    product = 0.0
+    for source in sources:
+        kernel = source.form(tone, tone, image) + (2 / 3) * (
+            2 * source.form(tone, difference) + source.form(image, double))
+        product += response(source, frequency)[1] * kernel
+    if product == 0:
         raise ValueError("third-order terms cancel exactly, IIP3 unbounded")
-    emf_squared = (4 / 3) * abs(signal) / abs(product * kernel)
+    emf_squared = (4 / 3) * abs(signal) / abs(product)
     available_watts = emf_squared / abs(ratio) ** 2 / (8 * SOURCE_OHMS)
     return 10 * math.log10(available_watts / 1e-3)

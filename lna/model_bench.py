@@ -75,13 +75,17 @@ def measure_mode(folder, code, kelvin, ls_loss):
     admittances = blocks.core_admittances(folder, code)
     source_node = admittances[blocks.CARRIER][1, 1] + 1 / ls_loss
     density = blocks.drain_noise_density(folder, code, source_node)
+    core = {frequency: blocks.core_elements(y) for frequency, y in admittances.items()}
+    carrier = core[blocks.CARRIER]
     return model.Mode(
         g1=g1, g2=taylor[(2, 0)], g3=taylor[(3, 0)],
         source_terms={power: value for power, value in taylor.items()
                       if power[1] > 0 and sum(power) > 1},
+        gate_charge=blocks.gate_charge(folder, code, carrier.gate_shunt + carrier.gate_drain),
+        drain_charge=blocks.drain_charge(folder, code),
         output_fraction=output_g1 / g1,
         gamma=density / (4 * model.BOLTZMANN * kelvin * g1),
-        core={frequency: blocks.core_elements(y) for frequency, y in admittances.items()},
+        core=core,
     )
 
 

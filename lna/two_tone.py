@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lna import modes
 from lna.ripple import check_grid, read_record
-from lna.tone import ToneError, mode_of, tone_amplitude
+from lna.tone import ToneError, tone_amplitude
 
 LOWER_HZ = 2.43e9
 UPPER_HZ = 2.45e9
@@ -17,7 +17,7 @@ SAMPLES = 8000
 STEP = 12.5e-12
 START = 40e-9
 
-CODES = ("1010", "1111")
+CODES = ("100100", "110110")
 LEVELS_DBM = (-30, -24)
 
 # Each third-order product against the tone beside it
@@ -129,7 +129,10 @@ def measure(folder, codes=CODES, levels_dbm=LEVELS_DBM, report=print):
     """Every mode's runs, slopes and intercepts, before any figure is judged."""
     results = {}
     for code in codes:
-        mode = mode_of(code)
+        try:
+            mode = modes.mode_of(code)
+        except ValueError as error:
+            raise TwoToneError(str(error)) from None
         levels = {}
         for level_dbm in levels_dbm:
             source, output = read_level(folder, code, level_dbm)

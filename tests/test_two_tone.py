@@ -108,7 +108,7 @@ def test_source_at_wrong_level_fails(tmp_path):
     print("source tones twice the named amplitude")
     write_cubic(tmp_path)
     time = grid()
-    write_record(tmp_path / two_tone.record_name("1010", -30, "source"), time,
+    write_record(tmp_path / two_tone.record_name("100100", -30, "source"), time,
                  2 * source_wave(time, -30), "source")
     with pytest.raises(two_tone.TwoToneError, match="not -30"):
         two_tone.measure(tmp_path)
@@ -129,8 +129,8 @@ def test_ngspice_cubic_reads_textbook_iip3(run_ngspice, capsys):
 def test_worse_side_is_kept(tmp_path, lower, upper):
     print(f"intercepts {lower} dBm below and {upper} dBm above")
     for level in two_tone.LEVELS_DBM:
-        write_lines(tmp_path, "1010", level, lower, upper)
-    result = two_tone.measure(tmp_path, codes=["1010"])["lgfp"]
+        write_lines(tmp_path, "100100", level, lower, upper)
+    result = two_tone.measure(tmp_path, codes=["100100"])["lgfp"]
     assert min(result["figures"].values()) == pytest.approx(-2.0, abs=0.01)
     assert result["figures"]["lower"] == pytest.approx(lower, abs=0.01)
     assert result["figures"]["upper"] == pytest.approx(upper, abs=0.01)
@@ -153,8 +153,8 @@ def test_worse_side_is_kept(tmp_path, lower, upper):
 def test_pair_nearest_slope_3_is_taken(tmp_path, intercepts, expected):
     print(f"intercepts {intercepts}")
     for level, figure in intercepts.items():
-        write_lines(tmp_path, "1010", level, figure, figure)
-    result = two_tone.measure(tmp_path, codes=["1010"], levels_dbm=list(intercepts))["lgfp"]
+        write_lines(tmp_path, "100100", level, figure, figure)
+    result = two_tone.measure(tmp_path, codes=["100100"], levels_dbm=list(intercepts))["lgfp"]
     assert result["figures"]["lower"] == pytest.approx(expected, abs=0.01)
     slopes = [1 + (2 * (high - intercepts[high]) - 2 * (low - intercepts[low])) / (high - low)
               for low, high in [(-36, -30), (-30, -24)]]
@@ -181,20 +181,20 @@ def test_slope_off_3_prints_no_intercept(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     print("one record missing")
     write_cubic(tmp_path)
-    (tmp_path / two_tone.record_name("1111", -24, "rfout")).unlink()
+    (tmp_path / two_tone.record_name("110110", -24, "rfout")).unlink()
     with pytest.raises(two_tone.TwoToneError, match="no record"):
         two_tone.measure(tmp_path)
     assert two_tone.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert " = " not in captured.out
-    assert "two_tone_1111_minus24dbm_rfout.txt" in captured.err
+    assert "two_tone_110110_minus24dbm_rfout.txt" in captured.err
 
 
 def test_garbled_file_fails(tmp_path, capsys):
     print("garbled output record")
     write_cubic(tmp_path)
     garbled = (CASES / "two_tone_garbled.txt").read_text()
-    (tmp_path / two_tone.record_name("1010", -30, "rfout")).write_text(garbled)
+    (tmp_path / two_tone.record_name("100100", -30, "rfout")).write_text(garbled)
     with pytest.raises(two_tone.TwoToneError, match="unreadable"):
         two_tone.measure(tmp_path)
     assert two_tone.main(["--dir", str(tmp_path)]) == 1
@@ -204,7 +204,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_short_record_fails(tmp_path):
     print("record one sample short")
     write_cubic(tmp_path)
-    path = tmp_path / two_tone.record_name("1010", -24, "source")
+    path = tmp_path / two_tone.record_name("100100", -24, "source")
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(two_tone.TwoToneError, match="7999 samples"):
         two_tone.measure(tmp_path)
@@ -216,7 +216,7 @@ def test_nan_fails(tmp_path):
     time = grid()
     values = A1 * source_wave(time, -30)
     values[500] = np.nan
-    write_record(tmp_path / two_tone.record_name("1111", -30, "rfout"), time, values, "rfout")
+    write_record(tmp_path / two_tone.record_name("110110", -30, "rfout"), time, values, "rfout")
     with pytest.raises(two_tone.TwoToneError, match="NaN"):
         two_tone.measure(tmp_path)
 
@@ -232,3 +232,10 @@ def test_main_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert two_tone.main([]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("code", ["1010", "10010x"])
+def test_code_of_old_or_garbled_pins_fails(tmp_path, code):
+    print(f"code {code}")
+    with pytest.raises(two_tone.TwoToneError, match="six bits"):
+        two_tone.measure(tmp_path, codes=[code])

@@ -19,7 +19,7 @@ set polydegree = 3
 option numdgt=15
 option reltol=1e-4
 
-foreach code 1010 1111
+foreach code 100100 110110
   foreach level 30 24
     setplot const
     let tone_amplitude = 2*sqrt(2*50*1e-3*10^(-$level/10))
