@@ -8,7 +8,13 @@ that covers it.
 
 The landed first cut was reviewed in turn, by reading its netlists and
 operating points at the four corners and by short runs on the schematic.
-Its cases are B1 to B6 at the end of the table.
+Its cases are B1 to B6.
+
+The signed-off drawn core and the plan for finer gain steps were reviewed
+last, the core with operating points at the four corners, a resistor ladder
+for the drawn source bus and the noise contributions (D1 to D4), and the plan
+by hand against the requirements and the recorded figures (F1 to F5). Their
+cases close the table.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +198,95 @@ Its cases are B1 to B6 at the end of the table.
        extracted core. HG-FP S21 falls by about 1.3 dB.
      - project rows s22_hgfp to s22_lgfp (sp bench, at most -8 dB in every
        mode at every corner); ``make crossings``.
+   * - D1
+     - The src bus of the first drawing was 1.2 um of met2 and met3 over
+       about 138 um, fed from its left end, about 3.8 ohm end to end, which
+       the capacitance-only extraction hides. On a ladder of hand resistances
+       the HG-FP core current fell 6.4 % at tt and S21 0.4 dB, and the far M1
+       half carried 10.6 % less than the near one.
+     - minor
+     - The src bus moved to met4 over the array, fed from LS at the array
+       centre, with the met2 and met3 straps kept under it.
+     - ``make ladder``: the hand ladder of the bus before the repair (commit
+       01e1558) and after, HG-FP current, S21 and the far-to-near ratio of
+       the M1 halves.
+   * - D2
+     - R2, 0.5 ohm, left out the licons on poly (152 ohm each, about 1 ohm
+       for 160 fingers with one contact per end) and the met3 gate bus.
+     - minor
+     - Two licons at each gate end in the redrawn core, and R2 raised to the
+       hand sum of fingers, licons, gate rings and gate bus, 1.39 ohm,
+       stated in the top netlist and the datasheet.
+     - noise bench rows nf_hgfp and nf_hgfp_stretch with R2 at 1.39 ohm, at
+       every corner.
+   * - D3
+     - vcasc follows VDD at DC at about 0.38 V/V, because MQ's drain sits at
+       VDD less MP1's source-gate voltage, while the plan claimed that it
+       follows IBIAS. No row fails.
+     - minor
+     - The claim is corrected in the bias netlist and the datasheet. A
+       cascode on MQ gated from vcasc was not taken, because it gives the
+       loop a second, zero-current state.
+     - supply bench prints vcasc and the copy at each corner (1.62 V at
+       ss_hot and ss_cold, 1.98 V at ff_cold), ``make bias``.
+   * - D4
+     - MP2 kept 34 mV over its saturation voltage at ss_hot and 1.62 V.
+     - minor
+     - MP1 and MP2 widened to 80 um.
+     - MP2's operating point at the four signoff corners, ``make bias``.
+   * - F1
+     - With each ignored bit at 0 in one form and 1 in the other, a disabled
+       branch's ST and FN are only ever both 0 or both 1, so a driver that
+       drops EN from half b's output term acts in no applied code. In LG-LP
+       it would turn on the disabled halves' pull-ups against their
+       pull-downs.
+     - serious
+     - Every one of the 64 codes is applied, its supply current from an
+       operating point and its S21 and S11 from an AC run at 2.40, 2.44 and
+       2.48 GHz. Rows hold that an ignored bit changes nothing, and equal
+       current spans every full-power and every three-unit mode.
+     - codes bench rows form_current, form_s21, equal_current_fp and
+       equal_current_mp at every corner, and the planted fault drop_en_out,
+       which must fail form_current.
+   * - F2
+     - An integrator may leave FN1 and FN2 open. Open inputs that settle high
+       turn HG-FP into FP30, and a gate at mid-rail draws through-current
+       from vcasc.
+     - serious
+     - A long nfet_01v8 (0.42 by 8 um, gate on vcasc) pulls each FN to VSS
+       inside its half-b driver, so an open pin reads 0.
+     - ``make fn-open``: the sp and supply benches with FN1 and FN2 open at
+       the four signoff corners, holding the locked rows.
+   * - F3
+     - Steering acts back on the input, so the plan's full-power steps mixed
+       ideal and measured figures. The steps come out near 1.05, 1.22, 1.44
+       and 1.76 dB, the largest at the bottom.
+     - serious
+     - The step windows of the new modes come from the first transistor run
+       at the four corners, widened by 0.3 dB, and the datasheet states the
+       largest step.
+     - sp bench rows step_fp35, step_fp30, step_fp25 and step_mp25 at every
+       corner, model bench rows step_computed_MODE, and steps bench row
+       spread_hg_fp35 over 20 mismatch samples.
+   * - F4
+     - Every form of the new modes in the transient benches would need about
+       159,000 time points in the top bench and 144,000 in the supply bench,
+       against 100,000.
+     - serious
+     - The transient supply, top and ripple benches keep the specified modes'
+       codes. Every code's current comes from the codes bench's operating
+       points, and the new modes have a short transient deck of their own
+       (top_fine) that starts from an operating point.
+     - the point count stated in each transient deck, and CI's time printed
+       by .ci/run and given in the README.
+   * - F5
+     - Per-half drivers with 1 pF on every cascode gate would double the
+       charge that a mode change takes from the 100 uA vcasc source.
+     - serious
+     - Each half-size cascode gate has 0.5 pF of RF ground, so a mode change
+       moves no more charge than before.
+     - ``make settling``: supply, top and top_fine benches at the four
+       signoff corners.
 
 
 Gain-step windows

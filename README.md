@@ -1,6 +1,6 @@
 # sectored-gain: reconfigurable 2.4 GHz LNA on SKY130
 
-sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Four static pins enable each branch and steer its current either to the output or to VDD, which gives five modes of gain and power from one matched input.
+sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Each branch is built as two half-unit sub-branches with a steering pair each. Four static pins enable each branch and steer its current either to the output or to VDD, which gives the specification's five modes of gain and power from one matched input. Two optional pins, FN1 and FN2, dump half of a steered branch and add four finer gain steps at full and three-quarter power.
 
 The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction (capacitance only) in place of its schematic. The other blocks are schematics with estimated wire loads.
 
@@ -20,28 +20,34 @@ The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of 
                                                                           |
  lna_core: M1 (2 units), M3, M5 (1 unit each) on gate, CX gate-src,
            compensation capacitor and switch per branch,
-           cascode M2, steering pairs M41/M42 and M61/M62, MB under MBC
+           cascode M2, a steering pair on each half-branch (1a, 1b, 2a, 2b), MB under MBC
                | src                               | drain
              [LS 1.1n]                             +--[LD 6n]-- VDD
                |                                   |
               VSS            lna_match: RD 1.36k and 2p to VSS at the drain,
                              C1 0.51p series, CP 0.21p and RSH 237 to VSS -- RFOUT
- EN1 ST1 -> lna_drive -> casc_out1, casc_dump1, comp1    (supplied from vcasc, off levels at voff)
- EN2 ST2 -> lna_drive -> casc_out2, casc_dump2, comp2
+ EN1 ST1 0   -> lna_drive -> casc_out1a, casc_dump1a, comp1   (supplied from vcasc, off levels at voff)
+ EN1 ST1 FN1 -> lna_drive -> casc_out1b, casc_dump1b, comp1   (FN pulled down inside)
+ EN2 ST2 0   -> lna_drive -> casc_out2a, casc_dump2a, comp2
+ EN2 ST2 FN2 -> lna_drive -> casc_out2b, casc_dump2b, comp2
  VDD -> lna_supply: 22 pF of MIM plus a 22 pF, 12 ohm snubber
 ```
 
 ## Modes
 
-| Mode | EN1 ST1 EN2 ST2 | Units on | Units at the output |
+| Mode | EN1 ST1 FN1 EN2 ST2 FN2 | Units on | Units at the output |
 |---|---|---|---|
-| HG-FP | 1 1 1 1 | 4 | 4 |
-| MG-MP | 1 1 0 x, or 0 x 1 1 | 3 | 3 |
-| LG-LP | 0 x 0 x | 2 | 2 |
-| LG-MP | 1 0 0 x, or 0 x 1 0 | 3 | 2 |
-| LG-FP | 1 0 1 0 | 4 | 2 |
+| HG-FP | 1 1 0 1 1 0 | 4 | 4 |
+| FP35 | 1 1 1 1 1 0, or 1 1 0 1 1 1 | 4 | 3.5 |
+| FP30 | 1 1 1 1 1 1 | 4 | 3 |
+| FP25 | 1 1 1 1 0 x, or 1 0 x 1 1 1 | 4 | 2.5 |
+| LG-FP | 1 0 x 1 0 x | 4 | 2 |
+| MG-MP | 1 1 0 0 x x, or 0 x x 1 1 0 | 3 | 3 |
+| MP25 | 1 1 1 0 x x, or 0 x x 1 1 1 | 3 | 2.5 |
+| LG-MP | 1 0 x 0 x x, or 0 x x 1 0 x | 3 | 2 |
+| LG-LP | 0 x x 0 x x | 2 | 2 |
 
-Power follows the units that are on and gain follows the units at the output. A steering bit is ignored while its branch is disabled. The codes 1 1 1 0 and 1 0 1 1 are not used. They give full power with one branch at the output, and the sp bench prints their figures.
+Power follows the units that are on and gain follows the units at the output. A steering bit is ignored while its branch is disabled, and a fine bit while its branch is disabled or dumping. With FN1 and FN2 at 0 or open, the LNA is the five-mode amplifier of the specification (HG-FP, MG-MP, LG-LP, LG-MP and LG-FP, with the codes EN1 ST1 EN2 ST2 of its mode table). The codes 1 1 0 1 0 x and 1 0 x 1 1 0 are not used. They give full power with one whole branch at the output and the other dumped, and the sp bench prints their figures.
 
 ## Ports
 
@@ -50,6 +56,7 @@ Power follows the units that are on and gain follows the units at the output. A 
 | RFIN | in | 50 ohm RF input, 2.40 to 2.48 GHz, DC blocked inside |
 | RFOUT | out | 50 ohm RF output, DC blocked inside |
 | EN1, ST1, EN2, ST2 | in | static mode pins at VDD levels |
+| FN1, FN2 | in, optional | static fine-step pins at VDD levels, default 0: each is pulled down inside by a long nfet_01v8 (about 2 uA from a high pin), so an open pin reads 0 |
 | IBIAS | in | bias current, 100 uA into the gate of the replica MB; the pin sits one gate-source voltage up, 0.75 to 0.84 V, so a pfet_01v8 mirror on VDD can feed it |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
