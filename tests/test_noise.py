@@ -74,7 +74,7 @@ def test_ngspice_pad(run_ngspice):
     assert noise.noise_figure_db(density) == pytest.approx(3.4928, abs=0.01)
 
 
-@pytest.mark.parametrize("figures", [{"1100": 2.9, "0011": 3.4}, {"0011": 3.4, "1100": 2.9}])
+@pytest.mark.parametrize("figures", [{"110000": 2.9, "000110": 3.4}, {"000110": 3.4, "110000": 2.9}])
 def test_worst_in_both_orders(figures):
     print(f"worst of {figures}")
     assert noise.worst(figures) == 3.4
@@ -91,7 +91,7 @@ def test_bad_output_raises(name):
 def test_missing_output_raises(tmp_path):
     print("missing file")
     with pytest.raises(FileNotFoundError):
-        noise.read_density(tmp_path / "noise_1111.txt")
+        noise.read_density(tmp_path / "noise_110110.txt")
 
 
 def write_density(path, density):
@@ -107,12 +107,22 @@ def bench_folder(folder, densities):
 
 
 def test_main_prints_worst_form(tmp_path, capsys):
-    print("post script, MG-MP worst on code 0011")
-    folder = bench_folder(tmp_path, {"0011": 2.0 * SOURCE_DENSITY})
+    print("post script, MG-MP worst on code 000110")
+    folder = bench_folder(tmp_path, {"000110": 2.0 * SOURCE_DENSITY})
     assert noise.main(["noise", str(folder)]) == 0
     out = capsys.readouterr().out
     assert "nf_hgfp_db = 1.76091" in out
     assert "nf_mgmp_db = 3.0103" in out
+
+
+def test_main_prints_every_mode(tmp_path, capsys):
+    print("post script, FP25 worst on code 101111")
+    folder = bench_folder(tmp_path, {"101111": 2.0 * SOURCE_DENSITY})
+    assert noise.main(["noise", str(folder)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(figures) == {f"nf_{mode}_db" for mode in noise.MODES}
+    assert float(figures["nf_fp25_db"]) == pytest.approx(3.0103, abs=1e-4)
+    assert float(figures["nf_fp35_db"]) == pytest.approx(1.76091, abs=1e-4)
 
 
 @pytest.mark.parametrize("probe", ["noise_probe_root_density.txt", "noise_probe_317k.txt"])
@@ -125,9 +135,9 @@ def test_main_fails_on_wrong_source(tmp_path, capsys, probe):
 
 
 def test_main_fails_on_missing_form(tmp_path, capsys):
-    print("post script with code 0101 missing")
+    print("post script with code 011011 missing")
     folder = bench_folder(tmp_path, {})
-    (folder / "noise_0101.txt").unlink()
+    (folder / "noise_011011.txt").unlink()
     assert noise.main(["noise", str(folder)]) == 1
     out = capsys.readouterr().out
     assert "nf_lglp_db" not in out

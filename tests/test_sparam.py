@@ -65,8 +65,8 @@ def test_written_touchstone_s22(tmp_path):
     print("worst S22 of a written Touchstone file")
     s22 = 0.2 * np.exp(1j * np.linspace(0, 3, 81))
     s22[57] = 0.45j
-    write_code(tmp_path, "1111", s22)
-    result = sp.measure_code(tmp_path, "1111")
+    write_code(tmp_path, "110110", s22)
+    result = sp.measure_code(tmp_path, "110110")
     assert result["s22_db"] == pytest.approx(20 * math.log10(0.45), abs=1e-6)
     assert result["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
 
@@ -182,9 +182,9 @@ def test_mode_figures_take_worst_form(swap):
     # The worst S22 sits in the form that is otherwise good
     good = fake_result(13.0, -12.0, 1.5, 0.5, zin=matched, s22_db=-8.5)
     bad = fake_result(12.0, -9.0, 1.1, 7.0, zin=60.0, s22_db=-13.0)
-    others = {code: fake_result(13.0, -12.0, 2.0, 1.0, zin=matched) for code in ("1101", "0111")}
-    results = {"1111": fake_result(14.0, -11.0, 2.0, 1.0, zin=70.0), **others,
-               "1100": bad if swap else good, "0011": good if swap else bad}
+    others = {code: fake_result(13.0, -12.0, 2.0, 1.0, zin=matched) for code in ("110011", "011110")}
+    results = {"110110": fake_result(14.0, -11.0, 2.0, 1.0, zin=70.0), **others,
+               "110000": bad if swap else good, "000110": good if swap else bad}
     figures = sp.mode_figures("mgmp", results)
     assert figures["s21_mgmp_db"] == 12.0
     assert figures["s11_mgmp_db"] == -9.0
@@ -193,7 +193,7 @@ def test_mode_figures_take_worst_form(swap):
     assert figures["mu_mgmp_ghz"] == 7.0
     assert figures["mu_mgmp_s22inv"] == pytest.approx(1 / 7.0)
     # every form's step is printed in the order of its codes
-    order = ["1100", "1101", "0011", "0111"]
+    order = ["110000", "110011", "000110", "011110"]
     expected = [results[code]["s21_db"] - 14.0 for code in order]
     assert figures["step_mgmp_db"] == pytest.approx(expected)
     assert min(figures["step_mgmp_db"]) == pytest.approx(-2.0)
@@ -228,7 +228,7 @@ def test_nan_raises():
 
 def test_ngspice_pad(run_ngspice):
     folder = run_ngspice("sp_pad.sp")
-    result = sp.measure_code(folder, "1111")
+    result = sp.measure_code(folder, "110110")
     assert result["s21_db"] == pytest.approx(-3.0103, abs=1e-3)
     assert result["mu"] == pytest.approx(2.0, rel=1e-4)
     assert result["zin"] == pytest.approx(50.0, abs=1e-3)
@@ -236,9 +236,9 @@ def test_ngspice_pad(run_ngspice):
 
 def test_ngspice_unilateral_amplifier(run_ngspice):
     folder = run_ngspice("sp_amplifier.sp")
-    frequency, s = sparam.load_touchstone(folder / "sp_1111_band.s2p")
+    frequency, s = sparam.load_touchstone(folder / "sp_110110_band.s2p")
     assert s[40] == pytest.approx(np.array([[0.5, 0], [-5, 1 / 3]]), abs=1e-5)
-    result = sp.measure_code(folder, "1111")
+    result = sp.measure_code(folder, "110110")
     assert result["s21_db"] == pytest.approx(13.9794, abs=1e-3)
     assert result["s11_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert result["s22_db"] == pytest.approx(-9.5424, abs=1e-3)
@@ -257,7 +257,7 @@ def test_bad_touchstone_raises(name):
 def test_missing_touchstone_raises(tmp_path):
     print("missing file")
     with pytest.raises(FileNotFoundError):
-        sparam.load_touchstone(tmp_path / "sp_1111_band.s2p")
+        sparam.load_touchstone(tmp_path / "sp_110110_band.s2p")
 
 
 def test_main_fails_on_missing_sweeps(tmp_path, capsys):
@@ -277,19 +277,19 @@ def printed(text):
 def test_main_prints_worst_s22_of_each_mode(tmp_path, capsys):
     print("post script on written sweeps")
     for code in every_code():
-        write_code(tmp_path, code, 0.4 if code == "0011" else 0.1)
+        write_code(tmp_path, code, 0.4 if code == "000110" else 0.1)
     assert sp.main(["sp", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     assert float(figures["s22_mgmp_db"]) == pytest.approx(20 * math.log10(0.4), abs=1e-4)
     assert float(figures["s22_hgfp_db"]) == pytest.approx(-20.0, abs=1e-4)
-    assert float(figures["s22_unused1110_db"]) == pytest.approx(-20.0, abs=1e-4)
+    assert float(figures["s22_unused110100_db"]) == pytest.approx(-20.0, abs=1e-4)
 
 
 def test_main_fails_on_garbled_band_sweep(tmp_path, capsys):
     print("post script with one garbled band sweep")
     for code in every_code():
         write_code(tmp_path, code, 0.1)
-    (tmp_path / "sp_0011_band.s2p").write_text("# HZ S RI R 50\n2.40e9 0.1 0.0 garbled\n")
+    (tmp_path / "sp_000110_band.s2p").write_text("# HZ S RI R 50\n2.40e9 0.1 0.0 garbled\n")
     assert sp.main(["sp", str(tmp_path)]) == 1
     figures = printed(capsys.readouterr().out)
     assert "s22_mgmp_db" not in figures

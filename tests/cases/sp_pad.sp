@@ -10,10 +10,10 @@ vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 sp dec 100 0.1g 10g
-wrs2p sp_1111_wide.s2p
+wrs2p sp_110110_wide.s2p
 destroy all
 sp lin 81 2.40g 2.48g
-wrs2p sp_1111_band.s2p
+wrs2p sp_110110_band.s2p
 .endc
 
 .end
