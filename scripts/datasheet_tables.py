@@ -12,11 +12,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import records  # noqa: E402
 from lna import sparam  # noqa: E402
-from lna.modes import LABELS, MODES  # noqa: E402
+from lna.modes import CODES, FINE, LABELS, SPECIFIED, UNITS, mode_of  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
 from results_table import CORNERS, load_corners, netlist_source, printed_values, write_between  # noqa: E402
 
 NOT_RUN = "not run"
+NO_FIGURE = "no figure"
 CONFIG = "signoff/lna.toml"
 
 # Receiver budget, as the paper gives it after IEEE Std 802.15.4
@@ -29,8 +30,19 @@ IIP3_ABOVE_INPUT_DB = 10.0
 # Bias current of every bench, added to the VDD current as the supply bench does
 IBIAS_MA = 0.1
 
+# Modes in the order of every table, the specified ones first
+ORDER = list(SPECIFIED) + list(FINE)
+
 # Modes whose gain step against HG-FP the model bench prints
-STEPPED_MODES = [mode for mode in MODES if mode != "hgfp"]
+STEPPED_MODES = [mode for mode in ORDER if mode != "hgfp"]
+
+# Full-power modes from the highest gain down
+FULL_POWER = sorted((mode for mode in ORDER if UNITS[mode][0] == 4), key=lambda mode: -UNITS[mode][1])
+
+# Codes of the supply bench, the specified modes with FN1 and FN2 at 0
+SUPPLY_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
+                "010010", "100000", "100010", "000100", "010100", "100100")
+FULL_CODE = "110110"
 
 
 def begin_marker(name):
@@ -59,13 +71,33 @@ def needed_iip3_dbm(largest_input_dbm, above_db=IIP3_ABOVE_INPUT_DB):
 
 
 # Supply figures
-def mode_current_ma(figures, mode):
-    """Highest settled VDD current (mA) over a mode's forms, bias excluded."""
-    names = {code: f"current_{code}_ma" for code in MODES[mode]}
+def mode_codes(mode, codes):
+    """Those of the codes that decode to a mode."""
+    return [code for code in codes if mode_of(code) == mode]
+
+
+def mode_current_ma(figures, mode, codes=SUPPLY_CODES):
+    """Highest current (mA) that a bench printed over a mode's codes among those it runs."""
+    found = mode_codes(mode, codes)
+    if not found:
+        raise KeyError(f"no code of {LABELS[mode]}")
+    names = {code: f"current_{code}_ma" for code in found}
     missing = [name for name in names.values() if name not in figures]
     if missing:
         raise KeyError(", ".join(missing))
     return sparam.highest({code: figures[name] for code, name in names.items()})[1]
+
+
+def step_between_db(upper, lower):
+    """Largest gain step (dB) from one full-power mode down to the next, over the forms of both.
+
+    upper and lower hold the S21 of each form against HG-FP (dB).
+    """
+    if not (upper and lower):
+        raise ValueError("a step needs a form of each mode")
+    if not all(math.isfinite(value) for value in list(upper) + list(lower)):
+        raise ValueError("a form's step is not finite")
+    return max(upper) - min(lower)
 
 
 def power_mw(current_ma, vdd, ibias_ma=IBIAS_MA):
@@ -77,7 +109,7 @@ def power_mw(current_ma, vdd, ibias_ma=IBIAS_MA):
 
 def check_power(figures, vdd, tolerance=1e-3):
     """Raise unless the HG-FP power that the bench printed follows from its own current."""
-    computed = power_mw(figures["current_1111_ma"], vdd)
+    computed = power_mw(figures[f"current_{FULL_CODE}_ma"], vdd)
     printed = figures["power_hgfp_mw"]
     if not abs(computed / printed - 1) <= tolerance:
         raise ValueError(f"HG-FP power {computed:.4g} mW from the current, "
@@ -240,34 +272,67 @@ def figures_table(run, transistors, config):
                ("IIP3 at 2.44 GHz (dBm)", "model", "model_iip3_{mode}_dbm", 2, "model bench, Python model"),
                ("least mu, 0.1 to 10 GHz", "sp", "mu_{mode}", 3, f"sp bench, {simulated}")]
     for label, bench, pattern, digits, source in printed:
-        for mode in MODES:
+        for mode in ORDER:
             cells = [number(run.figure(bench, corner, pattern.format(mode=mode)), digits)
                      for corner in CORNERS]
             add(f"{label}, {LABELS[mode]}", cells, source)
 
-    # Compute the supply current and power of each mode's highest form
-    currents = {mode: [] for mode in MODES}
-    powers = {mode: [] for mode in MODES}
+    # Compute the steps between adjacent full-power modes from every form's step
+    pairs = list(zip(FULL_POWER, FULL_POWER[1:]))
+    steps = {pair: [] for pair in pairs}
+    largest = []
     for corner in CORNERS:
-        figures = run.figures("supply", corner)
-        if figures is None:
+        forms = {"hgfp": [0.0]}
+        for mode in FULL_POWER[1:]:
+            if run.figure("sp", corner, f"step_{mode}_db") is not None:
+                forms[mode] = run.values("sp", corner)[f"step_{mode}_db"]
+        found = []
+        for upper, lower in pairs:
+            value = None
+            if upper in forms and lower in forms:
+                value = step_between_db(forms[upper], forms[lower])
+                found.append(value)
+            steps[upper, lower].append(number(value))
+        largest.append(number(max(found)) if len(found) == len(pairs) else NOT_RUN)
+    for upper, lower in pairs:
+        add(f"gain step from {LABELS[upper]} to {LABELS[lower]} at 2.44 GHz, largest over forms (dB)",
+            steps[upper, lower], f"sp bench, {simulated}")
+    add("largest gain step between adjacent full-power modes (dB)", largest, f"sp bench, {simulated}")
+
+    # Compute the supply current and power of each mode's highest form
+    currents = {mode: [] for mode in ORDER}
+    powers = {mode: [] for mode in ORDER}
+    for corner in CORNERS:
+        supply = run.figures("supply", corner)
+        codes = run.figures("codes", corner)
+        if supply is None:
             run.note(f"supply bench: not run at {corner}")
-        elif "current_1111_ma" in figures and "power_hgfp_mw" in figures:
-            check_power(figures, vdd[corner])
-        for mode in MODES:
+        elif f"current_{FULL_CODE}_ma" in supply and "power_hgfp_mw" in supply:
+            check_power(supply, vdd[corner])
+        if codes is None and FINE:
+            run.note(f"codes bench: not run at {corner}")
+        for mode in ORDER:
             current = None
+
+            # The supply bench runs the specified modes, the codes bench every code with IBIAS added
+            bench, figures, offset = ("supply", supply, 0.0) if mode in SPECIFIED else ("codes", codes, IBIAS_MA)
             if figures is not None:
                 try:
-                    current = mode_current_ma(figures, mode)
+                    current = mode_current_ma(figures, mode, SUPPLY_CODES if bench == "supply" else CODES) - offset
                 except KeyError as error:
-                    run.note(f"supply bench at {corner}: no figure {error.args[0]}")
+                    run.note(f"{bench} bench at {corner}: no figure {error.args[0]}")
             currents[mode].append(number(current))
             powers[mode].append(number(None if current is None else power_mw(current, vdd[corner])))
-    source = f"supply bench, {simulated}, highest form"
-    for mode in MODES:
-        add(f"VDD current, IBIAS excluded (mA), {LABELS[mode]}", currents[mode], source)
-    for mode in MODES:
-        add(f"power, IBIAS included (mW), {LABELS[mode]}", powers[mode], source)
+
+    def current_source(mode):
+        if mode in SPECIFIED:
+            return f"supply bench, {simulated}, highest form"
+        return f"codes bench, {simulated}, operating point less IBIAS, highest code"
+
+    for mode in ORDER:
+        add(f"VDD current, IBIAS excluded (mA), {LABELS[mode]}", currents[mode], current_source(mode))
+    for mode in ORDER:
+        add(f"power, IBIAS included (mW), {LABELS[mode]}", powers[mode], current_source(mode))
 
     lines = markdown_table(["Figure"] + CORNERS + ["From"], rows)
     lines += ["", " ".join([run.footer(), source_note(transistors)]).strip()]
@@ -287,7 +352,7 @@ def model_table(run, transistors):
               "model_s11_{mode}_db": ("S11 at 2.44 GHz, model (dB)", "model bench, Python model"),
               "model_nf_{mode}_db": ("noise figure at 2.44 GHz, model (dB)", "model bench, Python model")}
     for pattern, (label, source) in labels.items():
-        for mode in MODES:
+        for mode in ORDER:
             rows.append([f"{label}, {LABELS[mode]}"]
                         + [number(run.figure("model", corner, pattern.format(mode=mode)))
                            for corner in CORNERS] + [source])
@@ -304,7 +369,7 @@ def model_table(run, transistors):
 
 
 # Largest input under the 1.98 V rule
-def largest_input_table(folder=None):
+def largest_input_table(folder=None, run=None):
     corners = records.LARGEST_INPUT_CORNERS
     if folder:
         print(f"datasheet: largest input from the run folder {folder}")
@@ -318,13 +383,19 @@ def largest_input_table(folder=None):
         limits = largest_input_from_records(tables[0])
         source = f"From the largest_input bench, {records_run_text(line)}, as doc/records.rst gives it."
 
+    # Fill a new mode that the run did not reach with 'not run', since the records may predate it
     rows = []
-    for mode in MODES:
+    for mode in ORDER:
         cells = [LABELS[mode]]
         for corner in corners:
-            limit, by, _ = limits[mode][corner]
+            limit, by, _ = limits.get(mode, {}).get(corner, (None, None, None))
             if limit is None or by is None:
-                raise ValueError(f"largest input: no figure for {LABELS[mode]} at {corner}")
+                if mode in SPECIFIED:
+                    raise ValueError(f"largest input: no figure for {LABELS[mode]} at {corner}")
+                print(f"datasheet: largest input of {LABELS[mode]} at {corner} reads '{NOT_RUN}'")
+                if run is not None:
+                    run.note(f"largest input: no figure for {LABELS[mode]} at {corner}")
+                limit = by = NOT_RUN
             cells += [limit, by]
         rows.append(cells)
     header = ["Mode"]
@@ -344,15 +415,22 @@ def largest_input_from_records(table):
             columns[corner, key] = header.index(title)
     by_label = {row[0]: row for row in rows}
     limits = {}
-    for mode in MODES:
-        if LABELS[mode] not in by_label:
+    for mode in ORDER:
+        if LABELS[mode] in by_label:
+            row = by_label[LABELS[mode]]
+            limits[mode] = {corner: (row[columns[corner, "limit"]], row[columns[corner, "by"]], None)
+                            for corner in records.LARGEST_INPUT_CORNERS}
+        elif mode in SPECIFIED:
             raise ValueError(f"records: largest input table has no row {LABELS[mode]}")
-        row = by_label[LABELS[mode]]
-        limits[mode] = {corner: (row[columns[corner, "limit"]], row[columns[corner, "by"]], None)
-                        for corner in records.LARGEST_INPUT_CORNERS}
+        else:
+            limits[mode] = {corner: (None, None, None) for corner in records.LARGEST_INPUT_CORNERS}
+
+    # Check every cell, where a new mode may read 'no figure' as records.py writes it
     for mode, corners in limits.items():
-        for corner, (limit, _, _) in corners.items():
-            if limit not in ("under -30", "above 0"):
+        for corner, (limit, by, _) in corners.items():
+            if mode in FINE and NO_FIGURE in (limit, by):
+                corners[corner] = (None, None, None)
+            elif limit is not None and limit not in ("under -30", "above 0"):
                 try:
                     float(limit)
                 except ValueError:
@@ -480,7 +558,7 @@ def main(argv=None):
             "budget": budget_table(run, transistors),
             "figures": figures_table(run, transistors, CONFIG),
             "model": model_table(run, transistors),
-            "largest input": largest_input_table(options.largest_input),
+            "largest input": largest_input_table(options.largest_input, run),
             "bias": bias_table(run, transistors),
             "power": power_table(),
             "area": area_table(options.gds),

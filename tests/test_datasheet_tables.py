@@ -12,9 +12,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
 import datasheet_tables as tables  # noqa: E402
 import records  # noqa: E402
-from lna.modes import MODES  # noqa: E402
+from lna.modes import CODES, FINE, MODES, SPECIFIED, mode_of  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+ORDER = list(SPECIFIED) + list(FINE)
+
+# Steps against HG-FP of each full-power mode's first form, the largest between FP25 and LG-FP
+STEPS = {"fp35": -1.05, "fp30": -2.27, "fp25": -3.71, "lgfp": -5.47}
 VDD = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
 
 
@@ -24,23 +28,38 @@ def write_log(folder, bench, corner, figures):
     (path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
+def append_log(folder, bench, corner, pattern, lists):
+    """Add one line a value, as a bench prints a figure of every form."""
+    with open(folder / "spec" / bench / corner / "run.log", "a") as log:
+        for mode, values in lists.items():
+            log.write("".join(f"{pattern.format(mode=mode)} = {value}\n" for value in values))
+
+
 def write_run(folder, model=True):
     """A finished run in which every figure is known."""
     for corner in CORNERS:
         sp, noise, supply, model_figures = {}, {}, {}, {"iip3_lgfp_dbm": -7.5, "s21_error_db": 0.2}
-        for index, mode in enumerate(MODES):
+        for index, mode in enumerate(ORDER):
             sp |= {f"s21_{mode}_db": 12.5 - index, f"s11_{mode}_db": -20 + index, f"mu_{mode}": 1.2}
             noise[f"nf_{mode}_db"] = 2.0 + index + (1.0 if corner == "ss_hot" else 0.0)
             model_figures |= {f"model_s21_{mode}_db": 12.0 - index, f"model_s11_{mode}_db": -19.0,
                               f"model_nf_{mode}_db": 2.5, f"model_iip3_{mode}_dbm": -12.0 + index,
                               f"tran_s21_{mode}_db": 12.5 - index, f"step_error_{mode}_db": 0.1}
-            for code in MODES[mode]:
-                supply[f"current_{code}_ma"] = 4.0 - 0.5 * index
+            for code in tables.SUPPLY_CODES:
+                if mode_of(code) == mode:
+                    supply[f"current_{code}_ma"] = 4.0 - 0.5 * index
         supply["power_hgfp_mw"] = VDD[corner] * (4.0 + 0.1)
         supply["ibias_headroom_v"] = 0.9
+
+        # Every code's supply current with IBIAS, and each form's step against HG-FP
+        codes = {f"current_{code}_ma": 4.1 + 0.01 * int(code, 2) for code in CODES}
+        steps = {mode: [step - 0.05 * form for form in range(len(MODES[mode]))]
+                 for mode, step in STEPS.items()}
         write_log(folder, "sp", corner, sp)
+        append_log(folder, "sp", corner, "step_{mode}_db", steps)
         write_log(folder, "noise", corner, noise)
         write_log(folder, "supply", corner, supply)
+        write_log(folder, "codes", corner, codes)
         if model:
             write_log(folder, "model", corner, model_figures)
     (folder / "report.json").write_text(json.dumps({"name": "lna", "verdict": "OPEN", "figures": {}}))
@@ -86,28 +105,28 @@ def test_bad_bandwidth_fails():
 @pytest.mark.parametrize("first, second", [(3.3, 3.1), (3.1, 3.3)])
 def test_mode_current_takes_the_highest_form(first, second):
     print(f"LG-LP forms at {first} and {second} mA")
-    figures = {"current_0000_ma": first, "current_0101_ma": second}
+    figures = {"current_000000_ma": first, "current_010010_ma": second}
     assert tables.mode_current_ma(figures, "lglp") == 3.3
 
 
-@pytest.mark.parametrize("high", ["1100", "1101", "0011", "0111"])
+@pytest.mark.parametrize("high", ["110000", "110010", "000110", "010110"])
 def test_mode_current_finds_the_highest_of_four_forms(high):
     print(f"MG-MP with code {high} highest")
     figures = {f"current_{code}_ma": 3.4 if code == high else 3.0 + 0.01 * index
-               for index, code in enumerate(MODES["mgmp"])}
+               for index, code in enumerate(tables.mode_codes("mgmp", tables.SUPPLY_CODES))}
     assert tables.mode_current_ma(figures, "mgmp") == 3.4
 
 
 def test_mode_current_with_a_form_missing_fails():
     print("LG-LP with one form missing")
     with pytest.raises(KeyError):
-        tables.mode_current_ma({"current_0000_ma": 3.0}, "lglp")
+        tables.mode_current_ma({"current_000000_ma": 3.0}, "lglp")
 
 
 def test_mode_current_not_finite_fails():
     print("LG-LP with a NaN form")
     with pytest.raises(ValueError):
-        tables.mode_current_ma({"current_0000_ma": 3.0, "current_0101_ma": float("nan")}, "lglp")
+        tables.mode_current_ma({"current_000000_ma": 3.0, "current_010010_ma": float("nan")}, "lglp")
 
 
 def test_power_counts_the_bias():
@@ -119,9 +138,9 @@ def test_power_counts_the_bias():
 
 def test_power_that_disagrees_with_the_bench_fails():
     print("bench power 10 % off its own current")
-    tables.check_power({"current_1111_ma": 4.0, "power_hgfp_mw": 7.38}, 1.8)
+    tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 7.38}, 1.8)
     with pytest.raises(ValueError):
-        tables.check_power({"current_1111_ma": 4.0, "power_hgfp_mw": 8.1}, 1.8)
+        tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 8.1}, 1.8)
 
 
 @pytest.mark.parametrize("order", [["tt", "ss_hot"], ["ss_hot", "tt"]])
@@ -227,9 +246,9 @@ def test_largest_input_from_the_committed_records():
     _, found = records.read_block("largest_input")
     limits = tables.largest_input_from_records(found[0])
     assert set(limits) == set(MODES)
-    for corners in limits.values():
+    for mode, corners in limits.items():
         for limit, by, _ in corners.values():
-            assert limit and by
+            assert (limit and by) if mode in SPECIFIED else (limit is None) == (by is None)
 
 
 def test_garbled_largest_input_fails():
@@ -238,6 +257,8 @@ def test_garbled_largest_input_fails():
               "largest input at ff_cold (dBm)", "limited by at ff_cold"]
     rows = [[label, "-14", "M2 Vds", "-19", "M2 Vds"] for label in ["HG-FP", "MG-MP", "LG-LP", "LG-MP", "LG-FP"]]
     tables.largest_input_from_records([header] + rows)
+    with pytest.raises(ValueError, match="word"):
+        tables.largest_input_from_records([header] + rows + [["FP35", "word", "M2 Vds", "-19", "M2 Vds"]])
     rows[0][1] = "lots"
     with pytest.raises(ValueError, match="lots"):
         tables.largest_input_from_records([header] + rows)
@@ -271,7 +292,43 @@ def datasheet(tmp_path):
     return path
 
 
-def test_whole_run_fills_every_cell(tmp_path, datasheet):
+@pytest.fixture
+def nine_mode_records(tmp_path, monkeypatch):
+    """The committed records with a largest input for every mode, LG-FP's copied to the new ones."""
+    text = (ROOT / "doc" / "records.rst").read_text()
+    head, rest = text.split(records.begin_marker("largest_input"), 1)
+    block, tail = rest.split(records.end_marker("largest_input"), 1)
+    first, others = block.split("\n\n.. list-table::", 2)[1:]
+    lgfp = "   * - LG-FP\n" + first.split("   * - LG-FP\n", 1)[1]
+    added = "".join(lgfp.rstrip("\n").replace("LG-FP", tables.LABELS[mode], 1) + "\n" for mode in FINE)
+    block = block.replace(first, first.rstrip("\n") + "\n" + added, 1)
+    path = tmp_path / "records.rst"
+    path.write_text(head + records.begin_marker("largest_input") + block
+                    + records.end_marker("largest_input") + tail)
+    monkeypatch.setattr(records, "RECORDS", path)
+    return path
+
+
+def test_nine_mode_records_read(nine_mode_records):
+    print("largest input block with a row for every mode")
+    _, found = records.read_block("largest_input")
+    limits = tables.largest_input_from_records(found[0])
+    assert limits["fp30"] == limits["lgfp"]
+
+
+def test_five_mode_records_write_not_run_and_fail(tmp_path, datasheet, capsys):
+    print("largest input block of the five specified modes only")
+    write_run(tmp_path / "run")
+    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                          "--gds", str(tmp_path / "core.gds")])
+    assert status == 1
+    largest = block(datasheet.read_text(), "largest input")
+    assert "| MP25 | not run | not run | not run | not run |" in largest
+    assert "| LG-FP | -10 |" in largest
+    assert "largest input: no figure for FP35 at tt" in capsys.readouterr().err
+
+
+def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     print("run with every bench at every corner")
     write_run(tmp_path / "run")
     status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
@@ -285,6 +342,12 @@ def test_whole_run_fills_every_cell(tmp_path, datasheet):
     assert "| VDD current, IBIAS excluded (mA), LG-LP | 3.00 |" in figures
     assert "| IIP3 at 2.44 GHz (dBm), LG-FP | -8.00 |" in figures
     assert "From a test run (verdict SIGNOFF OPEN)." in figures
+    assert "| noise figure at 2.44 GHz (dB), FP35 | 7.00 | 8.00 | 7.00 | 7.00 |" in figures
+    assert "| gain step from FP35 to FP30 at 2.44 GHz, largest over forms (dB) | 1.22 |" in figures
+    assert "| largest gain step between adjacent full-power modes (dB) | 1.81 | 1.81 | 1.81 | 1.81 |" in figures
+    assert "| VDD current, IBIAS excluded (mA), FP35 | 4.62 |" in figures
+    assert "| VDD current, IBIAS excluded (mA), FP30 | 4.63 |" in figures
+    assert "| FP25 | -10 |" in block(text, "largest input")
     budget = block(text, "budget")
     assert "| HG-FP noise figure | at most 4.5 dB | 3.00 dB at ss_hot |" in budget
     assert "| HG-FP S21 at 2.44 GHz | at least 10 dB | 12.50 dB at tt |" in budget
@@ -321,3 +384,28 @@ def test_plots_need_the_noise_of_every_corner(tmp_path):
     shutil.rmtree(tmp_path / "spec" / "noise" / "ff_cold")
     with pytest.raises(ValueError, match="ff_cold"):
         datasheet_plots.noise_figures(tables.Run([tmp_path], "a run"))
+
+
+def write_sweeps(folder, code, gain):
+    """Wide and band sweeps of one code, 50 ohm, flat S21 and a dip in S11 at 2.44 GHz."""
+    for name, points in (("wide", [0.1e9 * 1.1 ** step for step in range(49)]),
+                         ("band", [2.40e9 + 1e9 * step / 1000 for step in range(81)])):
+        lines = ["# HZ S RI R 50"]
+        for frequency in points:
+            s11 = 0.05 + 0.5 * min(1.0, abs(frequency - 2.44e9) / 2e9)
+            lines.append(f"{frequency:.9e} {s11} 0 {gain} 0 0.01 0 0.2 0")
+        (folder / f"sp_{code}_{name}.s2p").write_text("\n".join(lines) + "\n")
+
+
+def test_plots_of_every_mode_stay_small(tmp_path):
+    print("S21, S11 and noise plots of the nine modes")
+    for index, mode in enumerate(datasheet_plots.ORDER):
+        write_sweeps(tmp_path, MODES[mode][0], 4.0 - 0.3 * index)
+    write_run(tmp_path / "run")
+    datasheet_plots.plot_sweeps(tmp_path, (1, 0), "S21 (dB)", tmp_path / "s21.png")
+    datasheet_plots.plot_sweeps(tmp_path, (0, 0), "S11 (dB)", tmp_path / "s11.png", limit=-8)
+    figures = datasheet_plots.noise_figures(tables.Run([tmp_path / "run"], "a run"))
+    assert figures["fp25"] == [9.0, 10.0, 9.0, 9.0]
+    datasheet_plots.plot_noise(figures, tmp_path / "nf.png")
+    for name in ("s21.png", "s11.png", "nf.png"):
+        assert (tmp_path / name).stat().st_size <= datasheet_plots.LARGEST_PNG
