@@ -12,11 +12,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import records  # noqa: E402
 from lna import sparam  # noqa: E402
-from lna.modes import CODES, FINE, LABELS, SPECIFIED, UNITS, mode_of  # noqa: E402
+from lna.modes import CODES, FINE, LABELS, SPECIFIED, mode_of  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
-from results_table import CORNERS, load_corners, netlist_source, printed_values, write_between  # noqa: E402
+from results_table import (CORNERS, FULL_POWER, NOT_RUN, ORDER, load_corners, netlist_source,  # noqa: E402
+                           full_power_steps, printed_values, write_between)
 
-NOT_RUN = "not run"
 NO_FIGURE = "no figure"
 CONFIG = "signoff/lna.toml"
 
@@ -30,14 +30,8 @@ IIP3_ABOVE_INPUT_DB = 10.0
 # Bias current of every bench, added to the VDD current as the supply bench does
 IBIAS_MA = 0.1
 
-# Modes in the order of every table, the specified ones first
-ORDER = list(SPECIFIED) + list(FINE)
-
 # Modes whose gain step against HG-FP the model bench prints
 STEPPED_MODES = [mode for mode in ORDER if mode != "hgfp"]
-
-# Full-power modes from the highest gain down
-FULL_POWER = sorted((mode for mode in ORDER if UNITS[mode][0] == 4), key=lambda mode: -UNITS[mode][1])
 
 # Codes of the supply bench, the specified modes with FN1 and FN2 at 0
 SUPPLY_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
@@ -86,18 +80,6 @@ def mode_current_ma(figures, mode, codes=SUPPLY_CODES):
     if missing:
         raise KeyError(", ".join(missing))
     return sparam.highest({code: figures[name] for code, name in names.items()})[1]
-
-
-def step_between_db(upper, lower):
-    """Largest gain step (dB) from one full-power mode down to the next, over the forms of both.
-
-    upper and lower hold the S21 of each form against HG-FP (dB).
-    """
-    if not (upper and lower):
-        raise ValueError("a step needs a form of each mode")
-    if not all(math.isfinite(value) for value in list(upper) + list(lower)):
-        raise ValueError("a form's step is not finite")
-    return max(upper) - min(lower)
 
 
 def power_mw(current_ma, vdd, ibias_ma=IBIAS_MA):
@@ -282,18 +264,13 @@ def figures_table(run, transistors, config):
     steps = {pair: [] for pair in pairs}
     largest = []
     for corner in CORNERS:
-        forms = {"hgfp": [0.0]}
         for mode in FULL_POWER[1:]:
-            if run.figure("sp", corner, f"step_{mode}_db") is not None:
-                forms[mode] = run.values("sp", corner)[f"step_{mode}_db"]
-        found = []
-        for upper, lower in pairs:
-            value = None
-            if upper in forms and lower in forms:
-                value = step_between_db(forms[upper], forms[lower])
-                found.append(value)
-            steps[upper, lower].append(number(value))
-        largest.append(number(max(found)) if len(found) == len(pairs) else NOT_RUN)
+            run.figure("sp", corner, f"step_{mode}_db")
+        found = full_power_steps(run.values("sp", corner) or {})
+        for pair in pairs:
+            steps[pair].append(number(found[pair]))
+        complete = None not in found.values()
+        largest.append(number(max(found.values())) if complete else NOT_RUN)
     for upper, lower in pairs:
         add(f"gain step from {LABELS[upper]} to {LABELS[lower]} at 2.44 GHz, largest over forms (dB)",
             steps[upper, lower], f"sp bench, {simulated}")

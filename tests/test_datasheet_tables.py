@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
 import datasheet_tables as tables  # noqa: E402
+import results_table  # noqa: E402
 import records  # noqa: E402
 from lna.modes import CODES, FINE, MODES, SPECIFIED, mode_of  # noqa: E402
 
@@ -409,3 +410,41 @@ def test_plots_of_every_mode_stay_small(tmp_path):
     datasheet_plots.plot_noise(figures, tmp_path / "nf.png")
     for name in ("s21.png", "s11.png", "nf.png"):
         assert (tmp_path / name).stat().st_size <= datasheet_plots.LARGEST_PNG
+
+
+# README's tables of modes
+
+def test_mode_table_of_a_whole_run(tmp_path):
+    print("tables of modes at tt from a run with every bench")
+    write_run(tmp_path)
+    write_log(tmp_path, "top", "tt", {"gain_hgfp_db": 12.4, "vcasc_settle_err_pct": 0.08,
+                                      "gate_settle_err_pct": 0.01})
+    with open(tmp_path / "spec" / "supply" / "tt" / "run.log", "a") as log:
+        log.write("settling_error_pct = 1.134\n")
+    text = results_table.mode_table([tmp_path / "empty", tmp_path / "spec"])
+    assert "| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | 12.40 | -14 | -19 |" in text
+    assert "| FP35 | 7.50 | -15.00 | not run | 1.200 | 7.00 | not run | not run | not run |" in text
+    assert "| FP25 to LG-FP | 1.81 |" in text
+    assert "| largest between adjacent full-power modes | 1.81 |" in text
+    assert "worst code | 1.134 |" in text
+    assert "| gate 300 ns after power-up, off its settled value | 0.010 |" in text
+
+
+def test_mode_table_without_benches_reads_not_run(tmp_path):
+    print("tables of modes from an empty folder")
+    text = results_table.mode_table(tmp_path)
+    assert "| MP25 | not run | not run | not run | not run | not run | not run | not run | not run |" in text
+    assert "| largest between adjacent full-power modes | not run |" in text
+
+
+@pytest.mark.parametrize("steps", [{"fp35": [-1.0, -1.2], "fp30": [-2.3], "fp25": [-3.7, -3.9], "lgfp": [-5.5]},
+                                   {"fp35": [-1.2, -1.0], "fp30": [-2.3], "fp25": [-3.9, -3.7], "lgfp": [-5.5]}])
+def test_full_power_steps_take_the_widest_forms(steps):
+    print(f"full-power steps of forms {steps}")
+    found = results_table.full_power_steps({f"step_{mode}_db": values for mode, values in steps.items()})
+    assert found["hgfp", "fp35"] == pytest.approx(1.2)
+    assert found["fp35", "fp30"] == pytest.approx(1.3)
+    assert found["fp30", "fp25"] == pytest.approx(1.6)
+    assert found["fp25", "lgfp"] == pytest.approx(1.8)
+    with pytest.raises(ValueError):
+        results_table.step_between_db([-1.0], [float("nan")])
