@@ -2,8 +2,16 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := sp noise ripple supply top steps overdrive
+BENCHES := sp noise ripple supply top codes steps overdrive
 CORNER ?= tt
+
+# Python packages of the scripts, benches and tests
+PACKAGES := numpy scipy scikit-rf matplotlib gdstk pytest
+
+# drawn blocks, one layout/lna_BLOCK.py each, and the modules that those scripts share
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/lna_*.py)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+LAYOUT_SHARED := $(filter-out $(LAYOUT_CELLS:%=layout/%.py),$(wildcard layout/*.py))
 
 # recorded runs, outside CI
 RUNS := runs/records.toml
@@ -29,10 +37,14 @@ define recorded_run
 		--commit "$$commit" && exit $$status
 endef
 
-.PHONY: all gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
+.PHONY: all setup gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
 	crossings largest-input feedback settling power-no-ls-drop two-tone clean
 
 all: gmid test
+
+# packages that a fresh clone needs
+setup:
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
 
 # gm/ID tables of nfet_01v8 at the core's length
 gmid:
@@ -41,18 +53,27 @@ gmid:
 test:
 	$(PYTHON) -m pytest tests -q
 
-# every bench at one corner, then the table of figures
-table:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+# every bench at one corner, then the tables of modes and figures
+# The packages go in before the layout scripts import gdstk, also under -j.
+.NOTPARALLEL: table
+table: setup layout
+	@for bench in $(BENCHES); do \
+		echo "== signoff sim $(CONFIG) $$bench --corner $(CORNER)"; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
 	$(PYTHON) scripts/results_table.py "signoff sim at $(CORNER)" \
-		$(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/values.csv)
+		$(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/values.csv) \
+		--corner $(CORNER) --modes $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec)
 
 ci:
 	bash .ci/run
 
-# drawn core, build/gds/lna_core.gds
-layout:
-	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+# drawn blocks, build/gds/lna_BLOCK.gds from layout/lna_BLOCK.py
+layout: $(LAYOUT_GDS)
+
+build/gds/%.gds: layout/%.py $(LAYOUT_SHARED)
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
 
 # picture of the drawn core for the docs
 layout-png: layout
