@@ -9,6 +9,7 @@ CORNER ?= tt
 PACKAGES := numpy scipy scikit-rf matplotlib gdstk pytest
 
 # drawn blocks, one layout/lna_BLOCK.py each, and the modules that those scripts share
+# A shared module must not be named lna_*.py, because it would be run as a block.
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/lna_*.py)))
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_SHARED := $(filter-out $(LAYOUT_CELLS:%=layout/%.py),$(wildcard layout/*.py))
