@@ -294,3 +294,18 @@ def test_main_fails_on_garbled_band_sweep(tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert "s22_mgmp_db" not in figures
     assert "s22_lgfp_db" in figures
+
+
+def test_main_with_fine_pins_open_reads_the_five_modes(tmp_path, capsys):
+    print("post script of the deck with FN1 and FN2 open")
+    forms, unused = sp.open_forms()
+    for code in {code for codes in forms.values() for code in codes} | set(unused):
+        write_code(tmp_path, code, 0.4 if code == "010110" else 0.1)
+    assert sp.main(["sp", "--fine-pins", "open", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    modes = {name for name in figures if name.startswith("s21_") and "unused" not in name}
+    assert modes == {f"s21_{mode}_db" for mode in sp.SPECIFIED}
+    assert forms["mgmp"] == ["110000", "110010", "000110", "010110"]
+    assert float(figures["s22_mgmp_db"]) == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert sorted(unused) == ["100110", "110100"]
+    assert "s22_unused110100_db" in figures and "s22_unused110101_db" not in figures
