@@ -281,21 +281,24 @@ def figures_table(run, transistors, config):
     powers = {mode: [] for mode in ORDER}
     for corner in CORNERS:
         supply = run.figures("supply", corner)
-        codes = run.figures("codes", corner)
+        every_code = run.figures("codes", corner)
         if supply is None:
             run.note(f"supply bench: not run at {corner}")
         elif f"current_{FULL_CODE}_ma" in supply and "power_hgfp_mw" in supply:
             check_power(supply, vdd[corner])
-        if codes is None and FINE:
+        if every_code is None:
             run.note(f"codes bench: not run at {corner}")
         for mode in ORDER:
             current = None
 
-            # The supply bench runs the specified modes, the codes bench every code with IBIAS added
-            bench, figures, offset = ("supply", supply, 0.0) if mode in SPECIFIED else ("codes", codes, IBIAS_MA)
+            # Take the new modes from the codes bench, whose currents include IBIAS
+            if mode in SPECIFIED:
+                bench, figures, codes, offset = "supply", supply, SUPPLY_CODES, 0.0
+            else:
+                bench, figures, codes, offset = "codes", every_code, CODES, IBIAS_MA
             if figures is not None:
                 try:
-                    current = mode_current_ma(figures, mode, SUPPLY_CODES if bench == "supply" else CODES) - offset
+                    current = mode_current_ma(figures, mode, codes) - offset
                 except KeyError as error:
                     run.note(f"{bench} bench at {corner}: no figure {error.args[0]}")
             currents[mode].append(number(current))
