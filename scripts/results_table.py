@@ -3,9 +3,11 @@
 """Write the README's table of results from a signoff run's values.csv.
 
 Usage: results_table.py RUN_NAME VALUES_CSV [VALUES_CSV ...] [--readme README.md]
+                        [--corner CORNER] [--modes SPEC [SPEC ...]]
 Every [[spec]] row of signoff/lna.toml and the files it includes gets a line,
 with its limit and its worst figure at each corner. A row with no figure is
-printed as "not run", never left out.
+printed as "not run", never left out. With --modes, the tables of every mode,
+of the full-power steps and of settling at one corner come first.
 """
 import argparse
 import csv
@@ -96,7 +98,7 @@ def recorded_largest_input():
 
 
 def mode_table(spec_folders, corner="tt"):
-    """Every mode's main figures at one corner, from the sp, noise and top benches and the records."""
+    """Tables of every mode at one corner, from the sp, noise, top and supply benches and the records."""
     if isinstance(spec_folders, (str, Path)):
         spec_folders = [spec_folders]
 
