@@ -1,6 +1,6 @@
 # Reconfigurable 2.4 GHz LNA on SKY130: datasheet
 
-The LNA is the first stage of an IEEE 802.15.4 receiver in the 2.4 GHz band. It is an inductively degenerated cascode of nfet_01v8 with an added gate-source capacitor, split into a fixed two-unit input device and two one-unit branches that share its gate and its degeneration inductor. Four static pins enable each branch and steer its current either to the output or to VDD, so that you can trade gain and linearity against power in five modes from one matched input. The inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
+The LNA is the first stage of an IEEE 802.15.4 receiver in the 2.4 GHz band. It is an inductively degenerated cascode of nfet_01v8 with an added gate-source capacitor, split into a fixed two-unit input device and two one-unit branches that share its gate and its degeneration inductor. Each branch is built as two half-unit sub-branches with a steering pair each. Four static pins enable each branch and steer its current either to the output or to VDD, so that you can trade gain and linearity against power in the specification's five modes from one matched input. Two optional pins, FN1 and FN2, dump half of a steered branch and add four finer steps: three at full power between HG-FP and LG-FP, and one at three-quarter power between MG-MP and LG-MP. The inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
 
 The tables in this guide are generated. Each names the run that made it, and each figure says whether it comes from the model, the schematic or the extracted layout. A cell that reads "not run" has no figure yet.
 
@@ -46,27 +46,33 @@ The specification gives the LNA its share of this budget as three rows: a noise 
 | RFOUT | out | 50 ohm RF output, DC blocked inside |
 | EN1 | in | enables branch 1, static, VDD levels |
 | ST1 | in | steers branch 1 to the output (1) or to VDD (0), ignored while EN1 is 0 |
+| FN1 | in, optional | dumps half 1b of a steered branch 1 to VDD (1), ignored while EN1 or ST1 is 0; pulled down inside, so open reads 0 |
 | EN2 | in | enables branch 2, static, VDD levels |
 | ST2 | in | steers branch 2 to the output (1) or to VDD (0), ignored while EN2 is 0 |
+| FN2 | in, optional | dumps half 2b of a steered branch 2 to VDD (1), ignored while EN2 or ST2 is 0; pulled down inside, so open reads 0 |
 | IBIAS | in | 100 uA bias current into the pin, which sits one gate-source voltage above VSS |
 | VDD | supply | 1.62 to 1.98 V, shared with the digital core |
 | VSS | supply | ground |
 
-The mode pins drive only gates inside the IP. Every bench drives them through 1 kohm with 1 ns edges.
+The mode pins drive only gates inside the IP, except FN1 and FN2, each of which also feeds a pull-down of about 2 uA (a 0.42 by 8 um nfet_01v8 with its gate on vcasc) while it is high. If you leave FN1 and FN2 open, or tie them to VSS, the LNA is the five-mode amplifier of the specification. Every bench drives the mode pins through 1 kohm with 1 ns edges.
 
 ## Modes
 
-| Mode | EN1 ST1 EN2 ST2 | Units on | Units at the output | Core power, share of HG-FP |
+| Mode | EN1 ST1 FN1 EN2 ST2 FN2 | Units on | Units at the output | Core power, share of HG-FP |
 |---|---|---|---|---|
-| HG-FP | 1 1 1 1 | 4 | 4 | 100 % |
-| MG-MP | 1 1 0 x, or 0 x 1 1 | 3 | 3 | 75 % |
-| LG-LP | 0 x 0 x | 2 | 2 | 50 % |
-| LG-MP | 1 0 0 x, or 0 x 1 0 | 3 | 2 | 75 % |
-| LG-FP | 1 0 1 0 | 4 | 2 | 100 % |
+| HG-FP | 1 1 0 1 1 0 | 4 | 4 | 100 % |
+| FP35 | 1 1 1 1 1 0, or 1 1 0 1 1 1 | 4 | 3.5 | 100 % |
+| FP30 | 1 1 1 1 1 1 | 4 | 3 | 100 % |
+| FP25 | 1 1 1 1 0 x, or 1 0 x 1 1 1 | 4 | 2.5 | 100 % |
+| LG-FP | 1 0 x 1 0 x | 4 | 2 | 100 % |
+| MG-MP | 1 1 0 0 x x, or 0 x x 1 1 0 | 3 | 3 | 75 % |
+| MP25 | 1 1 1 0 x x, or 0 x x 1 1 1 | 3 | 2.5 | 75 % |
+| LG-MP | 1 0 x 0 x x, or 0 x x 1 0 x | 3 | 2 | 75 % |
+| LG-LP | 0 x x 0 x x | 2 | 2 | 50 % |
 
-Power follows the units that are on and gain follows the units whose current reaches the output. The bias draws the same current in every mode, so the measured share of LG-LP lies above 50 % (row lglp_current, at most 60 %). The codes 1 1 1 0 and 1 0 1 1 are not used. They give full power with one branch at the output, and the sp bench prints their figures without holding them to a row.
+Power follows the units that are on and gain follows the units whose current reaches the output. The bias draws the same current in every mode, so the measured share of LG-LP lies above 50 % (row lglp_current, at most 60 %). The codes 1 1 0 1 0 x and 1 0 x 1 1 0 are not used. They give full power with one whole branch at the output and the other dumped, and the sp bench prints their figures without holding them to a row.
 
-A mode with an ignored bit has several forms. Every bench applies each form, with the ignored bits at 0 and at 1, and every figure below is the worst form of its mode.
+A mode with an ignored bit has several forms. The sp and noise benches apply each form, with the ignored bits at 0 and at 1, and every figure below is the worst form of its mode. The codes bench applies every one of the 64 codes, from an operating point for the supply current and an AC run at 2.40, 2.44 and 2.48 GHz for S21 and S11. Its rows hold every form's current within 0.3 % and its S21 within 0.1 dB of its mode's first form, and equal current over every full-power mode and over every three-unit mode. The transient benches (supply, top, ripple) apply the specified modes' codes, and the top_fine bench the four new modes from an operating point.
 
 ## Figures in every mode
 
@@ -219,7 +225,7 @@ From the supply and supply_no_ls_drop benches, recorded run `make power-no-ls-dr
 
 Two parasitics are not simulated from the layout, and the netlists carry estimates for them instead.
 
-The gate resistance R2 of the input devices is 0.5 ohm in the top netlist (case R2 of the design review). Every nfet_01v8 card of the PDK sets rgatemod = 0, and the core's extraction carries capacitance only, so neither would add gate resistance. The input devices are 160 fingers of 3 um at 0.15 um, each contacted at both ends, which gives a finger R_sheet (W/L) / 12. With the PDK's typical poly sheet resistance of 48.2 ohm per square (rp1 of sky130_fd_pr__res_generic_po) that is 80 ohm a finger and 0.50 ohm for the 160 in parallel. The estimate leaves out contact resistance, and it stays at 0.5 ohm at every corner, although the sheet resistance of the high passives corners would give about 0.56 ohm. The noise bench carries R2, so every noise figure above includes it.
+The gate resistance R2 of the input devices is 1.39 ohm in the top netlist (cases R2 and D2 of the design review). Every nfet_01v8 card of the PDK sets rgatemod = 0, and the core's extraction carries capacitance only, so neither would add gate resistance. The input devices are 160 fingers of 3 um at 0.15 um, each contacted at both ends with two licons. With the PDK's typical sheet and contact values a finger is 80 ohm of poly (a twelfth of 964 ohm) plus its two ends in parallel, each 145 ohm (53 ohm of poly neck and bar, 84 ohm for two licons, 8 ohm of li1 and mcons). That is 153 ohm a finger and 0.96 ohm for the 160 in parallel. The gate rings and their via stacks add 0.07 ohm and the met3 gate bus, fed at the array centre, 0.36 ohm. The estimate stays at 1.39 ohm at every corner. The noise bench carries R2, so every noise figure above includes it.
 
 The PDK's MIM model has no bottom-plate element (case R12 of the design review). Each schematic block that holds a MIM whose bottom plate is not on VSS carries an estimated capacitance of about 1 % of that MIM from the bottom-plate node to VSS: 30 fF at CIN's plate on the LG side in lna_bias, 5 fF at C1's plate on RFOUT in lna_match, and 0.22 pF at the snubber node of lna_supply. No run checks these against a layout, because those blocks are not drawn. In the drawn core the extraction supplies the capacitance of every plate of CX and the compensation capacitors, and the core carries no estimate.
 
