@@ -205,8 +205,9 @@ cases close the table.
        the HG-FP core current fell 6.4 % at tt and S21 0.4 dB, and the far M1
        half carried 10.6 % less than the near one.
      - minor
-     - The src bus moved to met4 over the array, fed from LS at the array
-       centre, with the met2 and met3 straps kept under it.
+     - Metal 4 added over the met2 and met3 of the src bus, and the pin
+       labelled at the array centre, where LS lands, so that each input
+       piece and its mirror image see the same drop.
      - ``make ladder``: the hand ladder of the bus before the repair (commit
        01e1558) and after, HG-FP current, S21 and the far-to-near ratio of
        the M1 halves.
