@@ -105,5 +105,11 @@ powerup-pmirror:
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 
+.PHONY: fn-open
+
+# recorded run: sp and supply benches with FN1 and FN2 open
+fn-open:
+	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
+
 clean:
 	rm -rf build

@@ -36,6 +36,7 @@ TARGETS = {
     "settling": "make settling",
     "power_no_ls_drop": "make power-no-ls-drop",
     "two_tone": "make two-tone",
+    "fn_open": "make fn-open",
 }
 
 
@@ -362,6 +363,65 @@ def two_tone_table(run):
     return list_table(header, rows)
 
 
+# FN1 and FN2 open
+from lna.modes import FINE  # noqa: E402
+from results_table import printed_values  # noqa: E402
+
+FN_OPEN_BENCHES = {"sp": "sp_fn_open", "supply": "supply_fn_open"}
+
+
+def fn_open_rows():
+    """Rows of the sp and supply benches that the open-pin decks can judge, locked rows first.
+
+    Rows of the new modes are left out, because no code of theirs can be applied
+    with FN1 and FN2 open, and so are rows over mismatch samples.
+    """
+    locked = {row["name"] for row in load_rows(ROOT / "signoff" / "lna.limits.toml")}
+    rows = [row for row in load_rows(CONFIG)
+            if row["figure"].split(".")[0] in FN_OPEN_BENCHES and not row.get("samples")
+            and not any(f"_{mode}" in row["figure"] for mode in FINE)]
+    return sorted(rows, key=lambda row: row["name"] not in locked), locked
+
+
+def fn_open_table(run):
+    rows, locked = fn_open_rows()
+    corners = run_corners(run, FN_OPEN_BENCHES.values())
+    header = ["Row", "Locked", "Figure", "Limit"] + corners
+    cells = []
+    misses = []
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        bench = FN_OPEN_BENCHES[bench]
+        held = row.get("corners", SIGNOFF_CORNERS)
+        line = [row["name"], "yes" if row["name"] in locked else "no", f"{bench}.{name}",
+                limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
+        for corner in corners:
+            values = printed_values(spec_folder(run), bench, corner).get(name)
+            if not values:
+                line.append("no figure")
+                misses.append(f"{row['name']} has no figure at {corner}")
+                continue
+            value = worst(row, values)
+            if corner not in held:
+                line.append(f"{number(value)} (not held here)")
+            elif holds(row, value):
+                line.append(number(value))
+            else:
+                line.append(f"**{number(value)} missed**")
+                misses.append(f"{row['name']} at {corner}: {number(value)} against {limit_text(row)}")
+        cells.append(line)
+    if not corners:
+        return ["The run holds no corner of the sp_fn_open or supply_fn_open bench."]
+    lines = list_table(header, cells)
+    lines.append("")
+    if misses:
+        lines += ["Rows missed or without a figure with FN1 and FN2 open:", ""]
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("Every row in the table is met with FN1 and FN2 open at every corner of the run.")
+    return lines
+
+
 TABLES = {
     "crossings": crossings_table,
     "largest_input": largest_input_table,
@@ -371,6 +431,7 @@ TABLES = {
     "settling": settling_table,
     "power_no_ls_drop": power_no_ls_drop_table,
     "two_tone": two_tone_table,
+    "fn_open": fn_open_table,
 }
 
 
