@@ -89,7 +89,7 @@ feedback:
 
 # recorded run: settling after power-up and after a mode change
 settling:
-	$(call recorded_run,settling,supply top,$(SIGNOFF_CORNERS))
+	$(call recorded_run,settling,supply top top_fine,$(SIGNOFF_CORNERS))
 
 # recorded run: HG-FP power with LS's DC drop removed
 power-no-ls-drop:

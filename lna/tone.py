@@ -25,8 +25,8 @@ MODE_LABELS = modes.LABELS
 TOP_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
              "010010", "100000", "100010", "000100", "010100", "100100")
 
-# codes of the top_fine testbench, every form of the new modes
-FINE_CODES = tuple(code for mode in modes.FINE for code in modes.MODES[mode])
+# codes of the top_fine testbench, HG-FP from its operating point, then one form of each new mode
+FINE_CODES = ("110110", "111110", "111111", "111100", "111000")
 
 GRID_TOLERANCE = 1e-6
 CYCLE_TOLERANCE = 1e-3
@@ -123,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--codes", default=",".join(TOP_CODES),
                         help="comma-separated mode codes that must have a window")
     parser.add_argument("--fine", action="store_true",
-                        help="the windows of the top_fine testbench, every form of the new modes")
+                        help="the windows of the top_fine testbench, HG-FP and one form of each new mode")
     options = parser.parse_args(argv)
     if options.fine:
         options.codes = ",".join(FINE_CODES)

@@ -363,8 +363,33 @@ def two_tone_table(run):
     return list_table(header, rows)
 
 
-# FN1 and FN2 open
+# Settling of the new modes
 from lna.modes import FINE  # noqa: E402
+
+
+def settling_fine_table(run):
+    rows = [["gain_hgfp_db (dB)", "HG-FP transient gain from the operating point, 75 to 100 ns"]
+            + [number(figures_of(run, "top_fine", corner).get("gain_hgfp_db")) for corner in SIGNOFF_CORNERS]]
+    for mode in FINE:
+        label = LABELS[mode]
+        names = [(f"gain_{mode}_db", f"{label} transient gain, last 25 ns of its 400 ns", " (dB)"),
+                 (f"vcasc_{mode}_settle_err_pct", f"vcasc 150 ns after the change to {label}", " (%)"),
+                 (f"gate_{mode}_settle_err_pct", f"gate 150 ns after the change to {label}", " (%)"),
+                 (f"supply_{mode}_settle_err_pct", f"supply current 150 ns after the change to {label}", " (%)")]
+        for name, text, unit in names:
+            rows.append([name + unit, text]
+                        + [number(figures_of(run, "top_fine", corner).get(name)) for corner in SIGNOFF_CORNERS])
+    rows.append(["time_points", "time points of the run"]
+                + [number(figures_of(run, "top_fine", corner).get("time_points")) for corner in SIGNOFF_CORNERS])
+    return ["New modes from the HG-FP operating point (top_fine bench):", ""] + list_table(
+        ["Figure", "Meaning"] + SIGNOFF_CORNERS, rows)
+
+
+def settling_tables(run):
+    return settling_table(run) + [""] + settling_fine_table(run)
+
+
+# FN1 and FN2 open
 from results_table import printed_values  # noqa: E402
 
 FN_OPEN_BENCHES = {"sp": "sp_fn_open", "supply": "supply_fn_open"}
@@ -428,7 +453,7 @@ TABLES = {
     "feedback": feedback_table,
     "powerup_late": powerup_late_table,
     "powerup_pmirror": powerup_pmirror_table,
-    "settling": settling_table,
+    "settling": settling_tables,
     "power_no_ls_drop": power_no_ls_drop_table,
     "two_tone": two_tone_table,
     "fn_open": fn_open_table,
