@@ -105,11 +105,20 @@ powerup-pmirror:
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 
-.PHONY: fn-open
+.PHONY: fn-open ladder
 
 # recorded run: sp and supply benches with FN1 and FN2 open
 fn-open:
 	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
+
+# source-bus ladder of the core before and after the feed was moved to the centre
+ladder:
+	@start=$$(date +%s); \
+	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
+	$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners tt,ss_hot --out build/runs/ladder; \
+	status=$$?; \
+	$(PYTHON) scripts/records.py ladder --seconds $$(( $$(date +%s) - start )) --status $$status \
+		--commit "$$commit" && exit $$status
 
 clean:
 	rm -rf build

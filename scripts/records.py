@@ -37,6 +37,7 @@ TARGETS = {
     "power_no_ls_drop": "make power-no-ls-drop",
     "two_tone": "make two-tone",
     "fn_open": "make fn-open",
+    "ladder": "make ladder",
 }
 
 
@@ -447,6 +448,32 @@ def fn_open_table(run):
     return lines
 
 
+# Source-bus ladder
+LADDER_CASES = {"ideal": "every input piece on one src node", "before": "ladder of commit 01e1558's drawing",
+                "after": "ladder of today's drawing"}
+LADDER_SOURCE = "schematic, each input piece's source on a hand resistor ladder of the drawn src bus"
+
+
+def ladder_table(run):
+    path = ROOT / "build" / "runs" / run / "ladder.csv"
+    if not path.is_file():
+        return [f"The run wrote no {path.relative_to(ROOT)}."]
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    rows = []
+    for record in records:
+        ideal = next((other for other in records
+                      if other["corner"] == record["corner"] and other["case"] == "ideal"), None)
+        current = float(record["core_current_ma"])
+        change = None if ideal is None else 100 * (current / float(ideal["core_current_ma"]) - 1)
+        rows.append([record["corner"], LADDER_CASES.get(record["case"], record["case"]),
+                     number(current), "no figure" if change is None else f"{change:+.2f}",
+                     number(float(record["s21_db"])), number(float(record["far_near_ratio"]), 4)])
+    header = ["Corner", "Source bus", "HG-FP core current (mA)", "against one src node (%)",
+              "S21 at 2.44 GHz (dB)", "far over near M1 half"]
+    return list_table(header, rows)
+
+
 TABLES = {
     "crossings": crossings_table,
     "largest_input": largest_input_table,
@@ -457,6 +484,7 @@ TABLES = {
     "power_no_ls_drop": power_no_ls_drop_table,
     "two_tone": two_tone_table,
     "fn_open": fn_open_table,
+    "ladder": ladder_table,
 }
 
 
@@ -473,11 +501,11 @@ def main(argv=None):
 
     # Build the run's block
     print(f"records: reading build/runs/{options.run}")
-    if not spec_folder(options.run).is_dir():
+    if not (spec_folder(options.run).is_dir() or options.run == "ladder"):
         print(f"records: build/runs/{options.run} holds no run", file=sys.stderr)
         return 1
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
-    source = core_source(options.run)
+    source = LADDER_SOURCE if options.run == "ladder" else core_source(options.run)
     block = [begin_marker(options.run), "",
              f"Run with ``{options.command or TARGETS[options.run]}`` on commit {options.commit or commit_text()}, "
              f"{options.date or datetime.date.today().isoformat()}, {options.seconds} s, {outcome}. "

@@ -178,6 +178,15 @@ def drops(reduced, currents):
     return np.linalg.solve(reduced[np.ix_(keep, keep)], injected)[:len(currents)]
 
 
+def far_near_ratio(reduced, shares):
+    """Current of the M1 piece farthest from the feed over that of the nearest."""
+    resistance = resistance_to_feed(reduced)
+    fixed = [p for p, kind in enumerate(ORDER) if kind == "A"]
+    far = max(fixed, key=lambda p: resistance[p])
+    near = min(fixed, key=lambda p: resistance[p])
+    return shares[far] / shares[near]
+
+
 def halve(line):
     """A device line split into two instances of half its fingers."""
     def scale(match):
@@ -280,6 +289,10 @@ def main():
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
 
+    # Drop the figures of an earlier run, so that a failed run leaves none
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "ladder.csv").unlink(missing_ok=True)
+
     # Draw both layouts and reduce each source bus to its ladder
     cases = {"ideal": None}
     for case, revision in (("before", args.before), ("after", None)):
@@ -304,11 +317,23 @@ def main():
             print(f"{corner} {case}: simulating")
             results[corner, case] = simulate(out / f"{case}_{corner}", variant(reduced, title), corner)
 
+    # Write the figures for the records
+    with open(out / "ladder.csv", "w") as handle:
+        handle.write("corner,case,core_current_ma,s21_db,far_near_ratio,least_piece_ma,greatest_piece_ma\n")
+        for corner in corners:
+            for case, reduced in cases.items():
+                figures = results[corner, case]
+                shares = [figures[f"piece{p}_ma"] for p in range(1, len(ORDER) + 1)]
+                ratio = far_near_ratio(reduced if reduced is not None else cases["after"], shares)
+                handle.write(f"{corner},{case},{figures['core_current_ma']:.6g},{figures['s21_db']:.6g},"
+                             f"{ratio:.6g},{min(shares):.6g},{max(shares):.6g}\n")
+    print(f"wrote {out / 'ladder.csv'}")
+
     # Print the figures
     print()
     print("| Corner | Bus | Core current (mA) | S21 (dB) | Pieces, least to greatest (mA) "
-          "| Bus drop, least to greatest (mV) |")
-    print("|---|---|---|---|---|---|")
+          "| Far over near M1 piece | Bus drop, least to greatest (mV) |")
+    print("|---|---|---|---|---|---|---|")
     for corner in corners:
         for case, reduced in cases.items():
             figures = results[corner, case]
@@ -318,8 +343,9 @@ def main():
             else:
                 volts = drops(reduced, [share / 1000 for share in shares])
                 drop = f"{1000 * min(volts):.2f} to {1000 * max(volts):.2f}"
+            ratio = far_near_ratio(reduced if reduced is not None else cases["after"], shares)
             print(f"| {corner} | {case} | {figures['core_current_ma']:.3f} | {figures['s21_db']:.2f} | "
-                  f"{min(shares):.3f} to {max(shares):.3f} | {drop} |")
+                  f"{min(shares):.3f} to {max(shares):.3f} | {ratio:.4f} | {drop} |")
 
 
 if __name__ == "__main__":
