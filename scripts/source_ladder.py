@@ -283,7 +283,7 @@ def main():
     parser.add_argument("--corners", default="tt", help="corners, with commas between them")
     parser.add_argument("--out", default=str(ROOT / "build" / "ladder"))
     args = parser.parse_args()
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     corners = args.corners.split(",")
     for corner in corners:
         if corner not in CORNERS:
