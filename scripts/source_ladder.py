@@ -267,8 +267,16 @@ def simulate(folder, core_text, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(corner))
     (folder / "lna_core_ladder.spice").write_text(core_text)
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
+
+    # Select HSPICE compatibility as signoff does, because without it ngspice reads
+    # the kit's models another way and HG-FP S21 comes out about 0.4 dB low
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     (folder / "run.log").write_text(result.stdout + result.stderr)
+    if "Compatibility modes selected: hs" not in result.stdout + result.stderr:
+        raise RuntimeError(f"{folder}: ngspice did not select HSPICE compatibility; see run.log")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     expected = ["core_current_ma", "s21_db"] + [f"piece{p}_ma" for p in range(1, len(ORDER) + 1)]
     missing = [name for name in expected if name not in figures]
