@@ -450,7 +450,7 @@ def fn_open_table(run):
 
 # Source-bus ladder
 LADDER_CASES = {"ideal": "every input piece on one src node", "before": "ladder of commit 01e1558's drawing",
-                "after": "ladder of today's drawing"}
+                "after": "ladder of the drawing at the run's commit"}
 LADDER_SOURCE = "schematic, each input piece's source on a hand resistor ladder of the drawn src bus"
 
 
