@@ -111,7 +111,7 @@ feedback:
 
 # recorded run: settling after power-up and after a mode change
 settling:
-	$(call recorded_run,settling,supply top,$(SIGNOFF_CORNERS))
+	$(call recorded_run,settling,supply top top_fine,$(SIGNOFF_CORNERS))
 
 # recorded run: HG-FP power with LS's DC drop removed
 power-no-ls-drop:
@@ -126,6 +126,21 @@ powerup-pmirror:
 # signoff corners unless TWO_TONE_CORNERS is set
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
+
+.PHONY: fn-open ladder
+
+# recorded run: sp and supply benches with FN1 and FN2 open
+fn-open:
+	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
+
+# source-bus ladder of the core before and after the feed was moved to the centre
+ladder:
+	@start=$$(date +%s); \
+	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
+	$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners tt,ss_hot --out build/runs/ladder; \
+	status=$$?; \
+	$(PYTHON) scripts/records.py ladder --seconds $$(( $$(date +%s) - start )) --status $$status \
+		--commit "$$commit" && exit $$status
 
 clean:
 	rm -rf build

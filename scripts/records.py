@@ -36,6 +36,8 @@ TARGETS = {
     "settling": "make settling",
     "power_no_ls_drop": "make power-no-ls-drop",
     "two_tone": "make two-tone",
+    "fn_open": "make fn-open",
+    "ladder": "make ladder",
 }
 
 
@@ -362,15 +364,127 @@ def two_tone_table(run):
     return list_table(header, rows)
 
 
+# Settling of the new modes
+from lna.modes import FINE  # noqa: E402
+
+
+def settling_fine_table(run):
+    rows = [["gain_hgfp_db (dB)", "HG-FP transient gain from the operating point, 75 to 100 ns"]
+            + [number(figures_of(run, "top_fine", corner).get("gain_hgfp_db")) for corner in SIGNOFF_CORNERS]]
+    for mode in FINE:
+        label = LABELS[mode]
+        names = [(f"gain_{mode}_db", f"{label} transient gain, last 25 ns of its 400 ns", " (dB)"),
+                 (f"vcasc_{mode}_settle_err_pct", f"vcasc 150 ns after the change to {label}", " (%)"),
+                 (f"gate_{mode}_settle_err_pct", f"gate 150 ns after the change to {label}", " (%)"),
+                 (f"supply_{mode}_settle_err_pct", f"supply current 150 ns after the change to {label}", " (%)")]
+        for name, text, unit in names:
+            rows.append([name + unit, text]
+                        + [number(figures_of(run, "top_fine", corner).get(name)) for corner in SIGNOFF_CORNERS])
+    rows.append(["time_points", "time points of the run"]
+                + [number(figures_of(run, "top_fine", corner).get("time_points")) for corner in SIGNOFF_CORNERS])
+    return ["New modes from the HG-FP operating point (top_fine bench):", ""] + list_table(
+        ["Figure", "Meaning"] + SIGNOFF_CORNERS, rows)
+
+
+def settling_tables(run):
+    return settling_table(run) + [""] + settling_fine_table(run)
+
+
+# FN1 and FN2 open
+from results_table import printed_values  # noqa: E402
+
+FN_OPEN_BENCHES = {"sp": "sp_fn_open", "supply": "supply_fn_open"}
+
+
+def fn_open_rows():
+    """Rows of the sp and supply benches that the open-pin decks can judge, locked rows first.
+
+    Rows of the new modes are left out, because no code of theirs can be applied
+    with FN1 and FN2 open, and so are rows over mismatch samples.
+    """
+    locked = {row["name"] for row in load_rows(ROOT / "signoff" / "lna.limits.toml")}
+    rows = [row for row in load_rows(CONFIG)
+            if row["figure"].split(".")[0] in FN_OPEN_BENCHES and not row.get("samples")
+            and not any(f"_{mode}" in row["figure"] for mode in FINE)]
+    return sorted(rows, key=lambda row: row["name"] not in locked), locked
+
+
+def fn_open_table(run):
+    rows, locked = fn_open_rows()
+    corners = run_corners(run, FN_OPEN_BENCHES.values())
+    header = ["Row", "Locked", "Figure", "Limit"] + corners
+    cells = []
+    misses = []
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        bench = FN_OPEN_BENCHES[bench]
+        held = row.get("corners", SIGNOFF_CORNERS)
+        line = [row["name"], "yes" if row["name"] in locked else "no", f"{bench}.{name}",
+                limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
+        for corner in corners:
+            values = printed_values(spec_folder(run), bench, corner).get(name)
+            if not values:
+                line.append("no figure")
+                misses.append(f"{row['name']} has no figure at {corner}")
+                continue
+            value = worst(row, values)
+            if corner not in held:
+                line.append(f"{number(value)} (not held here)")
+            elif holds(row, value):
+                line.append(number(value))
+            else:
+                line.append(f"**{number(value)} missed**")
+                misses.append(f"{row['name']} at {corner}: {number(value)} against {limit_text(row)}")
+        cells.append(line)
+    if not corners:
+        return ["The run holds no corner of the sp_fn_open or supply_fn_open bench."]
+    lines = list_table(header, cells)
+    lines.append("")
+    if misses:
+        lines += ["Rows missed or without a figure with FN1 and FN2 open:", ""]
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("Every row in the table is met with FN1 and FN2 open at every corner of the run.")
+    return lines
+
+
+# Source-bus ladder
+LADDER_CASES = {"ideal": "every input piece on one src node", "before": "ladder of commit 01e1558's drawing",
+                "after": "ladder of the drawing at the run's commit"}
+LADDER_SOURCE = "schematic, each input piece's source on a hand resistor ladder of the drawn src bus"
+
+
+def ladder_table(run):
+    path = ROOT / "build" / "runs" / run / "ladder.csv"
+    if not path.is_file():
+        return [f"The run wrote no {path.relative_to(ROOT)}."]
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    rows = []
+    for record in records:
+        ideal = next((other for other in records
+                      if other["corner"] == record["corner"] and other["case"] == "ideal"), None)
+        current = float(record["core_current_ma"])
+        change = None if ideal is None else 100 * (current / float(ideal["core_current_ma"]) - 1)
+        rows.append([record["corner"], LADDER_CASES.get(record["case"], record["case"]),
+                     number(current), "no figure" if change is None else f"{change:+.2f}",
+                     number(float(record["s21_db"])), number(float(record["far_near_ratio"]), 4)])
+    header = ["Corner", "Source bus", "HG-FP core current (mA)", "against one src node (%)",
+              "S21 at 2.44 GHz (dB)", "far over near M1 half"]
+    return list_table(header, rows)
+
+
 TABLES = {
     "crossings": crossings_table,
     "largest_input": largest_input_table,
     "feedback": feedback_table,
     "powerup_late": powerup_late_table,
     "powerup_pmirror": powerup_pmirror_table,
-    "settling": settling_table,
+    "settling": settling_tables,
     "power_no_ls_drop": power_no_ls_drop_table,
     "two_tone": two_tone_table,
+    "fn_open": fn_open_table,
+    "ladder": ladder_table,
 }
 
 
@@ -387,11 +501,11 @@ def main(argv=None):
 
     # Build the run's block
     print(f"records: reading build/runs/{options.run}")
-    if not spec_folder(options.run).is_dir():
+    if not (spec_folder(options.run).is_dir() or options.run == "ladder"):
         print(f"records: build/runs/{options.run} holds no run", file=sys.stderr)
         return 1
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
-    source = core_source(options.run)
+    source = LADDER_SOURCE if options.run == "ladder" else core_source(options.run)
     block = [begin_marker(options.run), "",
              f"Run with ``{options.command or TARGETS[options.run]}`` on commit {options.commit or commit_text()}, "
              f"{options.date or datetime.date.today().isoformat()}, {options.seconds} s, {outcome}. "
