@@ -155,11 +155,12 @@ def test_main_prints_every_fine_mode(tmp_path, capsys):
     figures = dict(
         line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
     )
-    assert set(figures) == {f"gain_{mode}_db" for mode in modes.FINE}
-    assert float(figures["gain_fp35_db"]) == pytest.approx(10.0, abs=0.01)
+    assert set(figures) == {f"gain_{mode}_db" for mode in ("hgfp",) + modes.FINE}
+    assert float(figures["gain_hgfp_db"]) == pytest.approx(10.0, abs=0.01)
+    assert float(figures["gain_fp35_db"]) == pytest.approx(11.0, abs=0.01)
     assert float(figures["gain_fp30_db"]) == pytest.approx(12.0, abs=0.01)
     assert float(figures["gain_fp25_db"]) == pytest.approx(13.0, abs=0.01)
-    assert float(figures["gain_mp25_db"]) == pytest.approx(17.0, abs=0.01)
+    assert float(figures["gain_mp25_db"]) == pytest.approx(14.0, abs=0.01)
 
 
 def test_main_prints_no_figure_when_a_window_is_missing(tmp_path, capsys):
