@@ -156,13 +156,15 @@ Run every bench at tt and print its figures and rows:
 
     make table
 
+On a fresh clone this first installs the Python packages (`make setup`) and draws every block that has a layout script (`make layout`).
+
 Run what CI runs (packages, gm/ID tables, tests, the layout, then `signoff run` on every configuration):
 
     bash .ci/run
 
 On this machine (8 cores) the whole of `.ci/run` took 964 s on a clean clone of commit e97b635, with an empty HOME. The model bench takes under a minute a corner. The extracted core holds each finger as a device of its own, which makes the transient benches several times slower than on the schematic.
 
-Other targets: `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (the core's GDS in build/gds/lna_core.gds), `make layout-png` (doc/lna_core_layout.png), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
+Other targets: `make setup` (the Python packages that the benches and tests import), `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (build/gds/CELL.gds from each layout/CELL.py), `make layout-png` (doc/lna_core_layout.png), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
 
 Recorded runs, outside CI, each writing its tables into doc/records.rst:
 
@@ -173,6 +175,9 @@ Recorded runs, outside CI, each writing its tables into doc/records.rst:
 - `make powerup-pmirror`: power-up at ss_cold with IBIAS from a pfet_01v8 mirror on VDD, beside a copy fed from the ideal source.
 - `make settling`: settling after power-up and after a mode change, at the four signoff corners.
 - `make power-no-ls-drop`: HG-FP power with LS's DC drop removed, at tt.
+- `make fn-open`: the sp and supply benches with FN1 and FN2 left open, at the four signoff corners.
+- `make bias`: the operating point of the bias (vcasc, the copy that makes it, and MP2's margin over saturation) at the four signoff corners.
+- `make ladder`: HG-FP current and S21 with the src bus as a ladder of hand resistances, before and after the bus was fed at the array centre.
 - `make two-tone`: two-tone IIP3 on the transistors in LG-FP and HG-FP beside the model's figures, at the corners in TWO_TONE_CORNERS (tt and ss_cold, the corner of the model's lowest LG-FP IIP3, unless set).
 
 ## Layout of the repository
