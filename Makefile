@@ -30,7 +30,7 @@ define recorded_run
 endef
 
 .PHONY: all gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
-	crossings largest-input feedback settling power-no-ls-drop two-tone clean
+	crossings largest-input feedback settling power-no-ls-drop two-tone bias clean
 
 all: gmid test
 
@@ -104,6 +104,10 @@ powerup-pmirror:
 # signoff corners unless TWO_TONE_CORNERS is set
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
+
+# recorded run: operating point of the vcasc generator, from the supply bench
+bias:
+	$(call recorded_run,bias,supply,$(SIGNOFF_CORNERS))
 
 clean:
 	rm -rf build

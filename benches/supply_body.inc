@@ -44,10 +44,47 @@ xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 .include ../netlist/ind_q10.spice
 
 .control
-save i(vvdd) v(vdd) v(ibias)
+save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc)
 let supply_volts = @vvdd[dc]
 let bias_amps = @iibias[dc]
 set failed = 0
+
+* Bias operating point in the first code (HG-FP)
+* MQ carries the copy of IBIAS that MP1 and MP2 mirror into MC to make vcasc.
+* ngspice gives a PMOS's vds as Vsd. The figures are kept in the const plot,
+* because each op makes a plot of its own.
+op
+set run = $curplot
+setplot const
+let vcasc_v = {$run}.v(xdut.vcasc)
+let vcasc_copy_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
+let mp2_vsd_v = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
+let mp2_vdsat_v = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let mp2_margin_v = mp2_vsd_v - mp2_vdsat_v
+print vcasc_v vcasc_copy_ua mp2_vsd_v mp2_vdsat_v mp2_margin_v
+
+* Repeat at both ends of the supply range, for vcasc's slope against VDD
+foreach end low high
+  strcmp differs $end low
+  if $differs = 0
+    alter vvdd dc = 1.62
+  else
+    alter vvdd dc = 1.98
+  end
+  op
+  set run = $curplot
+  setplot const
+  let vcasc_{$end}_supply_v = {$run}.v(xdut.vcasc)
+  let vcasc_copy_{$end}_supply_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
+  let mp2_vsd = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
+  let mp2_margin_{$end}_supply_v = mp2_vsd - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+  print vcasc_{$end}_supply_v vcasc_copy_{$end}_supply_ua mp2_margin_{$end}_supply_v
+end
+let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36
+print vcasc_supply_slope
+
+* Restore the corner's supply for the run
+alter vvdd dc = supply_volts
 
 * Run all codes from the operating point
 * The 100 ps step cap over 7.2 us gives about 72,000 time points.

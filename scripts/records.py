@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from lna.modes import LABELS, MODES, UNUSED  # noqa: E402
-from results_table import holds, limit_text, load_rows, netlist_source, printed_figures, worst  # noqa: E402
+from results_table import (holds, limit_text, load_corners, load_rows, netlist_source,  # noqa: E402
+                           printed_figures, worst)
 
 RECORDS = ROOT / "doc" / "records.rst"
 CONFIG = ROOT / "runs" / "records.toml"
@@ -36,6 +37,7 @@ TARGETS = {
     "settling": "make settling",
     "power_no_ls_drop": "make power-no-ls-drop",
     "two_tone": "make two-tone",
+    "bias": "make bias",
 }
 
 
@@ -362,6 +364,31 @@ def two_tone_table(run):
     return list_table(header, rows)
 
 
+# Bias operating point of the supply bench
+def bias_table(run):
+    corners = load_corners(CONFIG)
+    own, ends = [], []
+    for corner in SIGNOFF_CORNERS:
+        figures = figures_of(run, "supply", corner)
+        vdd = corners.get(corner, {}).get("vdd")
+        own.append([corner, number(vdd, 3)]
+                   + [number(figures.get(name)) for name in
+                      ("vcasc_v", "vcasc_copy_ua", "mp2_vsd_v", "mp2_vdsat_v", "mp2_margin_v")])
+        ends.append([corner]
+                    + [number(figures.get(name)) for name in
+                       ("vcasc_low_supply_v", "vcasc_high_supply_v", "vcasc_supply_slope",
+                        "vcasc_copy_low_supply_ua", "vcasc_copy_high_supply_ua",
+                        "mp2_margin_low_supply_v", "mp2_margin_high_supply_v")])
+    lines = list_table(["Corner", "VDD (V)", "vcasc (V)", "copy in MQ (uA)", "MP2 Vsd (V)",
+                        "MP2 Vdsat (V)", "margin (V)"], own)
+    lines += ["", "The same operating point with VDD at 1.62 and at 1.98 V, each corner's "
+              "transistors and temperature:", ""]
+    lines += list_table(["Corner", "vcasc at 1.62 V (V)", "vcasc at 1.98 V (V)", "slope (V/V)",
+                         "copy at 1.62 V (uA)", "copy at 1.98 V (uA)", "margin at 1.62 V (V)",
+                         "margin at 1.98 V (V)"], ends)
+    return lines
+
+
 TABLES = {
     "crossings": crossings_table,
     "largest_input": largest_input_table,
@@ -371,6 +398,7 @@ TABLES = {
     "settling": settling_table,
     "power_no_ls_drop": power_no_ls_drop_table,
     "two_tone": two_tone_table,
+    "bias": bias_table,
 }
 
 
