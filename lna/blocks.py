@@ -263,8 +263,8 @@ def charge_terms(levels, capacitances):
     return {2: fit[1] / 2, 3: fit[2] / 3}
 
 
-def _capacitances(folder, code, port, offsets, capacitance):
-    """Capacitance at the bias, from the port's drive run, and at each offset."""
+def _readings(folder, code, port, offsets, reading):
+    """A reading of the port at the bias, from the port's drive run, and at each offset."""
     runs = [(0.0, Path(folder) / f"model_ac_{code}_{port}.txt", PORT_VECTORS, POINTS[""])]
     runs += [(float(offset), Path(folder) / f"model_c{port}_{code}_{offset}.txt", None, (CARRIER,))
              for offset in offsets]
@@ -273,10 +273,19 @@ def _capacitances(folder, code, port, offsets, capacitance):
         names = names or (["v(gatea)", "v(srca)", "i(vga)"] if port == "gate" else ["v(draina)", "i(vda)"])
         table = read_table(path, names, rows=len(points))
         _check_points(table, points, path)
-        value = capacitance({name: table[name][0] for name in names}) / (2 * math.pi * CARRIER)
+        levels.append(level)
+        values.append((path, reading({name: table[name][0] for name in names})))
+    return levels, values
+
+
+def _capacitances(folder, code, port, offsets, capacitance):
+    """Capacitance at the bias and at each offset, from the imaginary part of an admittance."""
+    levels, readings = _readings(folder, code, port, offsets, capacitance)
+    values = []
+    for path, susceptance in readings:
+        value = susceptance / (2 * math.pi * CARRIER)
         if not value > 0:
             raise ValueError(f"{path}: capacitance {value:.4g} F is not positive")
-        levels.append(level)
         values.append(value)
     return levels, values
 
@@ -301,6 +310,22 @@ def drain_charge(folder, code):
     levels, values = _capacitances(folder, code, "drain", DRAIN_OFFSETS,
                                    lambda row: (row["i(vda)"] / row["v(draina)"]).imag)
     return charge_terms(levels, values)
+
+
+def drain_conductance(folder, code):
+    """Current terms of the core's drain, {(0, 0, k): coefficient of vd^k}.
+
+    The real part of the drain admittance at the carrier stands for the
+    cascodes' output conductance. Its curve against the drain level is fitted
+    as the capacitance curves are, since both are slopes of a cubic.
+    """
+    levels, readings = _readings(folder, code, "drain", DRAIN_OFFSETS,
+                                 lambda row: (row["i(vda)"] / row["v(draina)"]).real)
+    for path, conductance in readings:
+        if not conductance > 0:
+            raise ValueError(f"{path}: drain conductance {conductance:.4g} S is not positive")
+    values = [conductance for _, conductance in readings]
+    return {(0, 0, order): value for order, value in charge_terms(levels, values).items()}
 
 
 def bias_point(folder):

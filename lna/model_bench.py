@@ -83,6 +83,7 @@ def measure_mode(folder, code, kelvin, ls_loss):
                       if power[1] > 0 and sum(power) > 1},
         gate_charge=blocks.gate_charge(folder, code, carrier.gate_shunt + carrier.gate_drain),
         drain_charge=blocks.drain_charge(folder, code),
+        drain_terms=blocks.drain_conductance(folder, code),
         output_fraction=output_g1 / g1,
         gamma=density / (4 * model.BOLTZMANN * kelvin * g1),
         core=core,

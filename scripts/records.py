@@ -345,23 +345,30 @@ def power_no_ls_drop_table(run):
 
 # Two-tone IIP3 against the model
 def two_tone_table(run):
-    rows = []
+    rows, slopes = [], []
     for corner in run_corners(run, ["two_tone", "model"]):
         measured = figures_of(run, "two_tone", corner)
         model = figures_of(run, "model", corner)
+        cells = [corner]
         for mode in ("lgfp", "hgfp"):
             transistors = measured.get(f"iip3_tran_{mode}_dbm")
             predicted = model.get(f"model_iip3_{mode}_dbm")
-            slopes = [measured.get(f"im3_slope_{mode}_{side}") for side in ("lower", "upper")]
-            difference = None if transistors is None or predicted is None else transistors - predicted
-            rows.append([LABELS[mode], corner, number(transistors),
-                         " and ".join(number(slope, 3) for slope in slopes),
-                         number(predicted), number(difference, 2)])
+            error = None if transistors is None or predicted is None else predicted - transistors
+            cells += [number(transistors), number(predicted), number(error, 2)]
+            slopes.append([LABELS[mode], corner]
+                          + [number(measured.get(f"im3_slope_{mode}_{side}"), 3)
+                             for side in ("lower", "upper")])
+        rows.append(cells)
     if not rows:
         return ["The run holds no corner of the two_tone or model bench."]
-    header = ["Mode", "Corner", "IIP3 on transistors (dBm)", "IM3 slope, lower and upper",
-              "IIP3 from the model (dBm)", "transistors minus model (dB)"]
-    return list_table(header, rows)
+    header = ["Corner"]
+    for mode in ("lgfp", "hgfp"):
+        header += [f"{LABELS[mode]} on transistors (dBm)", f"{LABELS[mode]} from the model (dBm)",
+                   f"{LABELS[mode]} model minus transistors (dB)"]
+    lines = list_table(header, rows)
+    lines += ["", "IM3 slope of the transistors from -30 to -24 dBm:", ""]
+    lines += list_table(["Mode", "Corner", "lower product", "upper product"], slopes)
+    return lines
 
 
 # Bias operating point of the supply bench

@@ -379,6 +379,49 @@ def test_bad_noise_file_raises(name):
         blocks.drain_noise_density(CASES, name, 0.05)
 
 
+# Drain admittance against the drain level, a cubic current and a cubic charge
+
+DRAIN_CURRENT = {1: 1.8e-4, 2: -6.4e-5, 3: 2.7e-5}
+DRAIN_CHARGE = {1: 3.1e-13, 2: -2.1e-14, 3: 5.5e-15}
+
+
+def drain_admittance(level, current=DRAIN_CURRENT):
+    """Small-signal admittance at the carrier of the cubic current and charge at a drain level."""
+    def slope(terms):
+        return sum(order * value * level ** (order - 1) for order, value in terms.items())
+    return slope(current) + 1j * OMEGA * slope(DRAIN_CHARGE)
+
+
+def write_drain_runs(folder, code, current=DRAIN_CURRENT):
+    points = blocks.POINTS[""]
+    drive = np.array([0.0, 0.002 - 0.001j, 1.0])
+    admittance = drain_admittance(0.0, current)
+    write_vectors(folder / f"model_ac_{code}_drain.txt", "frequency", points,
+                  {"v(gatea)": [drive[0]] * 3, "v(srca)": [drive[1]] * 3,
+                   "v(draina)": [drive[2]] * 3, "i(vga)": [0j] * 3, "i(vsa)": [0j] * 3,
+                   "i(vda)": [admittance] * 3})
+    for offset in blocks.DRAIN_OFFSETS:
+        write_vectors(folder / f"model_cdrain_{code}_{offset}.txt", "frequency", [blocks.CARRIER],
+                      {"v(draina)": [1 + 0j], "i(vda)": [drain_admittance(float(offset), current)]})
+
+
+def test_drain_conductance_and_charge_from_files(tmp_path):
+    print("drain runs written from a known cubic current and charge")
+    write_drain_runs(tmp_path, "110110")
+    conductance = blocks.drain_conductance(tmp_path, "110110")
+    assert conductance == pytest.approx({(0, 0, 2): DRAIN_CURRENT[2], (0, 0, 3): DRAIN_CURRENT[3]},
+                                        rel=1e-6)
+    charge = blocks.drain_charge(tmp_path, "110110")
+    assert charge == pytest.approx({2: DRAIN_CHARGE[2], 3: DRAIN_CHARGE[3]}, rel=1e-6)
+
+
+def test_negative_drain_conductance_raises(tmp_path):
+    print("drain conductance below zero at the highest level")
+    write_drain_runs(tmp_path, "110110", {1: 1e-5, 2: -6.4e-5, 3: 0.0})
+    with pytest.raises(ValueError, match="not positive"):
+        blocks.drain_conductance(tmp_path, "110110")
+
+
 @pytest.mark.parametrize("reader", [
     lambda folder: blocks.drain_noise_density(folder, "110110", 0.05),
     lambda folder: blocks.whole_lna(folder, "110110"),
@@ -386,7 +429,8 @@ def test_bad_noise_file_raises(name):
     lambda folder: blocks.passive_blocks(folder),
     lambda folder: blocks.sweep(folder, "110110"),
     lambda folder: blocks.bias_point(folder),
-], ids=["noise", "lna", "core", "passive", "sweep", "op"])
+    lambda folder: blocks.drain_conductance(folder, "110110"),
+], ids=["noise", "lna", "core", "passive", "sweep", "op", "drain"])
 def test_missing_file_raises(tmp_path, reader):
     print("empty folder")
     with pytest.raises(FileNotFoundError):

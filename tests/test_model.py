@@ -207,6 +207,26 @@ def test_inductive_degeneration_volterra():
     assert model.iip3_dbm(lna, mode) == pytest.approx(expected, abs=0.02)
 
 
+# Cubic drain conductance beside a cubic device, drain loaded by 40 ohm, cancelling
+# where g3 equals (g1 R)^3 times the drain term
+@pytest.mark.parametrize("g3, drain_g3", [(0.0, 0.01), (0.0, -0.01), (0.4, 0.02), (0.4, -0.02)])
+def test_drain_conductance_iip3(g3, drain_g3):
+    print(f"g1 0.05 A/V, g3 {g3} A/V^3, drain term {drain_g3} A/V^3 into 40 ohm")
+    g1 = 0.05
+    lna, mode = circuit(g1, g3=g3, drain_capacitance=DRAIN_CAPACITANCE, match=LOADED)
+    mode.drain_terms = {(0, 0, 3): drain_g3}
+    expected = dbm((4 / 3) * g1 / abs(g3 - (g1 * 40) ** 3 * drain_g3))
+    assert model.iip3_dbm(lna, mode) == pytest.approx(expected, abs=0.01)
+
+
+def test_drain_conductance_can_cancel_the_device():
+    print("drain term equal to g3 over (g1 R)^3")
+    lna, mode = circuit(0.05, g3=0.4, drain_capacitance=DRAIN_CAPACITANCE, match=LOADED)
+    alone = model.iip3_dbm(lna, mode)
+    mode.drain_terms = {(0, 0, 3): 0.4 / 8}
+    assert model.iip3_dbm(lna, mode) > alone + 60
+
+
 def test_linear_device_raises():
     print("no second or third order terms")
     lna, mode = circuit(0.05, ls=model.Inductor(0.0, 10.0))
