@@ -19,12 +19,16 @@ ven1 en1_drive 0 dc {vdd}
 ren1 en1_drive en1 1k
 vst1 st1_drive 0 dc {vdd}
 rst1 st1_drive st1 1k
+vfn1 fn1_drive 0 dc 0
+rfn1 fn1_drive fn1 1k
 ven2 en2_drive 0 dc {vdd}
 ren2 en2_drive en2 1k
 vst2 st2_drive 0 dc {vdd}
 rst2 st2_drive st2 1k
+vfn2 fn2_drive 0 dc 0
+rfn2 fn2_drive fn2 1k
 
-xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
+xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .include ../netlist/lna.spice
 .include ../netlist/lna_core.spice
@@ -36,10 +40,10 @@ xdut rfin rfout en1 st1 en2 st2 ibias vdd 0 lna
 
 .control
 save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
-+ v(xdut.casc_out1) v(xdut.casc_dump1) v(xdut.comp1)
-+ v(xdut.casc_out2) v(xdut.casc_dump2) v(xdut.comp2)
-+ v(xdut.xcore.n1) v(xdut.xcore.n3) v(xdut.xcore.n5) v(xdut.xcore.mbd)
-+ v(xdut.xcore.cc1) v(xdut.xcore.cc2)
++ v(xdut.casc_out1a) v(xdut.casc_dump1a) v(xdut.casc_out1b) v(xdut.casc_dump1b) v(xdut.comp1)
++ v(xdut.casc_out2a) v(xdut.casc_dump2a) v(xdut.casc_out2b) v(xdut.casc_dump2b) v(xdut.comp2)
++ v(xdut.xcore.n1) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
++ v(xdut.xcore.mbd) v(xdut.xcore.cc1) v(xdut.xcore.cc2)
 
 let high = @vvdd[dc]
 let limit_v = 1.98
@@ -52,10 +56,13 @@ let lowest_dbm = -30
 let highest_dbm = 0
 let start_dbm = -20
 
-* Every mode, through each of its codes EN1 ST1 EN2 ST2
-* The codes hold each ignored bit at 0 and at 1, and the mode keeps its worst form.
+* Every mode, through one code for each state of its branches
+* A disabled branch's drivers give the same gate levels whatever its ST and
+* FN, so the forms that differ only in those ignored bits are one circuit and
+* only the first is run. Where a mode can use either branch, both are run.
+* The mode keeps its worst form.
 set failed = 0
-foreach mode hgfp mgmp lglp lgmp lgfp
+foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
   setplot const
   let mode_dbm = highest_dbm + 2
   let mode_stress_v = 0
@@ -64,27 +71,31 @@ foreach mode hgfp mgmp lglp lgmp lgfp
   set mode_at = none
   set mode_start_code = none
   set mode_start_at = none
-  foreach device m2 m41 m42 m61 m62
+  foreach device m2 m41a m42a m41b m42b m61a m62a m61b m62b
     let start_{$device}_v = 0
   end
 
-  foreach entry 1111:hgfp 1100:mgmp 1101:mgmp 0011:mgmp 0111:mgmp 0000:lglp 0101:lglp 1000:lgmp 1001:lgmp 0010:lgmp 0110:lgmp 1010:lgfp
-    strslice code $entry 0 4
-    strslice form_mode $entry 5 4
+  foreach entry 110110:hgfp 111110:fp35 110111:fp35 111111:fp30 111100:fp25 100111:fp25 100100:lgfp 110000:mgmp 000110:mgmp 111000:mp25 000111:mp25 100000:lgmp 000100:lgmp 000000:lglp
+    strslice code $entry 0 6
+    strslice form_mode $entry 7 4
     strcmp differs $form_mode $mode
     if $differs = 0
 
       * Set the mode pins
       setplot const
       let code_value = $code
-      let level_en1 = high*floor(code_value/1000)
-      let level_st1 = high*(floor(code_value/100) - 10*floor(code_value/1000))
-      let level_en2 = high*(floor(code_value/10) - 10*floor(code_value/100))
-      let level_st2 = high*(code_value - 10*floor(code_value/10))
+      let level_en1 = high*floor(code_value/100000)
+      let level_st1 = high*(floor(code_value/10000) - 10*floor(code_value/100000))
+      let level_fn1 = high*(floor(code_value/1000) - 10*floor(code_value/10000))
+      let level_en2 = high*(floor(code_value/100) - 10*floor(code_value/1000))
+      let level_st2 = high*(floor(code_value/10) - 10*floor(code_value/100))
+      let level_fn2 = high*(code_value - 10*floor(code_value/10))
       alter ven1 dc = level_en1
       alter vst1 dc = level_st1
+      alter vfn1 dc = level_fn1
       alter ven2 dc = level_en2
       alter vst2 dc = level_st2
+      alter vfn2 dc = level_fn2
 
       * Bracket the limit between a passing and a failing level
       * The brackets start one step outside the range, which stands for
@@ -115,38 +126,38 @@ foreach mode hgfp mgmp lglp lgmp lgfp
         * The dummies are tied to vss on every terminal and are left out.
         let window = time ge 30n
 
+        * Input devices, M1 as one node for its four halves
         let peak_m1_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
         let peak_m1_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n1))*window)
         let peak_m1_ds = vecmax(abs(v(xdut.xcore.n1) - v(xdut.src))*window)
+        foreach half m3a:n3a m3b:n3b m5a:n5a m5b:n5b
+          strslice device $half 0 3
+          strslice node $half 4 3
+          let peak_{$device}_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
+          let peak_{$device}_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.{$node}))*window)
+          let peak_{$device}_ds = vecmax(abs(v(xdut.xcore.{$node}) - v(xdut.src))*window)
+        end
 
-        let peak_m3_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-        let peak_m3_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n3))*window)
-        let peak_m3_ds = vecmax(abs(v(xdut.xcore.n3) - v(xdut.src))*window)
-
-        let peak_m5_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-        let peak_m5_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n5))*window)
-        let peak_m5_ds = vecmax(abs(v(xdut.xcore.n5) - v(xdut.src))*window)
-
+        * Cascode of the fixed device
         let peak_m2_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.n1))*window)
         let peak_m2_gd = vecmax(abs(v(xdut.vcasc) - v(xdut.drain))*window)
         let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n1))*window)
 
-        let peak_m41_gs = vecmax(abs(v(xdut.casc_out1) - v(xdut.xcore.n3))*window)
-        let peak_m41_gd = vecmax(abs(v(xdut.casc_out1) - v(xdut.drain))*window)
-        let peak_m41_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n3))*window)
+        * Steering pairs, one a half
+        foreach half m41a:m42a:1a:n3a m41b:m42b:1b:n3b m61a:m62a:2a:n5a m61b:m62b:2b:n5b
+          strslice output $half 0 4
+          strslice dump $half 5 4
+          strslice name $half 10 2
+          strslice node $half 13 3
+          let peak_{$output}_gs = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.xcore.{$node}))*window)
+          let peak_{$output}_gd = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.drain))*window)
+          let peak_{$output}_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.{$node}))*window)
+          let peak_{$dump}_gs = vecmax(abs(v(xdut.casc_dump{$name}) - v(xdut.xcore.{$node}))*window)
+          let peak_{$dump}_gd = vecmax(abs(v(xdut.casc_dump{$name}) - v(vdd))*window)
+          let peak_{$dump}_ds = vecmax(abs(v(vdd) - v(xdut.xcore.{$node}))*window)
+        end
 
-        let peak_m42_gs = vecmax(abs(v(xdut.casc_dump1) - v(xdut.xcore.n3))*window)
-        let peak_m42_gd = vecmax(abs(v(xdut.casc_dump1) - v(vdd))*window)
-        let peak_m42_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n3))*window)
-
-        let peak_m61_gs = vecmax(abs(v(xdut.casc_out2) - v(xdut.xcore.n5))*window)
-        let peak_m61_gd = vecmax(abs(v(xdut.casc_out2) - v(xdut.drain))*window)
-        let peak_m61_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n5))*window)
-
-        let peak_m62_gs = vecmax(abs(v(xdut.casc_dump2) - v(xdut.xcore.n5))*window)
-        let peak_m62_gd = vecmax(abs(v(xdut.casc_dump2) - v(vdd))*window)
-        let peak_m62_ds = vecmax(abs(v(vdd) - v(xdut.xcore.n5))*window)
-
+        * Bias replica and its cascode
         let peak_mb_gs = vecmax(abs(v(ibias) - 0)*window)
         let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
         let peak_mb_ds = vecmax(abs(v(xdut.xcore.mbd) - 0)*window)
@@ -155,6 +166,7 @@ foreach mode hgfp mgmp lglp lgmp lgfp
         let peak_mbc_gd = vecmax(abs(v(xdut.vcasc) - v(ibias))*window)
         let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
 
+        * Compensation switches
         let peak_ms1_gs = vecmax(abs(v(xdut.comp1) - v(xdut.src))*window)
         let peak_ms1_gd = vecmax(abs(v(xdut.comp1) - v(xdut.xcore.cc1))*window)
         let peak_ms1_ds = vecmax(abs(v(xdut.xcore.cc1) - v(xdut.src))*window)
@@ -166,20 +178,7 @@ foreach mode hgfp mgmp lglp lgmp lgfp
         * Take the largest and name its device and pair
         let stress_v = 0
         set stress_at = none
-        foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
-          foreach pair gs gd ds
-            let peak = peak_{$device}_{$pair}
-            if peak > stress_v
-              let stress_v = peak
-              set stress_at = {$device}_{$pair}
-            end
-          end
-        end
-
-        * Take the largest and name its device and pair
-        let stress_v = 0
-        set stress_at = none
-        foreach device m1 m3 m5 m2 m41 m42 m61 m62 mb mbc ms1 ms2
+        foreach device m1 m3a m3b m5a m5b m2 m41a m42a m41b m42b m61a m62a m61b m62b mb mbc ms1 ms2
           foreach pair gs gd ds
             let peak = peak_{$device}_{$pair}
             if peak > stress_v
@@ -202,7 +201,7 @@ foreach mode hgfp mgmp lglp lgmp lgfp
           end
 
           * Keep the cascodes' and steering pairs' own peaks at -20 dBm
-          foreach device m2 m41 m42 m61 m62
+          foreach device m2 m41a m42a m41b m42b m61a m62a m61b m62b
             foreach pair gs gd ds
               let peak = {$run}.peak_{$device}_{$pair}
               let kept = start_{$device}_v
@@ -288,7 +287,7 @@ foreach mode hgfp mgmp lglp lgmp lgfp
   echo largest_input: $mode at -20 dBm reaches $&mode_start_v V at $mode_start_at in code $mode_start_code
   let overdrive_{$mode}_minus20dbm_v = mode_start_v
   print overdrive_{$mode}_minus20dbm_v
-  foreach device m2 m41 m42 m61 m62
+  foreach device m2 m41a m42a m41b m42b m61a m62a m61b m62b
     let peak_{$mode}_{$device}_minus20dbm_v = start_{$device}_v
     print peak_{$mode}_{$device}_minus20dbm_v
   end

@@ -196,12 +196,12 @@ def crossings_table(run):
 
 
 # Largest input
-LIMITED = re.compile(r"^largest_input: (\w+) is limited by code (\d{4}) with ([-+0-9.e]+) V at (\w+)")
-UNDER = re.compile(r"^largest_input_(\w+)_dbm is under -30 dBm: code (\d{4}) already reaches "
+LIMITED = re.compile(r"^largest_input: (\w+) is limited by code (\d{6}) with ([-+0-9.e]+) V at (\w+)")
+UNDER = re.compile(r"^largest_input_(\w+)_dbm is under -30 dBm: code (\d{6}) already reaches "
                    r"([-+0-9.e]+) V at (\w+)")
 ABOVE = re.compile(r"^largest_input_(\w+)_dbm is above 0 dBm: .* at most ([-+0-9.e]+) V at (\w+) "
-                   r"in code (\d{4})")
-START = re.compile(r"^largest_input: (\w+) at -20 dBm reaches ([-+0-9.e]+) V at (\w+) in code (\d{4})")
+                   r"in code (\d{6})")
+START = re.compile(r"^largest_input: (\w+) at -20 dBm reaches ([-+0-9.e]+) V at (\w+) in code (\d{6})")
 
 
 LARGEST_INPUT_CORNERS = ["tt", "ff_cold"]
@@ -261,7 +261,7 @@ def largest_input_table(run):
         lines += ["", "No figure for: " + ", ".join(missing) + "."]
 
     # Peaks of the cascodes and steering pairs at -20 dBm
-    devices = ["m2", "m41", "m42", "m61", "m62"]
+    devices = ["m2", "m41a", "m42a", "m41b", "m42b", "m61a", "m62a", "m61b", "m62b"]
     peaks = []
     for mode in MODES:
         for corner in corners:
