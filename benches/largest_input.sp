@@ -49,18 +49,23 @@ let high = @vvdd[dc]
 let limit_v = 1.98
 
 * Search limits in dBm available from 50 ohm
-* Every code starts at -20 dBm, the standard's largest input, then at the
-* end of the range on the side that -20 dBm leaves open, then bisects on
-* whole dB. Bisection takes the stress to rise with the input power.
+* Every code starts at -20 dBm, the standard's largest input, then probes
+* 6 dB further on the side that -20 dBm leaves open. Each next level is where
+* a straight line in the tone's amplitude through two probes meets the limit,
+* rounded down to whole dB and kept strictly inside the bracket. The line
+* runs between the last passing and the first failing level once both are
+* known, else through the last two probes. The search takes the stress to
+* rise with the input power.
 let lowest_dbm = -30
 let highest_dbm = 0
 let start_dbm = -20
+let first_step_db = 6
 
-* Every mode, through one code for each state of its branches
+* Every mode, through one code
 * A disabled branch's drivers give the same gate levels whatever its ST and
-* FN, so the forms that differ only in those ignored bits are one circuit and
-* only the first is run. Where a mode can use either branch, both are run.
-* The mode keeps its worst form.
+* FN, so the forms that differ only in those ignored bits are one circuit.
+* Where a mode can use either branch, branch 1 is run and branch 2, its
+* mirror image in the array, is not.
 set failed = 0
 foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
   setplot const
@@ -75,7 +80,7 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
     let start_{$device}_v = 0
   end
 
-  foreach entry 110110:hgfp 111110:fp35 110111:fp35 111111:fp30 111100:fp25 100111:fp25 100100:lgfp 110000:mgmp 000110:mgmp 111000:mp25 000111:mp25 100000:lgmp 000100:lgmp 000000:lglp
+  foreach entry 110110:hgfp 111110:fp35 111111:fp30 111100:fp25 100100:lgfp 110000:mgmp 111000:mp25 100000:lgmp 000000:lglp
     strslice code $entry 0 6
     strslice form_mode $entry 7 4
     strcmp differs $form_mode $mode
@@ -108,6 +113,8 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
       set failed_at = none
       let probe_dbm = start_dbm
       let probes = 0
+      let last_dbm = start_dbm
+      let last_stress_v = 0
       while probes < 12
         setplot const
         let probe_amplitude = 2*sqrt(2*50*1e-3*10^(probe_dbm/10))
@@ -221,19 +228,56 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
           set failed_at = $stress_at
         end
 
-        * Stop once whole dB bracket the limit, else probe the next level
+        * Stop once whole dB bracket the limit
         if failed_dbm - passed_dbm <= 1
           break
         end
-        if passed_dbm < lowest_dbm
-          let probe_dbm = lowest_dbm
+
+        * Pick the two points of the line
+        let next_dbm = floor((passed_dbm + failed_dbm)/2)
+        if probes = 1
+          let next_dbm = probe_dbm + first_step_db
+          if stress_v > limit_v
+            let next_dbm = probe_dbm - first_step_db
+          end
         else
-          if failed_dbm > highest_dbm
-            let probe_dbm = highest_dbm
-          else
-            let probe_dbm = floor((passed_dbm + failed_dbm)/2)
+          let low_dbm = last_dbm
+          let low_v = last_stress_v
+          let high_dbm = probe_dbm
+          let high_v = stress_v
+          if passed_dbm >= lowest_dbm
+            if failed_dbm <= highest_dbm
+              let low_dbm = passed_dbm
+              let low_v = passed_stress_v
+              let high_dbm = failed_dbm
+              let high_v = failed_stress_v
+            end
+          end
+
+          * Meet the limit on the line, in amplitude
+          let low_amplitude = 10^(low_dbm/20)
+          let high_amplitude = 10^(high_dbm/20)
+          let slope = (high_v - low_v)/(high_amplitude - low_amplitude)
+          if slope > 0
+            let target_amplitude = low_amplitude + (limit_v - low_v)/slope
+            if target_amplitude > 10^((lowest_dbm - 1)/20)
+              let next_dbm = floor(20*log10(target_amplitude))
+            else
+              let next_dbm = lowest_dbm
+            end
           end
         end
+
+        * Keep the level strictly inside the bracket, which lies in the range
+        if next_dbm <= passed_dbm
+          let next_dbm = passed_dbm + 1
+        end
+        if next_dbm >= failed_dbm
+          let next_dbm = failed_dbm - 1
+        end
+        let last_dbm = probe_dbm
+        let last_stress_v = stress_v
+        let probe_dbm = next_dbm
       end
       if failed_dbm - passed_dbm > 1
         echo largest_input: code $code found no limit in $&probes runs
