@@ -354,7 +354,8 @@ def two_tone_table(run):
             transistors = measured.get(f"iip3_tran_{mode}_dbm")
             predicted = model.get(f"model_iip3_{mode}_dbm")
             error = None if transistors is None or predicted is None else predicted - transistors
-            cells += [number(transistors), number(predicted), number(error, 2)]
+            cells += [number(transistors), number(predicted),
+                      "no figure" if error is None else f"{error:+.2f}"]
             slopes.append([LABELS[mode], corner]
                           + [number(measured.get(f"im3_slope_{mode}_{side}"), 3)
                              for side in ("lower", "upper")])
