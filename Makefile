@@ -39,7 +39,7 @@ define recorded_run
 endef
 
 .PHONY: all setup gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
-	crossings largest-input feedback settling power-no-ls-drop two-tone clean
+	crossings largest-input feedback settling power-no-ls-drop two-tone bias clean
 
 all: gmid test
 
@@ -141,6 +141,10 @@ ladder:
 	status=$$?; \
 	$(PYTHON) scripts/records.py ladder --seconds $$(( $$(date +%s) - start )) --status $$status \
 		--commit "$$commit" && exit $$status
+
+# recorded run: operating point of the vcasc generator, from the supply bench
+bias:
+	$(call recorded_run,bias,supply,$(SIGNOFF_CORNERS))
 
 clean:
 	rm -rf build

@@ -12,8 +12,8 @@ XRB filt gate vss sky130_fd_pr__res_high_po_0p35 l=5
 XCIN gate lg sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * copy of IBIAS for the cascode bias
-* The PMOS mirror is 80 um wide, so that MP2 keeps about 70 mV over its
-* saturation voltage under vcasc at 1.62 V and 85 C. MQ is not cascoded: its
+* The PMOS mirror is 80 um wide, so that MP2 keeps about 50 mV over the
+* model's vdsat under vcasc at 1.62 V and 85 C. MQ is not cascoded: its
 * drain sits at VDD less MP1's Vsg, so the copy, and vcasc with it, follows VDD
 * at DC. A cascode gated from vcasc would leave the loop a zero-current state.
 XMQ pmir mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from lna.modes import LABELS, MODES, UNUSED  # noqa: E402
-from results_table import holds, limit_text, load_rows, netlist_source, printed_figures, worst  # noqa: E402
+from results_table import (holds, limit_text, load_corners, load_rows, netlist_source,  # noqa: E402
+                           printed_figures, worst)
 
 RECORDS = ROOT / "doc" / "records.rst"
 CONFIG = ROOT / "runs" / "records.toml"
@@ -38,6 +39,7 @@ TARGETS = {
     "two_tone": "make two-tone",
     "fn_open": "make fn-open",
     "ladder": "make ladder",
+    "bias": "make bias",
 }
 
 
@@ -196,12 +198,12 @@ def crossings_table(run):
 
 
 # Largest input
-LIMITED = re.compile(r"^largest_input: (\w+) is limited by code (\d{4}) with ([-+0-9.e]+) V at (\w+)")
-UNDER = re.compile(r"^largest_input_(\w+)_dbm is under -30 dBm: code (\d{4}) already reaches "
+LIMITED = re.compile(r"^largest_input: (\w+) is limited by code (\d{6}) with ([-+0-9.e]+) V at (\w+)")
+UNDER = re.compile(r"^largest_input_(\w+)_dbm is under -30 dBm: code (\d{6}) already reaches "
                    r"([-+0-9.e]+) V at (\w+)")
 ABOVE = re.compile(r"^largest_input_(\w+)_dbm is above 0 dBm: .* at most ([-+0-9.e]+) V at (\w+) "
-                   r"in code (\d{4})")
-START = re.compile(r"^largest_input: (\w+) at -20 dBm reaches ([-+0-9.e]+) V at (\w+) in code (\d{4})")
+                   r"in code (\d{6})")
+START = re.compile(r"^largest_input: (\w+) at -20 dBm reaches ([-+0-9.e]+) V at (\w+) in code (\d{6})")
 
 
 LARGEST_INPUT_CORNERS = ["tt", "ff_cold"]
@@ -261,7 +263,7 @@ def largest_input_table(run):
         lines += ["", "No figure for: " + ", ".join(missing) + "."]
 
     # Peaks of the cascodes and steering pairs at -20 dBm
-    devices = ["m2", "m41", "m42", "m61", "m62"]
+    devices = ["m2", "m41a", "m42a", "m41b", "m42b", "m61a", "m62a", "m61b", "m62b"]
     peaks = []
     for mode in MODES:
         for corner in corners:
@@ -345,23 +347,56 @@ def power_no_ls_drop_table(run):
 
 # Two-tone IIP3 against the model
 def two_tone_table(run):
-    rows = []
+    rows, slopes = [], []
     for corner in run_corners(run, ["two_tone", "model"]):
         measured = figures_of(run, "two_tone", corner)
         model = figures_of(run, "model", corner)
+        cells = [corner]
         for mode in ("lgfp", "hgfp"):
             transistors = measured.get(f"iip3_tran_{mode}_dbm")
             predicted = model.get(f"model_iip3_{mode}_dbm")
-            slopes = [measured.get(f"im3_slope_{mode}_{side}") for side in ("lower", "upper")]
-            difference = None if transistors is None or predicted is None else transistors - predicted
-            rows.append([LABELS[mode], corner, number(transistors),
-                         " and ".join(number(slope, 3) for slope in slopes),
-                         number(predicted), number(difference, 2)])
+            error = None if transistors is None or predicted is None else predicted - transistors
+            cells += [number(transistors), number(predicted),
+                      "no figure" if error is None else f"{error:+.2f}"]
+            slopes.append([LABELS[mode], corner]
+                          + [number(measured.get(f"im3_slope_{mode}_{side}"), 3)
+                             for side in ("lower", "upper")])
+        rows.append(cells)
     if not rows:
         return ["The run holds no corner of the two_tone or model bench."]
-    header = ["Mode", "Corner", "IIP3 on transistors (dBm)", "IM3 slope, lower and upper",
-              "IIP3 from the model (dBm)", "transistors minus model (dB)"]
-    return list_table(header, rows)
+    header = ["Corner"]
+    for mode in ("lgfp", "hgfp"):
+        header += [f"{LABELS[mode]} on transistors (dBm)", f"{LABELS[mode]} from the model (dBm)",
+                   f"{LABELS[mode]} model minus transistors (dB)"]
+    lines = list_table(header, rows)
+    lines += ["", "IM3 slope of the transistors from -30 to -24 dBm:", ""]
+    lines += list_table(["Mode", "Corner", "lower product", "upper product"], slopes)
+    return lines
+
+
+# Bias operating point of the supply bench
+def bias_table(run):
+    corners = load_corners(CONFIG)
+    own, ends = [], []
+    for corner in SIGNOFF_CORNERS:
+        figures = figures_of(run, "supply", corner)
+        vdd = corners.get(corner, {}).get("vdd")
+        own.append([corner, number(vdd, 3)]
+                   + [number(figures.get(name)) for name in
+                      ("vcasc_v", "vcasc_copy_ua", "mp2_vsd_v", "mp2_vdsat_v", "mp2_margin_v")])
+        ends.append([corner]
+                    + [number(figures.get(name)) for name in
+                       ("vcasc_low_supply_v", "vcasc_high_supply_v", "vcasc_supply_slope",
+                        "vcasc_copy_low_supply_ua", "vcasc_copy_high_supply_ua",
+                        "mp2_margin_low_supply_v", "mp2_margin_high_supply_v")])
+    lines = list_table(["Corner", "VDD (V)", "vcasc (V)", "copy in MQ (uA)", "MP2 Vsd (V)",
+                        "MP2 Vdsat (V)", "margin (V)"], own)
+    lines += ["", "The same operating point with VDD at 1.62 and at 1.98 V, each corner's "
+              "transistors and temperature:", ""]
+    lines += list_table(["Corner", "vcasc at 1.62 V (V)", "vcasc at 1.98 V (V)", "slope (V/V)",
+                         "copy at 1.62 V (uA)", "copy at 1.98 V (uA)", "margin at 1.62 V (V)",
+                         "margin at 1.98 V (V)"], ends)
+    return lines
 
 
 # Settling of the new modes
@@ -485,6 +520,7 @@ TABLES = {
     "two_tone": two_tone_table,
     "fn_open": fn_open_table,
     "ladder": ladder_table,
+    "bias": bias_table,
 }
 
 

@@ -293,21 +293,47 @@ def datasheet(tmp_path):
     return path
 
 
-@pytest.fixture
-def nine_mode_records(tmp_path, monkeypatch):
-    """The committed records with a largest input for every mode, LG-FP's copied to the new ones."""
+def five_mode_block(block):
+    """A records block with the rows of the new modes taken out."""
+    labels = {f"   * - {tables.LABELS[mode]}\n" for mode in FINE}
+    lines = block.splitlines(keepends=True)
+    kept, skipping = [], False
+    for line in lines:
+        if line.startswith("   * - "):
+            skipping = line in labels
+        elif not line.startswith("     "):
+            skipping = False
+        if not skipping:
+            kept.append(line)
+    return "".join(kept)
+
+
+def write_records(tmp_path, monkeypatch, nine):
+    """The committed records cut to the five specified modes, or with LG-FP's rows copied to the new ones."""
     text = (ROOT / "doc" / "records.rst").read_text()
     head, rest = text.split(records.begin_marker("largest_input"), 1)
     block, tail = rest.split(records.end_marker("largest_input"), 1)
-    first, others = block.split("\n\n.. list-table::", 2)[1:]
-    lgfp = "   * - LG-FP\n" + first.split("   * - LG-FP\n", 1)[1]
-    added = "".join(lgfp.rstrip("\n").replace("LG-FP", tables.LABELS[mode], 1) + "\n" for mode in FINE)
-    block = block.replace(first, first.rstrip("\n") + "\n" + added, 1)
+    block = five_mode_block(block)
+    if nine:
+        first, others = block.split("\n\n.. list-table::", 2)[1:]
+        lgfp = "   * - LG-FP\n" + first.split("   * - LG-FP\n", 1)[1]
+        added = "".join(lgfp.rstrip("\n").replace("LG-FP", tables.LABELS[mode], 1) + "\n" for mode in FINE)
+        block = block.replace(first, first.rstrip("\n") + "\n" + added, 1)
     path = tmp_path / "records.rst"
     path.write_text(head + records.begin_marker("largest_input") + block
                     + records.end_marker("largest_input") + tail)
     monkeypatch.setattr(records, "RECORDS", path)
     return path
+
+
+@pytest.fixture
+def nine_mode_records(tmp_path, monkeypatch):
+    return write_records(tmp_path, monkeypatch, nine=True)
+
+
+@pytest.fixture
+def five_mode_records(tmp_path, monkeypatch):
+    return write_records(tmp_path, monkeypatch, nine=False)
 
 
 def test_nine_mode_records_read(nine_mode_records):
@@ -317,7 +343,7 @@ def test_nine_mode_records_read(nine_mode_records):
     assert limits["fp30"] == limits["lgfp"]
 
 
-def test_five_mode_records_write_not_run_and_fail(tmp_path, datasheet, capsys):
+def test_five_mode_records_write_not_run_and_fail(tmp_path, datasheet, five_mode_records, capsys):
     print("largest input block of the five specified modes only")
     write_run(tmp_path / "run")
     status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
@@ -414,7 +440,7 @@ def test_plots_of_every_mode_stay_small(tmp_path):
 
 # README's tables of modes
 
-def test_mode_table_of_a_whole_run(tmp_path):
+def test_mode_table_of_a_whole_run(tmp_path, five_mode_records):
     print("tables of modes at tt from a run with every bench")
     write_run(tmp_path)
     write_log(tmp_path, "top", "tt", {"gain_hgfp_db": 12.4, "vcasc_settle_err_pct": 0.08,
@@ -422,7 +448,10 @@ def test_mode_table_of_a_whole_run(tmp_path):
     with open(tmp_path / "spec" / "supply" / "tt" / "run.log", "a") as log:
         log.write("settling_error_pct = 1.134\n")
     text = results_table.mode_table([tmp_path / "empty", tmp_path / "spec"])
-    assert "| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | 12.40 | -14 | -19 |" in text
+    _, found = records.read_block("largest_input")
+    hgfp = tables.largest_input_from_records(found[0])["hgfp"]
+    tt, ff_cold = hgfp["tt"][0], hgfp["ff_cold"][0]
+    assert f"| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | 12.40 | {tt} | {ff_cold} |" in text
     assert "| FP35 | 7.50 | -15.00 | not run | 1.200 | 7.00 | not run | not run | not run |" in text
     assert "| FP25 to LG-FP | 1.81 |" in text
     assert "| largest between adjacent full-power modes | 1.81 |" in text
@@ -430,7 +459,7 @@ def test_mode_table_of_a_whole_run(tmp_path):
     assert "| gate 300 ns after power-up, off its settled value | 0.010 |" in text
 
 
-def test_mode_table_without_benches_reads_not_run(tmp_path):
+def test_mode_table_without_benches_reads_not_run(tmp_path, five_mode_records):
     print("tables of modes from an empty folder")
     text = results_table.mode_table(tmp_path)
     assert "| MP25 | not run | not run | not run | not run | not run | not run | not run | not run |" in text
