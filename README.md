@@ -64,7 +64,7 @@ Power follows the units that are on and gain follows the units at the output. A 
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-`make layout` draws the core with layout/lna_core.py into build/gds/lna_core.gds, 162.4 by 23.6 um inside its guard ring. The input row holds the halves of M1 (A), M3 (B) and M5 (C) in the order A B C A, MB, A C B A, with a one-finger dummy at each end. Every input finger is 3 um wide, with its gate contacted at both ends. The cascode row above holds a piece of M2 over each A half, M41 and M42 (or M61 and M62) over each B (or C) half, and MBC over MB. CX, the compensation capacitors and their switches sit to the left of the array. The gate bus runs under the input row and the drain bus above the cascode row, and the extraction has no capacitance between them. `signoff run signoff/lna_core.toml` clears DRC (Magic and KLayout), LVS and extraction, and holds HG-FP S21 on the extracted core.
+`make layout` draws the core with layout/lna_core.py into build/gds/lna_core.gds. The input row holds the halves of M1 (A), M3 (B) and M5 (C) in the order A B C A, MB, A C B A, with a one-finger dummy at each end. Each B and C column is one diffusion whose drains are shared out between the branch's halves a and b, ten fingers each, under four steering pieces in the same order, and the right-hand columns are mirrored, so each half and each of its steering pieces sits at plus and minus x about the centre. Every input finger is 3 um wide, with its gate contacted at both ends by two licons. The cascode row above holds a piece of M2 over each A half and MBC over MB. CX, the compensation capacitors and their switches sit to the left of the array. The src bus runs on metals 2, 3 and 4 under the input row, and LS lands on it at the array centre. `signoff run signoff/lna_core.toml` clears DRC (Magic and KLayout), LVS and extraction, and holds HG-FP S21 on the extracted core.
 
 ## Results
 
