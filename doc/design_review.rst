@@ -279,7 +279,10 @@ cases close the table.
        points, and the new modes have a short transient deck of their own
        (top_fine) that starts from an operating point.
      - the point count stated in each transient deck, and CI's time printed
-       by .ci/run and given in the README.
+       by .ci/run and given in the README. CI took 3388 s on a clean clone of
+       commit 6ef7969, over the 30 minutes aimed at, because the supply and
+       top benches take 11 to 15 minutes a corner on the redrawn extracted
+       core, and the drop_en_dump fault runs the supply bench again.
    * - F5
      - Per-half drivers with 1 pF on every cascode gate would double the
        charge that a mode change takes from the 100 uA vcasc source.
