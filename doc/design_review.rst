@@ -212,8 +212,8 @@ cases close the table.
        01e1558) and after, HG-FP current, S21 and the far-to-near ratio of
        the M1 halves, at tt and ss_hot. The ladder is placed on the schematic
        core, not on the extracted core that the review named, because the
-       ladder script runs ngspice itself and does not take signoff's
-       extraction. The current falls 1.75 % instead of 7.13 % at tt, and the
+       script builds its own deck from the schematic, with each input piece
+       on its own node of the ladder. The current falls 1.75 % instead of 7.13 % at tt, and the
        far M1 half carries 0.985 of the near one instead of 0.899.
    * - D2
      - R2, 0.5 ohm, left out the licons on poly (152 ohm each, about 1 ohm
