@@ -20,26 +20,30 @@ CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_1v62_passives_low,f
 SIGNOFF_CORNERS := tt,ss_hot,ss_cold,ff_cold
 TYPICAL_AND_FF_COLD := tt,ff_cold
 TWO_TONE_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+LADDER_CORNERS := tt,ss_hot
 JOBS ?= 2
 
 # finished run that the datasheet's tables and plots come from
 RUN ?= build/signoff/lna
 RUN_NAME ?= signoff run signoff/lna.toml on commit $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())')
 
-# Run benches $(2) at corners $(3) into build/runs/$(1), then write the run's
-# tables into doc/records.rst. The tables are written even when the run fails,
-# and the target then fails with signoff's status.
-define recorded_run
+# Run command $(2) for run $(1), then write the run's tables into
+# doc/records.rst. The tables are written even when the run fails, and the
+# target then fails with the command's status.
+define recorded_command
 	@start=$$(date +%s); \
 	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
-	signoff sim $(RUNS) $(2) --corner $(3) -j $(JOBS) --out build/runs/$(1); \
+	$(2); \
 	status=$$?; \
 	$(PYTHON) scripts/records.py $(1) --seconds $$(( $$(date +%s) - start )) --status $$status \
 		--commit "$$commit" && exit $$status
 endef
 
+# Run benches $(2) at corners $(3) into build/runs/$(1), as a recorded command
+recorded_run = $(call recorded_command,$(1),signoff sim $(RUNS) $(2) --corner $(3) -j $(JOBS) --out build/runs/$(1))
+
 .PHONY: all setup gmid test table ci cgate layout layout-png datasheet plots powerup-late powerup-pmirror \
-	crossings largest-input feedback settling power-no-ls-drop two-tone bias clean
+	crossings largest-input feedback settling power-no-ls-drop two-tone fn-open ladder bias clean
 
 all: gmid test
 
@@ -127,20 +131,13 @@ powerup-pmirror:
 two-tone:
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 
-.PHONY: fn-open ladder
-
 # recorded run: sp and supply benches with FN1 and FN2 open
 fn-open:
 	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
 
 # source-bus ladder of the core before and after the feed was moved to the centre
 ladder:
-	@start=$$(date +%s); \
-	commit=$$($(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import records; print(records.commit_text())'); \
-	$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners tt,ss_hot --out build/runs/ladder; \
-	status=$$?; \
-	$(PYTHON) scripts/records.py ladder --seconds $$(( $$(date +%s) - start )) --status $$status \
-		--commit "$$commit" && exit $$status
+	$(call recorded_command,ladder,$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners $(LADDER_CORNERS) --out build/runs/ladder)
 
 # recorded run: operating point of the vcasc generator, from the supply bench
 bias:

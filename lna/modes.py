@@ -21,6 +21,10 @@ UNUSED = ["110100", "110101", "100110", "101110"]
 LABELS = {"hgfp": "HG-FP", "fp35": "FP35", "fp30": "FP30", "fp25": "FP25", "lgfp": "LG-FP",
           "mgmp": "MG-MP", "mp25": "MP25", "lgmp": "LG-MP", "lglp": "LG-LP"}
 
+# Codes of the transient supply and top benches, the specified modes with FN1 and FN2 at 0
+TRANSIENT_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
+                   "010010", "100000", "100010", "000100", "010100", "100100")
+
 # Modes of the specification, and the fine steps added to them
 SPECIFIED = ("hgfp", "mgmp", "lglp", "lgmp", "lgfp")
 FINE = ("fp35", "fp30", "fp25", "mp25")

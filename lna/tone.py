@@ -22,8 +22,7 @@ MODE_LABELS = modes.LABELS
 
 # codes of the top testbench, EN1 ST1 FN1 EN2 ST2 FN2
 # The modes of the specification with their ignored steering bits at 0 and at 1, FN1 and FN2 at 0
-TOP_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
-             "010010", "100000", "100010", "000100", "010100", "100100")
+TOP_CODES = modes.TRANSIENT_CODES
 
 # codes of the top_fine testbench, HG-FP from its operating point, then one form of each new mode
 FINE_CODES = ("110110", "111110", "111111", "111100", "111000")

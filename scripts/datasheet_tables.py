@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import records  # noqa: E402
 from lna import sparam  # noqa: E402
-from lna.modes import CODES, FINE, LABELS, SPECIFIED, mode_of  # noqa: E402
+from lna.modes import CODES, FINE, LABELS, SPECIFIED, TRANSIENT_CODES, mode_of  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
 from results_table import (CORNERS, FULL_POWER, NOT_RUN, ORDER, load_corners, netlist_source,  # noqa: E402
                            full_power_steps, printed_values, write_between)
@@ -34,8 +34,7 @@ IBIAS_MA = 0.1
 STEPPED_MODES = [mode for mode in ORDER if mode != "hgfp"]
 
 # Codes of the supply bench, the specified modes with FN1 and FN2 at 0
-SUPPLY_CODES = ("110110", "110000", "110010", "000110", "010110", "000000",
-                "010010", "100000", "100010", "000100", "010100", "100100")
+SUPPLY_CODES = TRANSIENT_CODES
 FULL_CODE = "110110"
 
 

@@ -12,9 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from lna.modes import LABELS, MODES, UNUSED  # noqa: E402
+from lna.modes import FINE, LABELS, MODES, UNUSED  # noqa: E402
 from results_table import (holds, limit_text, load_corners, load_rows, netlist_source,  # noqa: E402
-                           printed_figures, worst)
+                           printed_figures, printed_values, worst)
 
 RECORDS = ROOT / "doc" / "records.rst"
 CONFIG = ROOT / "runs" / "records.toml"
@@ -400,23 +400,17 @@ def bias_table(run):
 
 
 # Settling of the new modes
-from lna.modes import FINE  # noqa: E402
-
-
 def settling_fine_table(run):
-    rows = [["gain_hgfp_db (dB)", "HG-FP transient gain from the operating point, 75 to 100 ns"]
-            + [number(figures_of(run, "top_fine", corner).get("gain_hgfp_db")) for corner in SIGNOFF_CORNERS]]
+    names = [("gain_hgfp_db", "HG-FP transient gain from the operating point, 75 to 100 ns", " (dB)")]
     for mode in FINE:
         label = LABELS[mode]
-        names = [(f"gain_{mode}_db", f"{label} transient gain, last 25 ns of its 400 ns", " (dB)"),
-                 (f"vcasc_{mode}_settle_err_pct", f"vcasc 150 ns after the change to {label}", " (%)"),
-                 (f"gate_{mode}_settle_err_pct", f"gate 150 ns after the change to {label}", " (%)"),
-                 (f"supply_{mode}_settle_err_pct", f"supply current 150 ns after the change to {label}", " (%)")]
-        for name, text, unit in names:
-            rows.append([name + unit, text]
-                        + [number(figures_of(run, "top_fine", corner).get(name)) for corner in SIGNOFF_CORNERS])
-    rows.append(["time_points", "time points of the run"]
-                + [number(figures_of(run, "top_fine", corner).get("time_points")) for corner in SIGNOFF_CORNERS])
+        names += [(f"gain_{mode}_db", f"{label} transient gain, last 25 ns of its 400 ns", " (dB)"),
+                  (f"vcasc_{mode}_settle_err_pct", f"vcasc 150 ns after the change to {label}", " (%)"),
+                  (f"gate_{mode}_settle_err_pct", f"gate 150 ns after the change to {label}", " (%)"),
+                  (f"supply_{mode}_settle_err_pct", f"supply current 150 ns after the change to {label}", " (%)")]
+    names.append(("time_points", "time points of the run", ""))
+    figures = [figures_of(run, "top_fine", corner) for corner in SIGNOFF_CORNERS]
+    rows = [[name + unit, text] + [number(found.get(name)) for found in figures] for name, text, unit in names]
     return ["New modes from the HG-FP operating point (top_fine bench):", ""] + list_table(
         ["Figure", "Meaning"] + SIGNOFF_CORNERS, rows)
 
@@ -426,8 +420,6 @@ def settling_tables(run):
 
 
 # FN1 and FN2 open
-from results_table import printed_values  # noqa: E402
-
 FN_OPEN_BENCHES = {"sp": "sp_fn_open", "supply": "supply_fn_open"}
 
 

@@ -325,16 +325,23 @@ def main():
             print(f"{corner} {case}: simulating")
             results[corner, case] = simulate(out / f"{case}_{corner}", variant(reduced, title), corner)
 
+    # Gather each case's piece currents and far-to-near ratio
+    shares, ratios = {}, {}
+    for corner in corners:
+        for case, reduced in cases.items():
+            figures = results[corner, case]
+            shares[corner, case] = [figures[f"piece{p}_ma"] for p in range(1, len(ORDER) + 1)]
+            ratios[corner, case] = far_near_ratio(reduced if reduced is not None else cases["after"],
+                                                  shares[corner, case])
+
     # Write the figures for the records
     with open(out / "ladder.csv", "w") as handle:
         handle.write("corner,case,core_current_ma,s21_db,far_near_ratio,least_piece_ma,greatest_piece_ma\n")
         for corner in corners:
-            for case, reduced in cases.items():
-                figures = results[corner, case]
-                shares = [figures[f"piece{p}_ma"] for p in range(1, len(ORDER) + 1)]
-                ratio = far_near_ratio(reduced if reduced is not None else cases["after"], shares)
+            for case in cases:
+                figures, pieces = results[corner, case], shares[corner, case]
                 handle.write(f"{corner},{case},{figures['core_current_ma']:.6g},{figures['s21_db']:.6g},"
-                             f"{ratio:.6g},{min(shares):.6g},{max(shares):.6g}\n")
+                             f"{ratios[corner, case]:.6g},{min(pieces):.6g},{max(pieces):.6g}\n")
     print(f"wrote {out / 'ladder.csv'}")
 
     # Print the figures
@@ -344,17 +351,14 @@ def main():
     print("|---|---|---|---|---|---|---|")
     for corner in corners:
         for case, reduced in cases.items():
-            figures = results[corner, case]
-            shares = [figures[f"piece{p}_ma"] for p in range(1, len(ORDER) + 1)]
+            figures, pieces = results[corner, case], shares[corner, case]
             if reduced is None:
                 drop = "none"
             else:
-                volts = drops(reduced, [share / 1000 for share in shares])
+                volts = drops(reduced, [share / 1000 for share in pieces])
                 drop = f"{1000 * min(volts):.2f} to {1000 * max(volts):.2f}"
-            ratio = far_near_ratio(reduced if reduced is not None else cases["after"], shares)
             print(f"| {corner} | {case} | {figures['core_current_ma']:.3f} | {figures['s21_db']:.2f} | "
-                  f"{min(shares):.3f} to {max(shares):.3f} | {ratio:.4f} | {drop} |")
-
+                  f"{min(pieces):.3f} to {max(pieces):.3f} | {ratios[corner, case]:.4f} | {drop} |")
 
 if __name__ == "__main__":
     main()
