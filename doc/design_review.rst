@@ -213,8 +213,9 @@ cases close the table.
        the M1 halves, at tt and ss_hot. The ladder is placed on the schematic
        core, not on the extracted core that the review named, because the
        script builds its own deck from the schematic, with each input piece
-       on its own node of the ladder. The current falls 1.75 % instead of 7.13 % at tt, and the
-       far M1 half carries 0.985 of the near one instead of 0.899.
+       on its own node of the ladder. In the run on commit bce864b the
+       current falls 1.75 % instead of 7.13 % at tt, and the far M1 half
+       carries 0.985 of the near one instead of 0.899.
    * - D2
      - R2, 0.5 ohm, left out the licons on poly (152 ohm each, about 1 ohm
        for 160 fingers with one contact per end) and the met3 gate bus.
@@ -264,8 +265,10 @@ cases close the table.
        the four signoff corners, holding the locked rows.
    * - F3
      - Steering acts back on the input, so the plan's full-power steps mixed
-       ideal and measured figures. The steps come out near 1.05, 1.22, 1.44
-       and 1.76 dB, the largest at the bottom.
+       ideal and measured figures. By the review's hand scaling the steps come
+       out near 1.05, 1.22, 1.44 and 1.76 dB, the largest at the bottom. The
+       CI run on commit 6ef7969 (extracted core, tt) reads 1.00, 1.20, 1.44
+       and 1.83 dB.
      - serious
      - The step windows of the new modes come from the first transistor run
        at the four corners, widened by 0.3 dB, and the datasheet states the

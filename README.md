@@ -180,11 +180,11 @@ The drawn core is signed off on its own by `signoff run signoff/lna_core.toml` i
 |---|---|---|---|---|---|---|---|
 | core_s21_hgfp | at least 10 | dB | 12.35 | 11.67 | 12.6 | extracted lna_core | met |
 
-Every row of the specification and every project row is met at every corner, and `signoff run signoff/lna.toml` ends in SIGNOFF PASS. The transient gain of the new modes comes from the top_fine bench, a recorded run outside CI (`make settling`, doc/records.rst): 11.28 dB in FP35, 10.09 dB in FP30, 8.66 dB in FP25 and 9.63 dB in MP25 at tt. The largest step between adjacent full-power modes is the last, 1.83 dB from FP25 to LG-FP.
+Every row of the specification and every project row is met at every corner, and `signoff run signoff/lna.toml` ends in SIGNOFF PASS. The transient gain of the new modes comes from the top_fine bench, a recorded run outside CI on the extracted core (`make settling` on commit 28beeb4, doc/records.rst): 11.28 dB in FP35, 10.09 dB in FP30, 8.66 dB in FP25 and 9.63 dB in MP25 at tt. The largest step between adjacent full-power modes is the last, 1.83 dB from FP25 to LG-FP at tt (sp bench of the CI run above, extracted core).
 
 Five planted faults must be caught on every run, and all five were caught in the CI run above: a dump decode that loses EN (caught by lglp_current), a decoder that ignores ST (caught by step_lgfp), a half-b output decode that loses EN (caught by form_current, on the codes bench that applies all 64 codes), the gate-line and mirror pins of lna_bias swapped in the top netlist (caught by model_agreement, because the model is built from each block on its own), and drain straps dropped on the n1 track of the layout (caught by LVS).
 
-The model's IIP3 was checked against a two-tone run on the transistors at the four signoff corners (`make two-tone` on commit 2155c2d). The model reads 1.0 to 1.8 dB above the transistors in LG-FP and 0.5 to 2.2 dB above them in HG-FP, and both put the worst corner at ff_cold, where LG-FP reads 0.01 dBm on the transistors. doc/datasheet.md gives every mode's figures at every corner with their source, and the model's error at each corner.
+The model's IIP3 was checked against a two-tone run on the transistors at the four signoff corners (`make two-tone` on commit 2155c2d, extracted core). The model reads 1.0 to 1.8 dB above the transistors in LG-FP and 0.5 to 2.2 dB above them in HG-FP, and both put the worst corner at ff_cold, where LG-FP reads 0.01 dBm on the transistors. doc/datasheet.md gives every mode's figures at every corner with their source, and the model's error at each corner.
 
 The runs that CI does not make (crossings, largest input of every mode, drain-gate feedback, late IBIAS, IBIAS from a pfet_01v8 mirror, settling, power without LS's DC drop, two-tone IIP3, FN1 and FN2 open, the bias operating point and the source-bus ladder) are recorded in doc/records.rst, each with its commit and date. The crossings were last run on the five-mode design (commit e6ac371) and were not rerun for the split branches.
 
@@ -194,7 +194,7 @@ Four rows stand in `signoff/pending`, which CI prints: the rows of lna_bias, lna
 
 - In MG-MP, MP25, LG-LP and LG-MP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. These modes stay under the 1.98 V rule up to -26, -24, -24 and -23 dBm at tt, but at ff_cold, where VDD alone is 1.98 V, no input does. Every full-power mode holds to -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold), and LG-FP, the mode for large inputs, holds to -15 dBm at ff_cold (`make largest-input` on commit d0adc6f).
 - The supply current settles within 1 % in 150 ns of a mode change of the supply bench at ff_cold only (1.16 % at tt, 1.80 % at ss_hot and 1.93 % at ss_cold), because each rising cascode gate takes its MIM's charge from vcasc. Changes between full-power modes, or into MP25, settle within 0.19 %. vcasc and the gate line settle within 0.35 % in 300 ns of power-up at every corner (`make settling` on commit 28beeb4).
-- The LG-LP step sits 0.007 dB inside its window at ss_hot (-3.493 dB against -3.5 dB). The window came from the first cut, and the redrawn core deepened the step by 0.03 dB there. The window was kept as it was.
+- The LG-LP step sits 0.007 dB inside its window at ss_hot (-3.493 dB against -3.5 dB, sp bench of the CI run on commit 6ef7969, extracted core). The window came from the first cut, and the redrawn core deepened the step by 0.03 dB there. The window was kept as it was.
 
 ## Using the project
 
