@@ -13,22 +13,14 @@ ribias ibias 0 1meg
 rsrc rfin 0 50
 rload rfout 0 50
 
-* Enable and steering pins, one code every 600 ns
-* Codes in turn, EN1 ST1 FN1 EN2 ST2 FN2: 110110 110000 110010 000110 010110
-* 000000 010010 100000 100010 000100 010100 100100, so that each mode of the
-* specification is applied with its ignored steering bits at 0 and at 1.
+* Enable and steering pins, HG-FP until the codes are applied
 * The including deck holds FN1 and FN2 at 0 or leaves them open. The codes
-* bench covers the fine pins in every code.
-ven1 en1_drive 0 pwl(0n {vdd} 1800n {vdd} 1801n 0 4200n 0 4201n {vdd}
-+ 5400n {vdd} 5401n 0 6600n 0 6601n {vdd})
-vst1 st1_drive 0 pwl(0n {vdd} 1800n {vdd} 1801n 0 2400n 0 2401n {vdd}
-+ 3000n {vdd} 3001n 0 3600n 0 3601n {vdd} 4200n {vdd} 4201n 0 6000n 0
-+ 6001n {vdd} 6600n {vdd} 6601n 0)
-ven2 en2_drive 0 pwl(0n {vdd} 600n {vdd} 601n 0 1800n 0 1801n {vdd}
-+ 3000n {vdd} 3001n 0 5400n 0 5401n {vdd})
-vst2 st2_drive 0 pwl(0n {vdd} 600n {vdd} 601n 0 1200n 0 1201n {vdd}
-+ 3000n {vdd} 3001n 0 3600n 0 3601n {vdd} 4200n {vdd} 4201n 0 4800n 0
-+ 4801n {vdd} 5400n {vdd} 5401n 0)
+* bench covers the fine pins in every code, and the supply_settling bench the
+* changes from one code to the next.
+ven1 en1_drive 0 dc {vdd}
+vst1 st1_drive 0 dc {vdd}
+ven2 en2_drive 0 dc {vdd}
+vst2 st2_drive 0 dc {vdd}
 ren1 en1_drive en1 1k
 rst1 st1_drive st1 1k
 ren2 en2_drive en2 1k
@@ -44,7 +36,7 @@ xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 .include ../netlist/ind_q10.spice
 
 .control
-save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc)
+save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
 let supply_volts = @vvdd[dc]
 let bias_amps = @iibias[dc]
 set failed = 0
@@ -83,82 +75,133 @@ end
 let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36
 print vcasc_supply_slope
 
-* Restore the corner's supply for the run
-alter vvdd dc = supply_volts
-
-* Run all codes from the operating point
-* The 100 ps step cap over 7.2 us gives about 72,000 time points.
-tran 100p 7200n 0 100p
-let run_end = time[length(time) - 1]
-if run_end < 7199.999n
-  echo supply: tran stopped early
+* Stress a disabled branch's dump cascode at 1.98 V
+* A disabled branch's input device holds its drain node at 0 V, so that
+* branch's dump cascode takes the whole supply from drain to source. LG-LP
+* disables both branches and MG-MP through branch 1 disables branch 2. The
+* dump drains sit on the core's vdd pin, which is the net vdd here.
+alter vvdd dc = 1.98
+let disabled_dump_vds_v = -1
+let dump_halves = 0
+foreach code 000000 110000
+  strslice bit $code 0 1
+  let level = 1.98*$bit
+  alter ven1 dc = level
+  strslice bit $code 1 1
+  let level = 1.98*$bit
+  alter vst1 dc = level
+  strslice bit $code 3 1
+  let level = 1.98*$bit
+  alter ven2 dc = level
+  strslice bit $code 4 1
+  let level = 1.98*$bit
+  alter vst2 dc = level
+  destroy all
+  op
+  set run = $curplot
+  setplot const
+  strcmp stale $run const
+  if $stale = 0
+    echo supply: no operating point for code $code at 1.98 V
+    quit 1
+  end
+  foreach half 3a 3b 5a 5b
+    strslice branch $half 0 1
+    if $branch = 3
+      strslice bit $code 0 1
+    else
+      strslice bit $code 3 1
+    end
+    if $bit = 0
+      let vds = {$run}.v(vdd) - {$run}.v(xdut.xcore.n{$half})
+      if vds > disabled_dump_vds_v
+        let disabled_dump_vds_v = vds
+      end
+      let dump_halves = dump_halves + 1
+    end
+  end
+end
+if dump_halves < 6
+  echo supply: dump cascode stress read on too few halves
   quit 1
 end
-let vdd_amps = -i(vvdd)
-let headroom = v(vdd) - v(ibias)
+print disabled_dump_vds_v
 
-* Average each code early and settled
-* The early window is 150 to 180 ns after the change and only feeds the
-* settling figure. The rows use the last 30 ns of each 600 ns slot, so that
-* they compare steady currents even where the bias recovers slowly.
-* Each average is preset out of range, since a failed meas keeps the value
-* of the one before, and a window past the end of the run reads zero.
-let slot = 0
+* Restore the corner's supply
+alter vvdd dc = supply_volts
+
+* Settle each code and run a short transient from it
+* Each code's pin levels make a DC state. The transient starts from its
+* operating point (no uic) and gives the currents, because a failed
+* operating point would otherwise pass unseen. 20 steps of 100 ps make
+* 30 time points a code, and the last 1 ns is averaged.
+let high = supply_volts
+let time_points = 0
 foreach code 110110 110000 110010 000110 010110 000000 010010 100000 100010 000100 010100 100100
-  foreach window early settled
-    strcmp differs $window early
-    if $differs = 0
-      let window_start = slot*600n + 150n
-    else
-      let window_start = slot*600n + 570n
-    end
-    let window_stop = window_start + 30n
-    let window_amps = 1e30
-    meas tran window_amps avg vdd_amps from=$&window_start to=$&window_stop
-    set valid = 0
-    if window_stop <= run_end
-      if window_amps > 0
-        if window_amps < 1
-          set valid = 1
-        end
-      end
-    end
-    if $valid = 0
-      echo supply: no $window average for code $code
-      set failed = 1
-    end
-    let {$window}_{$code}_amps = window_amps
+  strslice bit $code 0 1
+  let level = high*$bit
+  alter ven1 dc = level
+  strslice bit $code 1 1
+  let level = high*$bit
+  alter vst1 dc = level
+  strslice bit $code 3 1
+  let level = high*$bit
+  alter ven2 dc = level
+  strslice bit $code 4 1
+  let level = high*$bit
+  alter vst2 dc = level
+  destroy all
+  tran 100p 2n 0 100p
+  set run = $curplot
+  strcmp stale $run const
+  if $stale = 0
+    echo supply: no transient for code $code
+    quit 1
   end
 
-  * Headroom of the IBIAS pin under VDD, settled window
+  * Average the VDD current and the IBIAS headroom
+  * Each average is preset out of range, since a failed meas keeps its old
+  * value, and the run's end is checked, since ngspice cuts a window short.
+  let run_end = time[length(time) - 1]
+  let vdd_amps = -i(vvdd)
+  let headroom = v(vdd) - v(ibias)
+  let window_amps = 1e30
+  meas tran window_amps avg vdd_amps from=1n to=2n
   let headroom_volts = -1
-  meas tran headroom_volts avg headroom from=$&window_start to=$&window_stop
+  meas tran headroom_volts avg headroom from=1n to=2n
+  set valid = 0
+  if run_end >= 1.999n
+    if window_amps > 0
+      if window_amps < 1
+        set valid = 1
+      end
+    end
+  end
+  if $valid = 0
+    echo supply: no current average for code $code
+    set failed = 1
+  end
   if headroom_volts <= -1
     echo supply: no headroom average for code $code
     set failed = 1
   end
-  let headroom_{$code}_v = headroom_volts
-  let slot = slot + 1
+
+  * Keep the figures in the const plot
+  setplot const
+  let settled_{$code}_amps = {$run}.window_amps
+  let headroom_{$code}_v = {$run}.headroom_volts
+  let time_points = time_points + length({$run}.time)
 end
 if $failed = 1
   quit 1
 end
+print time_points
 
-* Print the settled VDD current of each code
+* Print the VDD current of each code
 foreach code 110110 110000 110010 000110 010110 000000 010010 100000 100010 000100 010100 100100
   let current_{$code}_ma = 1e3*settled_{$code}_amps
   print current_{$code}_ma
 end
-
-* Find the worst distance from settled, 150 ns after a change
-let settling_error_pct = 0
-foreach code 110000 110010 000110 010110 000000 010010 100000 100010 000100 010100 100100
-  let error = 100*abs(early_{$code}_amps/settled_{$code}_amps - 1)
-  if error > settling_error_pct
-    let settling_error_pct = error
-  end
-end
-print settling_error_pct
 
 * Add the bias source value
 let total_hgfp = settled_110110_amps + bias_amps
