@@ -1,4 +1,4 @@
-Whole LNA from power-up, every mode in turn
+Whole LNA from power-up, every specified mode in turn
 .include ../netlist/lna.spice
 .include ../netlist/lna_core.spice
 .include ../netlist/lna_bias.spice
