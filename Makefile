@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := sp noise ripple supply top codes steps overdrive
+BENCHES := sp noise ripple supply top codes steps overdrive model
 CORNER ?= tt
 
 # Python packages of the scripts, benches and tests
@@ -58,17 +58,13 @@ gmid:
 test:
 	$(PYTHON) -m pytest tests -q
 
-# every bench at one corner, then the tables of modes and figures
+# every bench at one corner, side by side, then the tables of modes and figures
 # The packages go in before the layout scripts import gdstk, also under -j.
 .NOTPARALLEL: table
 table: setup layout
-	@for bench in $(BENCHES); do \
-		echo "== signoff sim $(CONFIG) $$bench --corner $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
-	$(PYTHON) scripts/results_table.py "signoff sim at $(CORNER)" \
-		$(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/values.csv) \
-		--corner $(CORNER) --modes $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec)
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/table
+	$(PYTHON) scripts/results_table.py "signoff sim at $(CORNER)" build/table/spec/values.csv \
+		--corner $(CORNER) --modes build/table/spec
 
 ci:
 	bash .ci/run
@@ -113,9 +109,9 @@ feedback:
 	$(PYTHON) scripts/inline_top.py benches/sp_feedback.sp --added CFB
 	$(call recorded_run,feedback,sp sp_feedback,$(TYPICAL_AND_FF_COLD))
 
-# recorded run: settling after power-up and after a mode change
+# recorded run: settling after power-up and after every mode change
 settling:
-	$(call recorded_run,settling,supply top top_fine,$(SIGNOFF_CORNERS))
+	$(call recorded_run,settling,supply_settling top top_modes top_fine,$(SIGNOFF_CORNERS))
 
 # recorded run: HG-FP power with LS's DC drop removed
 power-no-ls-drop:
