@@ -73,6 +73,14 @@ foreach code 000000 000001 000010 000011 000100 000101 000110 000111 001000 0010
   else
     let supply_{$code}_amps = bias_amps - i(vvdd)
     print supply_{$code}_amps >> codes_current.txt
+
+    * Fine-pin pull-down current from a high pin
+    strcmp both_fine $code 111111
+    if $both_fine = 0
+      let fn1_pulldown_ua = -1e6*i(vfn1)
+      let fn2_pulldown_ua = -1e6*i(vfn2)
+      print fn1_pulldown_ua fn2_pulldown_ua
+    end
   end
 
   * S-parameters at the band's edges and centre

@@ -61,6 +61,17 @@ end
 set plot_last = $plot_fp35
 alter vfn1 dc = 0
 
+* FP35 through FN2, 1 1 0 1 1 1
+alter vfn2 dc = pin_high
+ac lin 1 2.44g 2.44g
+set plot_fp35_alt = $curplot
+strcmp same $plot_fp35_alt $plot_last
+if $same = 0
+  set stale = 1
+end
+set plot_last = $plot_fp35_alt
+alter vfn2 dc = 0
+
 * MG-MP through branch 1, 1 1 0 0 0 0
 alter ven2 dc = 0
 alter vst2 dc = 0
@@ -102,15 +113,17 @@ setplot const
 if $stale = 0
   let s21_hgfp_db = db(2*{$plot_hgfp}.v(rfout))
   let s21_fp35_db = db(2*{$plot_fp35}.v(rfout))
+  let s21_fp35_alt_db = db(2*{$plot_fp35_alt}.v(rfout))
   let s21_mgmp_db = db(2*{$plot_mgmp}.v(rfout))
   let s21_mgmp_alt_db = db(2*{$plot_mgmp_alt}.v(rfout))
   let s21_lglp_db = db(2*{$plot_lglp}.v(rfout))
   let step_hg_fp35_db = s21_hgfp_db - s21_fp35_db
+  let step_hg_fp35_alt_db = s21_hgfp_db - s21_fp35_alt_db
   let step_hg_mg_db = s21_hgfp_db - s21_mgmp_db
   let step_hg_mg_alt_db = s21_hgfp_db - s21_mgmp_alt_db
   let step_mg_lg_db = s21_mgmp_db - s21_lglp_db
-  print s21_hgfp_db s21_fp35_db s21_mgmp_db s21_mgmp_alt_db s21_lglp_db
-  print step_hg_fp35_db step_hg_mg_db step_hg_mg_alt_db step_mg_lg_db
+  print s21_hgfp_db s21_fp35_db s21_fp35_alt_db s21_mgmp_db s21_mgmp_alt_db s21_lglp_db
+  print step_hg_fp35_db step_hg_fp35_alt_db step_hg_mg_db step_hg_mg_alt_db step_mg_lg_db
 else
   echo no steps printed because an ac run made no plot of its own
 end

@@ -70,7 +70,7 @@ xout_c casc_out vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xdump_c casc_dump vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * Compensation switch driver
-* comp = !EN: a disabled unit shows 18 fF less gate capacitance than an enabled one,
+* comp = !EN: a disabled unit shows 18.5 fF less gate capacitance than an enabled one,
 * so the switch closes while its branch is disabled. Both halves of a branch
 * drive the one switch of the branch, from the same EN.
 xcomp_n comp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
