@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 # Datasheet tables
-import argparse
-import json
 import math
 import os
 import sys
@@ -9,15 +7,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-import records  # noqa: E402
 from lna import sparam  # noqa: E402
-from lna.modes import CODES, FINE, LABELS, SPECIFIED, TRANSIENT_CODES, mode_of  # noqa: E402
+from lna.modes import CODES, LABELS, SPECIFIED, TRANSIENT_CODES, mode_of  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
-from results_table import (CORNERS, FULL_POWER, NOT_RUN, ORDER, load_corners, netlist_source,  # noqa: E402
-                           full_power_steps, printed_values, write_between)
+from tables import (CORNERS, FULL_POWER, LARGEST_INPUT_CORNERS, NOT_RUN, ORDER, Run, fixed,  # noqa: E402
+                    full_power_steps, largest_input_from_records, largest_input_limits, load_corners,
+                    markdown_table, netlist_source, read_block, records_row, run_arguments,
+                    write_between)
 
-NO_FIGURE = "no figure"
 CONFIG = "signoff/lna.toml"
 
 # Receiver budget, as the paper gives it after IEEE Std 802.15.4
@@ -103,83 +100,6 @@ def worst_over(values, lowest):
     return pick(values)
 
 
-def number(value, digits=2):
-    return NOT_RUN if value is None else f"{value:.{digits}f}"
-
-
-class Run:
-    """Printed figures of a signoff run folder, or of signoff sim folders."""
-
-    def __init__(self, folders, name, sim=False):
-        self.folders = [Path(folder) for folder in folders]
-        self.name = name
-        self.missing = []
-        self.verdicts = []
-        for folder in self.folders:
-            if not (folder / "spec").is_dir():
-                raise ValueError(f"{folder} holds no spec folder, so it is no signoff run")
-            report = folder / "report.json"
-            if report.exists():
-                self.verdicts.append(read_verdict(report))
-            elif not sim:
-                raise ValueError(f"{folder} has no report.json, so its run did not finish")
-
-    def values(self, bench, corner):
-        """Every value that a bench printed at one corner, by name, from the first folder that ran it."""
-        for folder in self.folders:
-            if (folder / "spec" / bench / corner).is_dir():
-                values = printed_values(folder / "spec", bench, corner)
-                for name, found in values.items():
-                    if not all(math.isfinite(value) for value in found):
-                        raise ValueError(f"{bench} at {corner}: {name} is not finite")
-                return values
-        return None
-
-    def figures(self, bench, corner):
-        """Figures that a bench printed at one corner, the last value of a repeated name."""
-        values = self.values(bench, corner)
-        return None if values is None else {name: found[-1] for name, found in values.items()}
-
-    def figure(self, bench, corner, name):
-        """One printed figure, or None with the gap noted."""
-        figures = self.figures(bench, corner)
-        if figures is None:
-            self.note(f"{bench} bench: not run at {corner}")
-            return None
-        if name not in figures:
-            self.note(f"{bench} bench at {corner}: no figure {name}")
-            return None
-        return figures[name]
-
-    def largest(self, bench, corner, name):
-        """Largest of the values printed under one name, such as one a form, or None."""
-        if self.figure(bench, corner, name) is None:
-            return None
-        return max(self.values(bench, corner)[name])
-
-    def note(self, text):
-        if text not in self.missing:
-            self.missing.append(text)
-
-    def footer(self):
-        verdict = f" (verdict {', '.join(self.verdicts)})" if self.verdicts else ""
-        return f"From {self.name}{verdict}."
-
-
-def read_verdict(report):
-    try:
-        data = json.loads(Path(report).read_text())
-        return f"SIGNOFF {data['verdict']}"
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ValueError(f"{report}: unreadable report ({error})") from error
-
-
-def markdown_table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return lines
-
-
 def short_source(transistors):
     """Extracted core or schematic, for the From column."""
     return "extracted core" if transistors.startswith("extracted") else "schematic"
@@ -254,7 +174,7 @@ def figures_table(run, transistors, config):
                ("least mu, 0.1 to 10 GHz", "sp", "mu_{mode}", 3, f"sp bench, {simulated}")]
     for label, bench, pattern, digits, source in printed:
         for mode in ORDER:
-            cells = [number(run.figure(bench, corner, pattern.format(mode=mode)), digits)
+            cells = [fixed(run.figure(bench, corner, pattern.format(mode=mode)), digits)
                      for corner in CORNERS]
             add(f"{label}, {LABELS[mode]}", cells, source)
 
@@ -267,9 +187,9 @@ def figures_table(run, transistors, config):
             run.figure("sp", corner, f"step_{mode}_db")
         found = full_power_steps(run.values("sp", corner) or {})
         for pair in pairs:
-            steps[pair].append(number(found[pair]))
+            steps[pair].append(fixed(found[pair]))
         complete = None not in found.values()
-        largest.append(number(max(found.values())) if complete else NOT_RUN)
+        largest.append(fixed(max(found.values())) if complete else NOT_RUN)
     for upper, lower in pairs:
         add(f"gain step from {LABELS[upper]} to {LABELS[lower]} at 2.44 GHz, largest over forms (dB)",
             steps[upper, lower], f"sp bench, {simulated}")
@@ -300,8 +220,8 @@ def figures_table(run, transistors, config):
                     current = mode_current_ma(figures, mode, codes) - offset
                 except KeyError as error:
                     run.note(f"{bench} bench at {corner}: no figure {error.args[0]}")
-            currents[mode].append(number(current))
-            powers[mode].append(number(None if current is None else power_mw(current, vdd[corner])))
+            currents[mode].append(fixed(current))
+            powers[mode].append(fixed(None if current is None else power_mw(current, vdd[corner])))
 
     def current_source(mode):
         if mode in SPECIFIED:
@@ -333,14 +253,14 @@ def model_table(run, transistors):
     for pattern, (label, source) in labels.items():
         for mode in ORDER:
             rows.append([f"{label}, {LABELS[mode]}"]
-                        + [number(run.figure("model", corner, pattern.format(mode=mode)))
+                        + [fixed(run.figure("model", corner, pattern.format(mode=mode)))
                            for corner in CORNERS] + [source])
     for mode in STEPPED_MODES:
         rows.append([f"gain step against HG-FP, model against transistors, worst form (dB), {LABELS[mode]}"]
-                    + [number(run.largest("model", corner, f"step_error_{mode}_db")) for corner in CORNERS]
+                    + [fixed(run.largest("model", corner, f"step_error_{mode}_db")) for corner in CORNERS]
                     + [f"model bench, model and {short_source(transistors)}"])
     rows.append(["HG-FP S21, model against transistors, row model_agreement (dB)"]
-                + [number(run.figure("model", corner, "s21_error_db")) for corner in CORNERS]
+                + [fixed(run.figure("model", corner, "s21_error_db")) for corner in CORNERS]
                 + [f"model bench, model and {short_source(transistors)}"])
     lines = markdown_table(["Figure"] + CORNERS + ["From"], rows)
     lines += ["", " ".join([run.footer(), source_note(transistors)]).strip()]
@@ -349,16 +269,16 @@ def model_table(run, transistors):
 
 # Largest input under the 1.98 V rule
 def largest_input_table(folder=None, run=None):
-    corners = records.LARGEST_INPUT_CORNERS
+    corners = LARGEST_INPUT_CORNERS
     if folder:
         print(f"datasheet: largest input from the run folder {folder}")
         if not (Path(folder) / "spec" / "largest_input").is_dir():
             raise ValueError(f"{folder} holds no largest_input run")
-        limits = records.largest_input_limits(Path(folder) / "spec")
+        limits = largest_input_limits(Path(folder) / "spec")
         source = f"From the largest_input bench in the run folder {folder} of `make largest-input`."
     else:
         print("datasheet: largest input from doc/records.rst")
-        line, tables = records.read_block("largest_input")
+        line, tables = read_block("largest_input")
         limits = largest_input_from_records(tables[0])
         source = f"From the largest_input bench, {records_run_text(line)}, as doc/records.rst gives it."
 
@@ -383,72 +303,25 @@ def largest_input_table(folder=None, run=None):
     return markdown_table(header, rows) + ["", source]
 
 
-def largest_input_from_records(table):
-    """{mode: {corner: (limit, by, None)}} from the first table of the records' block."""
-    header, *rows = table
-    columns = {}
-    for corner in records.LARGEST_INPUT_CORNERS:
-        for key, title in (("limit", f"largest input at {corner} (dBm)"), ("by", f"limited by at {corner}")):
-            if title not in header:
-                raise ValueError(f"records: largest input table has no column '{title}'")
-            columns[corner, key] = header.index(title)
-    by_label = {row[0]: row for row in rows}
-    limits = {}
-    for mode in ORDER:
-        if LABELS[mode] in by_label:
-            row = by_label[LABELS[mode]]
-            limits[mode] = {corner: (row[columns[corner, "limit"]], row[columns[corner, "by"]], None)
-                            for corner in records.LARGEST_INPUT_CORNERS}
-        elif mode in SPECIFIED:
-            raise ValueError(f"records: largest input table has no row {LABELS[mode]}")
-        else:
-            limits[mode] = {corner: (None, None, None) for corner in records.LARGEST_INPUT_CORNERS}
-
-    # Check every cell, where a new mode may read 'no figure' as records.py writes it
-    for mode, corners in limits.items():
-        for corner, (limit, by, _) in corners.items():
-            if mode in FINE and NO_FIGURE in (limit, by):
-                corners[corner] = (None, None, None)
-            elif limit is not None and limit not in ("under -30", "above 0"):
-                try:
-                    float(limit)
-                except ValueError:
-                    raise ValueError(f"records: largest input of {LABELS[mode]} at {corner} "
-                                     f"reads '{limit}'") from None
-    return limits
-
-
-def records_row(table, name):
-    """Cells of the row whose first cell names a figure, by corner."""
-    header, *rows = table
-    for row in rows:
-        if row[0].split()[0] == name:
-            cells = {corner: row[header.index(corner)] for corner in CORNERS if corner in header}
-            for corner, cell in cells.items():
-                try:
-                    float(cell)
-                except ValueError:
-                    raise ValueError(f"records: {name} at {corner} reads '{cell}'") from None
-            return cells
-    raise ValueError(f"records: no row {name}")
-
-
 # Bias pin and settling
 def bias_table(run, transistors):
     recorded = {}
 
     def recorded_row(label, run_name, name, bench):
         if run_name not in recorded:
-            recorded[run_name] = records.read_block(run_name)
+            recorded[run_name] = read_block(run_name)
         line, tables = recorded[run_name]
-        cells = records_row(tables[0], name)
+        cells = records_row(tables, name)
         return ([label] + [cells.get(corner, NOT_RUN) for corner in CORNERS]
                 + [f"{bench} bench, `{line['target']}`"])
 
-    headroom = [number(run.figure("supply", corner, "ibias_headroom_v"), 3) for corner in CORNERS]
+    headroom = [fixed(run.figure("supply", corner, "ibias_headroom_v"), 3) for corner in CORNERS]
+    dump = [fixed(run.figure("supply", corner, "disabled_dump_vds_v"), 3) for corner in CORNERS]
     rows = [recorded_row("IBIAS pin, settled (V)", "settling", "gate_v", "top"),
             ["VDD at the pin minus V(IBIAS), row ibias_headroom (V)"] + headroom
             + [f"supply bench, {short_source(transistors)}"],
+            ["largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, "
+             "disabled_dump_vds_v (V)"] + dump + [f"supply bench, {short_source(transistors)}"],
             recorded_row("HG-FP VDD current, IBIAS from a pfet_01v8 mirror against the ideal source (%)",
                          "powerup_pmirror", "mirror_error_pct", "powerup_pmirror"),
             recorded_row("vcasc 300 ns after power-up, off its settled value (%)",
@@ -456,17 +329,17 @@ def bias_table(run, transistors):
             recorded_row("gate 300 ns after power-up, off its settled value (%)",
                          "settling", "gate_settle_err_pct", "top"),
             recorded_row("VDD current 150 ns after a mode change, off its settled value, worst code (%)",
-                         "settling", "settling_error_pct", "supply")]
+                         "settling", "settling_error_pct", "supply_settling")]
     lines = markdown_table(["Figure"] + CORNERS + ["From"], rows)
-    lines += ["", f"The ibias_headroom row comes from {run.name}. The other rows come from the recorded runs "
-              "of doc/records.rst: "
+    lines += ["", f"The ibias_headroom and dump cascode rows come from {run.name}. The other rows come from "
+              "the recorded runs of doc/records.rst: "
               + ", ".join(records_run_text(line) for line, _ in recorded.values()) + "."]
     return lines
 
 
 # HG-FP power with LS's DC drop removed
 def power_table():
-    line, tables = records.read_block("power_no_ls_drop")
+    line, tables = read_block("power_no_ls_drop")
     header, *rows = tables[0]
     if len(rows) != 2 or len(header) != 3:
         raise ValueError("records: the power_no_ls_drop table is not two cases of power and current")
@@ -509,18 +382,6 @@ def area_table(gds):
     return lines + ["", f"Outer edges of the drawn shapes of {gds}, drawn by `make layout`, guard ring included."]
 
 
-def run_arguments(description):
-    """Parser with the arguments that name and locate the run."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("run_name", help="the run, as the datasheet names it")
-    parser.add_argument("folders", nargs="*", default=["build/signoff/lna"],
-                        help="a finished signoff run's folder (default build/signoff/lna)")
-    parser.add_argument("--sim", action="store_true",
-                        help="the folders are signoff sim folders, with no report.json")
-    parser.add_argument("--datasheet", default="doc/datasheet.md")
-    return parser
-
-
 def main(argv=None):
     parser = run_arguments("Write the datasheet's tables from a signoff run.")
     parser.add_argument("--largest-input", help="run folder of make largest-input (default: doc/records.rst)")
@@ -548,7 +409,11 @@ def main(argv=None):
 
     # Rewrite each block
     for name, lines in blocks.items():
-        write_between(options.datasheet, begin_marker(name), end_marker(name), "\n".join(lines))
+        try:
+            write_between(options.datasheet, begin_marker(name), end_marker(name), "\n".join(lines))
+        except ValueError as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
         print(f"datasheet: wrote {name}")
 
     if run.missing:

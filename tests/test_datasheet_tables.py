@@ -10,10 +10,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
-import datasheet_tables as tables  # noqa: E402
-import results_table  # noqa: E402
+import datasheet_tables  # noqa: E402
 import records  # noqa: E402
-from lna.modes import CODES, FINE, MODES, SPECIFIED, mode_of  # noqa: E402
+import results_table  # noqa: E402
+import tables  # noqa: E402
+from lna.modes import CODES, FINE, LABELS, MODES, SPECIFIED, mode_of  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 ORDER = list(SPECIFIED) + list(FINE)
@@ -21,6 +22,24 @@ ORDER = list(SPECIFIED) + list(FINE)
 # Steps against HG-FP of each full-power mode's first form, the largest between FP25 and LG-FP
 STEPS = {"fp35": -1.05, "fp30": -2.27, "fp25": -3.71, "lgfp": -5.47}
 VDD = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
+DUMP_VDS = {"tt": 1.962, "ss_hot": 1.958, "ss_cold": 1.955, "ff_cold": 1.971}
+
+# Figures of a settling run at tt, each bench with values of its own. Every
+# other corner reads them plus its index over 1000.
+SETTLING = {
+    "supply_settling": {"settling_error_pct": 1.156},
+    "top": {"vcasc_settle_err_pct": 0.08196, "gate_settle_err_pct": 0.008184, "vcasc_v": 1.379, "gate_v": 0.7662,
+            "supply_lglp_settle_err_pct": 0.5123, "vcasc_lglp_settle_err_pct": 0.04121,
+            "gate_lglp_settle_err_pct": 0.003512, "gain_hgfp_db": 12.31, "gain_lglp_db": 9.051,
+            "time_points": 38811},
+    "top_modes": {"gain_hgfp_db": 12.28, "gain_mgmp_db": 11.07, "gain_lglp_db": 9.02, "gain_lgmp_db": 7.86,
+                  "gain_lgfp_db": 6.88, "vcasc_settle_err_pct": 0.09, "gate_settle_err_pct": 0.009,
+                  "time_points": 90123},
+    "top_fine": {"gain_hgfp_db": 12.27, "time_points": 85032}
+    | {f"gain_{mode}_db": 11.28 - index for index, mode in enumerate(FINE)}
+    | {f"{node}_{mode}_settle_err_pct": 0.0111 * (index + 1) for index, mode in enumerate(FINE)
+       for node in ("vcasc", "gate", "supply")},
+}
 
 
 def write_log(folder, bench, corner, figures):
@@ -46,11 +65,12 @@ def write_run(folder, model=True):
             model_figures |= {f"model_s21_{mode}_db": 12.0 - index, f"model_s11_{mode}_db": -19.0,
                               f"model_nf_{mode}_db": 2.5, f"model_iip3_{mode}_dbm": -12.0 + index,
                               f"tran_s21_{mode}_db": 12.5 - index, f"step_error_{mode}_db": 0.1}
-            for code in tables.SUPPLY_CODES:
+            for code in datasheet_tables.SUPPLY_CODES:
                 if mode_of(code) == mode:
                     supply[f"current_{code}_ma"] = 4.0 - 0.5 * index
         supply["power_hgfp_mw"] = VDD[corner] * (4.0 + 0.1)
         supply["ibias_headroom_v"] = 0.9
+        supply["disabled_dump_vds_v"] = DUMP_VDS[corner]
 
         # Every code's supply current with IBIAS, and each form's step against HG-FP
         codes = {f"current_{code}_ma": 4.1 + 0.01 * int(code, 2) for code in CODES}
@@ -77,28 +97,28 @@ def write_gds(path):
 
 
 def block(text, name):
-    return text.split(tables.begin_marker(name), 1)[1].split(tables.end_marker(name), 1)[0]
+    return text.split(datasheet_tables.begin_marker(name), 1)[1].split(datasheet_tables.end_marker(name), 1)[0]
 
 
 # Budget arithmetic, known answers
 
 def test_noise_floor_and_allowed_noise_figure():
     print("kTB at 290 K in 1 Hz and 2 MHz, and the receiver's noise figure")
-    assert tables.noise_floor_dbm(1) == pytest.approx(-173.975, abs=1e-3)
-    assert tables.noise_floor_dbm(2e6) == pytest.approx(-110.965, abs=1e-3)
-    assert tables.allowed_nf_db(-85, 2e6, 10.5) == pytest.approx(15.465, abs=1e-3)
-    assert tables.allowed_nf_db(-85, 4e6, 10.5) == pytest.approx(15.465 - 3.010, abs=1e-3)
+    assert datasheet_tables.noise_floor_dbm(1) == pytest.approx(-173.975, abs=1e-3)
+    assert datasheet_tables.noise_floor_dbm(2e6) == pytest.approx(-110.965, abs=1e-3)
+    assert datasheet_tables.allowed_nf_db(-85, 2e6, 10.5) == pytest.approx(15.465, abs=1e-3)
+    assert datasheet_tables.allowed_nf_db(-85, 4e6, 10.5) == pytest.approx(15.465 - 3.010, abs=1e-3)
 
 
 def test_needed_iip3_is_10_db_above_the_largest_input():
     print("IIP3 for a -20 dBm input")
-    assert tables.needed_iip3_dbm(-20) == -10
+    assert datasheet_tables.needed_iip3_dbm(-20) == -10
 
 
 def test_bad_bandwidth_fails():
     print("zero bandwidth")
     with pytest.raises(ValueError):
-        tables.noise_floor_dbm(0)
+        datasheet_tables.noise_floor_dbm(0)
 
 
 # Supply figures
@@ -107,49 +127,49 @@ def test_bad_bandwidth_fails():
 def test_mode_current_takes_the_highest_form(first, second):
     print(f"LG-LP forms at {first} and {second} mA")
     figures = {"current_000000_ma": first, "current_010010_ma": second}
-    assert tables.mode_current_ma(figures, "lglp") == 3.3
+    assert datasheet_tables.mode_current_ma(figures, "lglp") == 3.3
 
 
 @pytest.mark.parametrize("high", ["110000", "110010", "000110", "010110"])
 def test_mode_current_finds_the_highest_of_four_forms(high):
     print(f"MG-MP with code {high} highest")
     figures = {f"current_{code}_ma": 3.4 if code == high else 3.0 + 0.01 * index
-               for index, code in enumerate(tables.mode_codes("mgmp", tables.SUPPLY_CODES))}
-    assert tables.mode_current_ma(figures, "mgmp") == 3.4
+               for index, code in enumerate(datasheet_tables.mode_codes("mgmp", datasheet_tables.SUPPLY_CODES))}
+    assert datasheet_tables.mode_current_ma(figures, "mgmp") == 3.4
 
 
 def test_mode_current_with_a_form_missing_fails():
     print("LG-LP with one form missing")
     with pytest.raises(KeyError):
-        tables.mode_current_ma({"current_000000_ma": 3.0}, "lglp")
+        datasheet_tables.mode_current_ma({"current_000000_ma": 3.0}, "lglp")
 
 
 def test_mode_current_not_finite_fails():
     print("LG-LP with a NaN form")
     with pytest.raises(ValueError):
-        tables.mode_current_ma({"current_000000_ma": 3.0, "current_010010_ma": float("nan")}, "lglp")
+        datasheet_tables.mode_current_ma({"current_000000_ma": 3.0, "current_010010_ma": float("nan")}, "lglp")
 
 
 def test_power_counts_the_bias():
     print("HG-FP power at tt from 3.942 mA")
-    assert tables.power_mw(3.942, 1.8) == pytest.approx(7.2756)
+    assert datasheet_tables.power_mw(3.942, 1.8) == pytest.approx(7.2756)
     with pytest.raises(ValueError):
-        tables.power_mw(0.0, 1.8)
+        datasheet_tables.power_mw(0.0, 1.8)
 
 
 def test_power_that_disagrees_with_the_bench_fails():
     print("bench power 10 % off its own current")
-    tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 7.38}, 1.8)
+    datasheet_tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 7.38}, 1.8)
     with pytest.raises(ValueError):
-        tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 8.1}, 1.8)
+        datasheet_tables.check_power({"current_110110_ma": 4.0, "power_hgfp_mw": 8.1}, 1.8)
 
 
 @pytest.mark.parametrize("order", [["tt", "ss_hot"], ["ss_hot", "tt"]])
 def test_worst_over_corners_in_both_orders(order):
     print(f"corners in the order {order}")
     values = {corner: {"tt": 2.3, "ss_hot": 3.0}[corner] for corner in order}
-    assert tables.worst_over(values, lowest=False) == ("ss_hot", 3.0)
-    assert tables.worst_over(values, lowest=True) == ("tt", 2.3)
+    assert datasheet_tables.worst_over(values, lowest=False) == ("ss_hot", 3.0)
+    assert datasheet_tables.worst_over(values, lowest=True) == ("tt", 2.3)
 
 
 @pytest.mark.parametrize("values", [[0.05, 0.3, 0.1], [0.3, 0.1, 0.05]])
@@ -222,29 +242,59 @@ other block is its schematic.
 
 def test_records_block_reads():
     print("settling block of two corners")
-    line, found = records.read_block("settling", RECORD.format(cell="0.7709"))
+    line, found = tables.read_block("settling", RECORD.format(cell="0.7709"))
     assert line["target"] == "make settling" and line["commit"] == "abc1234"
-    assert tables.records_row(found[0], "gate_v") == {"tt": "0.7666", "ss_hot": "0.7709"}
+    assert tables.records_row(found, "gate_v") == {"tt": "0.7666", "ss_hot": "0.7709"}
 
 
 def test_garbled_records_fail():
     print("settling block with a word for a figure, a short row and no run line")
-    _, found = records.read_block("settling", RECORD.format(cell="n/a"))
+    _, found = tables.read_block("settling", RECORD.format(cell="n/a"))
     with pytest.raises(ValueError, match="n/a"):
-        tables.records_row(found[0], "gate_v")
+        tables.records_row(found, "gate_v")
+    with pytest.raises(ValueError, match="n/a"):
+        tables.records_row(found, "gate_v", gaps=True)
     with pytest.raises(ValueError, match="no row"):
-        tables.records_row(found[0], "vcasc_v")
+        tables.records_row(found, "vcasc_v")
     with pytest.raises(ValueError, match="unequal"):
-        records.read_block("settling", RECORD.replace("     - {cell}\n", ""))
+        tables.read_block("settling", RECORD.replace("     - {cell}\n", ""))
     with pytest.raises(ValueError, match="run line"):
-        records.read_block("settling", RECORD.replace("Run with", "Ran").format(cell="1"))
+        tables.read_block("settling", RECORD.replace("Run with", "Ran").format(cell="1"))
     with pytest.raises(ValueError, match="no block"):
-        records.read_block("crossings", RECORD.format(cell="1"))
+        tables.read_block("crossings", RECORD.format(cell="1"))
+
+
+def test_records_row_with_gaps():
+    print("settling block with 'no figure' at ss_hot, and a row it lacks")
+    _, found = tables.read_block("settling", RECORD.format(cell="no figure"))
+    with pytest.raises(ValueError, match="no figure"):
+        tables.records_row(found, "gate_v")
+    assert tables.records_row(found, "gate_v", gaps=True) == {"tt": "0.7666", "ss_hot": "no figure"}
+    assert tables.records_row(found, "vcasc_v", gaps=True) is None
+
+
+def test_records_row_takes_the_first_table_that_has_it():
+    print("HG-FP gain in two tables, FP35 gain in the second")
+    first = [["Figure", "Meaning", "tt"], ["gain_hgfp_db (dB)", "from power-up", "12.28"]]
+    second = [["Figure", "Meaning", "tt"], ["gain_hgfp_db (dB)", "from the operating point", "12.27"],
+              ["gain_fp35_db (dB)", "FP35", "11.28"]]
+    assert tables.records_row([first, second], "gain_hgfp_db") == {"tt": "12.28"}
+    assert tables.records_row([second, first], "gain_hgfp_db") == {"tt": "12.27"}
+    assert tables.records_row([first, second], "gain_fp35_db") == {"tt": "11.28"}
+
+
+def test_committed_records_hold_the_rows_of_the_datasheet():
+    print("settling and powerup_pmirror blocks of doc/records.rst")
+    _, found = tables.read_block("settling")
+    for name in ("gate_v", "vcasc_settle_err_pct", "gate_settle_err_pct", "settling_error_pct"):
+        assert set(tables.records_row(found, name)) == set(CORNERS)
+    _, found = tables.read_block("powerup_pmirror")
+    assert set(tables.records_row(found, "mirror_error_pct")) == {"ss_cold"}
 
 
 def test_largest_input_from_the_committed_records():
     print("largest input block of doc/records.rst")
-    _, found = records.read_block("largest_input")
+    _, found = tables.read_block("largest_input")
     limits = tables.largest_input_from_records(found[0])
     assert set(limits) == set(MODES)
     for mode, corners in limits.items():
@@ -270,7 +320,7 @@ def test_garbled_largest_input_fails():
 def test_largest_input_folder_without_a_run_fails(tmp_path):
     print("largest input folder with no largest_input run")
     with pytest.raises(ValueError):
-        tables.largest_input_table(str(tmp_path))
+        datasheet_tables.largest_input_table(str(tmp_path))
 
 
 # Layout
@@ -278,9 +328,9 @@ def test_largest_input_folder_without_a_run_fails(tmp_path):
 def test_core_size_leaves_labels_out(tmp_path):
     print("10 by 5 um rectangle with a label far off")
     write_gds(tmp_path / "core.gds")
-    assert tables.core_size_um(tmp_path / "core.gds") == pytest.approx((10.0, 5.0))
+    assert datasheet_tables.core_size_um(tmp_path / "core.gds") == pytest.approx((10.0, 5.0))
     with pytest.raises(FileNotFoundError):
-        tables.core_size_um(tmp_path / "none.gds")
+        datasheet_tables.core_size_um(tmp_path / "none.gds")
 
 
 # Whole datasheet
@@ -295,7 +345,7 @@ def datasheet(tmp_path):
 
 def five_mode_block(block):
     """A records block with the rows of the new modes taken out."""
-    labels = {f"   * - {tables.LABELS[mode]}\n" for mode in FINE}
+    labels = {f"   * - {LABELS[mode]}\n" for mode in FINE}
     lines = block.splitlines(keepends=True)
     kept, skipping = [], False
     for line in lines:
@@ -308,37 +358,116 @@ def five_mode_block(block):
     return "".join(kept)
 
 
-def write_records(tmp_path, monkeypatch, nine):
-    """The committed records cut to the five specified modes, or with LG-FP's rows copied to the new ones."""
-    text = (ROOT / "doc" / "records.rst").read_text()
-    head, rest = text.split(records.begin_marker("largest_input"), 1)
-    block, tail = rest.split(records.end_marker("largest_input"), 1)
+def write_settling_run(root, benches=SETTLING):
+    """A settling run at the four corners, each corner's figures its index over 1000 above those at tt."""
+    for bench, figures in benches.items():
+        for index, corner in enumerate(CORNERS):
+            write_log(root / "build" / "runs" / "settling", bench, corner,
+                      {name: value if name == "time_points" else value + index / 1000
+                       for name, value in figures.items()})
+
+
+def write_settling(root, benches=SETTLING):
+    """Write a settling run and its block into the records, as make settling does."""
+    write_settling_run(root, benches)
+    assert records.main(["settling", "--seconds", "10", "--status", "0", "--commit", "abc1234",
+                         "--date", "2026-12-24"]) == 0
+
+
+def settling_text(path):
+    text = path.read_text()
+    return text.split(tables.record_begin("settling"), 1)[1].split(tables.record_end("settling"), 1)[0]
+
+
+@pytest.fixture
+def records_copy(tmp_path, monkeypatch):
+    """The committed records under tmp_path/doc, where records.py writes and every table reads them."""
+    path = tmp_path / "doc" / "records.rst"
+    path.parent.mkdir()
+    shutil.copy(ROOT / "doc" / "records.rst", path)
+    monkeypatch.setattr(tables, "RECORDS", path)
+    monkeypatch.setattr(records, "RECORDS", path)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    return path
+
+
+def write_records(path, nine):
+    """The records cut to the five specified modes, or with LG-FP's rows copied to the new ones."""
+    text = path.read_text()
+    head, rest = text.split(tables.record_begin("largest_input"), 1)
+    block, tail = rest.split(tables.record_end("largest_input"), 1)
     block = five_mode_block(block)
     if nine:
         first, others = block.split("\n\n.. list-table::", 2)[1:]
         lgfp = "   * - LG-FP\n" + first.split("   * - LG-FP\n", 1)[1]
-        added = "".join(lgfp.rstrip("\n").replace("LG-FP", tables.LABELS[mode], 1) + "\n" for mode in FINE)
+        added = "".join(lgfp.rstrip("\n").replace("LG-FP", LABELS[mode], 1) + "\n" for mode in FINE)
         block = block.replace(first, first.rstrip("\n") + "\n" + added, 1)
-    path = tmp_path / "records.rst"
-    path.write_text(head + records.begin_marker("largest_input") + block
-                    + records.end_marker("largest_input") + tail)
-    monkeypatch.setattr(records, "RECORDS", path)
+    path.write_text(head + tables.record_begin("largest_input") + block
+                    + tables.record_end("largest_input") + tail)
     return path
 
 
 @pytest.fixture
-def nine_mode_records(tmp_path, monkeypatch):
-    return write_records(tmp_path, monkeypatch, nine=True)
+def nine_mode_records(tmp_path, records_copy):
+    write_settling(tmp_path)
+    return write_records(records_copy, nine=True)
 
 
 @pytest.fixture
-def five_mode_records(tmp_path, monkeypatch):
-    return write_records(tmp_path, monkeypatch, nine=False)
+def five_mode_records(tmp_path, records_copy):
+    write_settling(tmp_path)
+    return write_records(records_copy, nine=False)
+
+
+# Settling block of the records
+
+def test_settling_block_takes_each_figure_from_its_bench(tmp_path, records_copy):
+    print("settling run of the supply_settling, top, top_modes and top_fine benches")
+    write_log(tmp_path / "build" / "runs" / "settling", "supply", "tt", {"settling_error_pct": 9.99})
+    write_settling(tmp_path)
+    line, found = tables.read_block("settling")
+    assert line["target"] == "make settling" and line["commit"] == "abc1234"
+    text = settling_text(records_copy)
+    for caption in ("(supply_settling bench):", "(top bench):", "(top_modes bench):", "(top_fine bench):"):
+        assert caption in text
+    assert tables.NO_FIGURE not in text
+    assert "9.99" not in text and "12.31" not in text
+    assert tables.records_row(found, "settling_error_pct") == {"tt": "1.156", "ss_hot": "1.157",
+                                                              "ss_cold": "1.158", "ff_cold": "1.159"}
+    assert tables.records_row(found, "supply_lglp_settle_err_pct")["tt"] == "0.5123"
+    assert tables.records_row(found, "vcasc_lglp_settle_err_pct")["tt"] == "0.04121"
+    assert tables.records_row(found, "gate_lglp_settle_err_pct")["ff_cold"] == "0.006512"
+    assert tables.records_row(found, "vcasc_settle_err_pct")["tt"] == "0.08196"
+    assert tables.records_row(found, "gain_hgfp_db")["tt"] == "12.28"
+    assert tables.records_row(found, "gain_mgmp_db")["ss_hot"] == "11.07"
+    assert tables.records_row(found, "gain_lgfp_db")["tt"] == "6.88"
+    assert tables.records_row(found, "gain_fp35_db")["tt"] == "11.28"
+    assert tables.records_row(found, "supply_mp25_settle_err_pct")["tt"] == "0.0444"
+    times = [row[2] for table in found for row in table[1:] if row[0] == "time_points"]
+    assert times == ["38811", "90123", "85032"]
+
+
+def test_settling_block_without_a_bench_reads_no_figure(tmp_path, records_copy):
+    print("settling run without the top_modes bench")
+    write_settling(tmp_path, {bench: figures for bench, figures in SETTLING.items() if bench != "top_modes"})
+    _, found = tables.read_block("settling")
+    assert tables.records_row(found, "gain_mgmp_db", gaps=True) == {corner: tables.NO_FIGURE for corner in CORNERS}
+    assert tables.records_row(found, "gain_hgfp_db", gaps=True)["tt"] == tables.NO_FIGURE
+    assert tables.records_row(found, "gain_fp35_db")["tt"] == "11.28"
+    assert tables.records_row(found, "supply_lglp_settle_err_pct")["tt"] == "0.5123"
+
+
+def test_records_without_a_run_fail(tmp_path, records_copy, capsys):
+    print("settling block with no run folder")
+    before = records_copy.read_text()
+    assert records.main(["settling", "--seconds", "10", "--status", "0", "--commit", "abc1234"]) == 1
+    assert records_copy.read_text() == before
+    assert "holds no run" in capsys.readouterr().err
 
 
 def test_nine_mode_records_read(nine_mode_records):
     print("largest input block with a row for every mode")
-    _, found = records.read_block("largest_input")
+    _, found = tables.read_block("largest_input")
     limits = tables.largest_input_from_records(found[0])
     assert limits["fp30"] == limits["lgfp"]
 
@@ -346,8 +475,8 @@ def test_nine_mode_records_read(nine_mode_records):
 def test_five_mode_records_write_not_run_and_fail(tmp_path, datasheet, five_mode_records, capsys):
     print("largest input block of the five specified modes only")
     write_run(tmp_path / "run")
-    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
-                          "--gds", str(tmp_path / "core.gds")])
+    status = datasheet_tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                                    "--gds", str(tmp_path / "core.gds")])
     assert status == 1
     largest = block(datasheet.read_text(), "largest input")
     assert "| MP25 | not run | not run | not run | not run |" in largest
@@ -358,8 +487,8 @@ def test_five_mode_records_write_not_run_and_fail(tmp_path, datasheet, five_mode
 def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     print("run with every bench at every corner")
     write_run(tmp_path / "run")
-    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
-                          "--gds", str(tmp_path / "core.gds")])
+    status = datasheet_tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                                    "--gds", str(tmp_path / "core.gds")])
     assert status == 0
     text = datasheet.read_text()
     for name in ["figures", "model", "budget"]:
@@ -379,13 +508,35 @@ def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     assert "| HG-FP noise figure | at most 4.5 dB | 3.00 dB at ss_hot |" in budget
     assert "| HG-FP S21 at 2.44 GHz | at least 10 dB | 12.50 dB at tt |" in budget
     assert "| 10.00 | 5.00 | 50 |" in block(text, "area")
+    bias = block(text, "bias")
+    assert ("| largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, "
+            "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, extracted core |") in bias
+    assert ("| VDD current 150 ns after a mode change, off its settled value, worst code (%) "
+            "| 1.156 | 1.157 | 1.158 | 1.159 | supply_settling bench, `make settling` |") in bias
+    assert "| IBIAS pin, settled (V) | 0.7662 | 0.7672 | 0.7682 | 0.7692 | top bench, `make settling` |" in bias
+    assert "| gate 300 ns after power-up, off its settled value (%) | 0.008184 |" in bias
+    assert "The ibias_headroom and dump cascode rows come from a test run." in bias
+    assert "recorded run `make settling` on commit abc1234" in bias
+
+
+def test_run_without_the_dump_stress_writes_not_run_and_fails(tmp_path, datasheet, nine_mode_records, capsys):
+    print("supply bench without disabled_dump_vds_v at ff_cold")
+    write_run(tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "supply" / "ff_cold" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("disabled_dump_vds_v")))
+    status = datasheet_tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                                    "--gds", str(tmp_path / "core.gds")])
+    assert status == 1
+    assert "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | not run |" in block(datasheet.read_text(), "bias")
+    assert "supply bench at ff_cold: no figure disabled_dump_vds_v" in capsys.readouterr().err
 
 
 def test_run_without_the_model_writes_not_run_and_fails(tmp_path, datasheet, capsys):
     print("run before the model bench exists")
     write_run(tmp_path / "run", model=False)
-    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
-                          "--gds", str(tmp_path / "core.gds")])
+    status = datasheet_tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                                    "--gds", str(tmp_path / "core.gds")])
     assert status == 1
     assert "model figures are missing" in capsys.readouterr().out
     text = datasheet.read_text()
@@ -399,8 +550,8 @@ def test_garbled_run_leaves_the_datasheet_alone(tmp_path, datasheet):
     write_run(tmp_path / "run")
     (tmp_path / "run" / "report.json").write_text("[")
     before = datasheet.read_text()
-    status = tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
-                          "--gds", str(tmp_path / "core.gds")])
+    status = datasheet_tables.main(["a test run", str(tmp_path / "run"), "--datasheet", str(datasheet),
+                                    "--gds", str(tmp_path / "core.gds")])
     assert status == 1
     assert datasheet.read_text() == before
 
@@ -441,39 +592,80 @@ def test_plots_of_every_mode_stay_small(tmp_path):
 # README's tables of modes
 
 def test_mode_table_of_a_whole_run(tmp_path, five_mode_records):
-    print("tables of modes at tt from a run with every bench")
+    print("tables of modes at tt from a run with every bench, and the settling records")
     write_run(tmp_path)
-    write_log(tmp_path, "top", "tt", {"gain_hgfp_db": 12.4, "vcasc_settle_err_pct": 0.08,
-                                      "gate_settle_err_pct": 0.01})
+    write_log(tmp_path, "top", "tt", {"gain_hgfp_db": 12.4, "gain_lglp_db": 9.1, "vcasc_settle_err_pct": 0.08,
+                                      "gate_settle_err_pct": 0.01, "supply_lglp_settle_err_pct": 0.512})
     with open(tmp_path / "spec" / "supply" / "tt" / "run.log", "a") as log:
         log.write("settling_error_pct = 1.134\n")
     text = results_table.mode_table([tmp_path / "empty", tmp_path / "spec"])
-    _, found = records.read_block("largest_input")
+    line, found = tables.read_block("largest_input")
     hgfp = tables.largest_input_from_records(found[0])["hgfp"]
     tt, ff_cold = hgfp["tt"][0], hgfp["ff_cold"][0]
-    assert f"| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | 12.40 | {tt} | {ff_cold} |" in text
-    assert "| FP35 | 7.50 | -15.00 | not run | 1.200 | 7.00 | not run | not run | not run |" in text
+    assert f"| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | 12.28 | {tt} | {ff_cold} |" in text
+    assert "| LG-LP | 10.50 | -18.00 | not run | 1.200 | 4.00 | 9.02 |" in text
+    assert "| FP35 | 7.50 | -15.00 | not run | 1.200 | 7.00 | 11.28 | not run | not run |" in text
+    assert "| MP25 | 4.50 | -12.00 | not run | 1.200 | 10.00 | 8.28 | not run | not run |" in text
+    assert ("Transient gains from the recorded run `make settling` on commit abc1234, largest inputs from the "
+            f"recorded run `make largest-input` on commit {line['commit']}.") in text
     assert "| FP25 to LG-FP | 1.81 |" in text
     assert "| largest between adjacent full-power modes | 1.81 |" in text
-    assert "worst code | 1.134 |" in text
+    assert "| VDD current 150 ns after the change from HG-FP to LG-LP, off its settled value | 0.512 |" in text
+    assert "1.134" not in text and "worst code" not in text
     assert "| gate 300 ns after power-up, off its settled value | 0.010 |" in text
 
 
-def test_mode_table_without_benches_reads_not_run(tmp_path, five_mode_records):
+def test_mode_table_without_benches_reads_not_run(tmp_path, five_mode_records, capsys):
     print("tables of modes from an empty folder")
     text = results_table.mode_table(tmp_path)
-    assert "| MP25 | not run | not run | not run | not run | not run | not run | not run | not run |" in text
+    assert "| MP25 | not run | not run | not run | not run | not run | 8.28 | not run | not run |" in text
     assert "| largest between adjacent full-power modes | not run |" in text
+    assert "| vcasc 300 ns after power-up, off its settled value | not run |" in text
+    errors = capsys.readouterr().err
+    assert "the top bench did not run at tt" in errors
+    assert "printed no supply_lglp_settle_err_pct at tt" in errors
+
+
+def test_mode_table_without_recorded_gains_reads_not_run(tmp_path, records_copy, capsys):
+    print("tables of modes from settling records without the top_modes bench")
+    write_settling(tmp_path, {bench: figures for bench, figures in SETTLING.items() if bench != "top_modes"})
+    write_run(tmp_path)
+    text = results_table.mode_table(tmp_path / "spec")
+    assert "| HG-FP | 12.50 | -20.00 | not run | 1.200 | 2.00 | not run |" in text
+    assert "| MG-MP | 11.50 | -19.00 | not run | 1.200 | 3.00 | not run |" in text
+    assert "| FP35 | 7.50 | -15.00 | not run | 1.200 | 7.00 | 11.28 |" in text
+    errors = capsys.readouterr().err
+    assert "no transient gain of HG-FP at tt" in errors
+    assert "no transient gain of FP35" not in errors
+
+
+def test_mode_table_without_the_settling_block_fails(tmp_path, records_copy):
+    print("records without a settling block")
+    head, rest = records_copy.read_text().split(tables.record_begin("settling"), 1)
+    records_copy.write_text(head + rest.split(tables.record_end("settling"), 1)[1])
+    with pytest.raises(ValueError, match="no block for settling"):
+        results_table.mode_table(tmp_path)
+
+
+def test_garbled_recorded_gain_fails(tmp_path, records_copy):
+    print("settling records whose MG-MP gain reads as a word")
+    write_settling(tmp_path)
+    text = records_copy.read_text()
+    cell = "MG-MP transient gain, worst form\n     - 11.07\n"
+    assert cell in text
+    records_copy.write_text(text.replace(cell, cell.replace("11.07", "lots")))
+    with pytest.raises(ValueError, match="lots"):
+        results_table.mode_table(tmp_path)
 
 
 @pytest.mark.parametrize("steps", [{"fp35": [-1.0, -1.2], "fp30": [-2.3], "fp25": [-3.7, -3.9], "lgfp": [-5.5]},
                                    {"fp35": [-1.2, -1.0], "fp30": [-2.3], "fp25": [-3.9, -3.7], "lgfp": [-5.5]}])
 def test_full_power_steps_take_the_widest_forms(steps):
     print(f"full-power steps of forms {steps}")
-    found = results_table.full_power_steps({f"step_{mode}_db": values for mode, values in steps.items()})
+    found = tables.full_power_steps({f"step_{mode}_db": values for mode, values in steps.items()})
     assert found["hgfp", "fp35"] == pytest.approx(1.2)
     assert found["fp35", "fp30"] == pytest.approx(1.3)
     assert found["fp30", "fp25"] == pytest.approx(1.6)
     assert found["fp25", "lgfp"] == pytest.approx(1.8)
     with pytest.raises(ValueError):
-        results_table.step_between_db([-1.0], [float("nan")])
+        tables.step_between_db([-1.0], [float("nan")])
