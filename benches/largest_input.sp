@@ -123,6 +123,8 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
         * Settle 30 ns from the operating point, then 12 carrier cycles
         destroy all
         tran 5p 34.918n 0 5p
+        let time_points = length(time)
+        print time_points
         set run = $curplot
         if time[length(time) - 1] < 34.9n
           echo largest_input: tran stopped early for code $code at $&probe_dbm dBm

@@ -47,6 +47,8 @@ save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
 
 * Settle 30 ns from the operating point, then 12 carrier cycles
 tran 5p 34.918n 0 5p
+let time_points = length(time)
+print time_points
 if time[length(time) - 1] < 34.9n
   echo overdrive: tran stopped early
   quit 1

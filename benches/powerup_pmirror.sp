@@ -57,6 +57,8 @@ save i(vsup_ideal) i(vsup_mirror) i(vsense) i(vcopy) v(ibias_ideal) v(ibias_mirr
 * run from zero state
 * The 100 ps step cap over 1 us gives about 10,000 time points.
 tran 100p 1u 0 100p uic
+let time_points = length(time)
+print time_points
 if time[length(time) - 1] < 0.999u
   echo powerup_pmirror: tran stopped early
   quit 1

@@ -45,6 +45,8 @@ save v(rfout)
 * The stop time is one step short of 125 ns, so that the grid holds
 * exactly 5000 points (153 carrier cycles and one ripple cycle).
 tran 12.5p 124.9875n 62.5n 12.5p
+let time_points = length(time)
+print time_points
 linearize v(rfout)
 
 set wr_singlescale

@@ -81,6 +81,8 @@ let bias_amps = @iibias[dc]
 * Run the first slot of the supply bench
 * HG-FP from the operating point, 600 ns at a 100 ps step cap (6000 points)
 tran 100p 600n 0 100p
+let time_points = length(time)
+print time_points
 if time[length(time) - 1] < 599.999n
   echo supply_no_ls_drop: tran stopped early
   quit 1

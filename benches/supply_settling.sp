@@ -94,6 +94,8 @@ alter vvdd dc = supply_volts
 * Run all codes from the operating point
 * The 100 ps step cap over 7.2 us gives about 72,000 time points.
 tran 100p 7200n 0 100p
+let time_points = length(time)
+print time_points
 let run_end = time[length(time) - 1]
 if run_end < 7199.999n
   echo supply_settling: tran stopped early

@@ -83,6 +83,8 @@ foreach code 100100 110110
     * has neighbours on both sides of the window's first sample.
     destroy all
     tran 12.5p 140n 39n 12.5p
+    let time_points = length(time)
+    print time_points
     if time[length(time) - 1] < 139.999n
       echo two_tone: tran stopped early for code $code at -$level dBm
       quit 1
