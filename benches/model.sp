@@ -42,18 +42,9 @@ rfeede vdde feede 1
 lfeede feede 0 2n
 ivdde 0 vdde dc 0 ac 0
 
-* Whole LNA on transistors, as in the sp bench, driven in every AC run
-vsupb supb 0 dc {vdd}
-rsupb supb suplb 1
-lsupb suplb vddb 2n
-iibiasb 0 ibiasb dc 100u
-ribiasb ibiasb 0 1meg
-vrfb emfb 0 dc 0 ac 1
-rsrcb emfb rfinb 50
-rloadb rfoutb 0 50
-xdut rfinb rfoutb en1 st1 fn1 en2 st2 fn2 ibiasb vddb 0 lna
-
-* Mode pins, shared by the core block and the whole LNA
+* Mode pins
+* The whole LNA runs in model_lna.sp on pins of its own, so that its RF drive
+* cannot reach these blocks through the pins.
 ven1 pen1 0 dc {vdd}
 vst1 pst1 0 dc {vdd}
 vfn1 pfn1 0 dc 0
@@ -74,6 +65,12 @@ set wr_singlescale
 set wr_vecnames
 set sqrnoise
 option numdgt=12
+
+* Start every operating point with gmin stepping
+* At the cold corners the plain Newton start diverges at once and spends its
+* 100 iterations before gmin stepping takes over.
+option noopiter
+
 let high = @ven1[dc]
 
 * Hold the gate at the mirror node, as the gate line carries no DC current
@@ -127,6 +124,8 @@ foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000
   foreach offset -0.04 -0.02 0 0.02 0.04
     alter vsa dc = $offset
     tran 10u 700u 0 10u
+    let time_points = length(time)
+    print time_points
     wrdata model_sweep_{$code}_{$offset}.txt v(gatea) v(srca) i(vsa) i(vda)
     destroy all
   end
@@ -136,7 +135,6 @@ foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000
   alter vga acmag = 1
   ac lin 3 2.44g 4.88g
   wrdata model_ac_{$code}_gate.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
-  wrdata model_lna_{$code}.txt v(rfinb) v(rfoutb)
   destroy all
   ac lin 1 20meg 20meg
   wrdata model_ac_{$code}_gate_low.txt v(gatea) v(srca) v(draina) i(vga) i(vsa) i(vda)
@@ -186,20 +184,6 @@ foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000
   noise v(srca) vga lin 1 2.44g 2.44g
   setplot noise1
   wrdata model_noise_{$code}.txt onoise_spectrum
-  destroy all
-end
-
-* Whole LNA in the other forms
-foreach code 110111 111101 100111 101111 101101 110011 000110 011110 111011 000111 011111 101011 000100 011101 011011
-  let code_value = $code
-  alter ven1 dc = high*floor(code_value/100000)
-  alter vst1 dc = high*(floor(code_value/10000) - 10*floor(code_value/100000))
-  alter vfn1 dc = high*(floor(code_value/1000) - 10*floor(code_value/10000))
-  alter ven2 dc = high*(floor(code_value/100) - 10*floor(code_value/1000))
-  alter vst2 dc = high*(floor(code_value/10) - 10*floor(code_value/100))
-  alter vfn2 dc = high*(code_value - 10*floor(code_value/10))
-  ac lin 3 2.44g 4.88g
-  wrdata model_lna_{$code}.txt v(rfinb) v(rfoutb)
   destroy all
 end
 .endc

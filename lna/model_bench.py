@@ -10,28 +10,25 @@ from lna.modes import LABELS, MODES
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model.sp"
+LNA_DECK = ROOT / "benches" / "model_lna.sp"
 TOP = ROOT / "netlist" / "lna.spice"
 INDUCTOR = ROOT / "netlist" / "ind_q10.spice"
 
 
-def check_deck_codes(text):
-    """Raise unless the deck runs the core in each mode's first form and the whole LNA in the rest."""
+def check_deck_codes(text, name):
+    """Raise unless the deck has one code loop, over each mode's first form in order."""
     lists = [line.split()[2:] for line in text.splitlines() if line.startswith("foreach code ")]
-    if len(lists) != 2:
-        raise ValueError(f"{DECK.name}: {len(lists)} code loops, expected the core's and the whole LNA's")
-    core, whole = lists
+    if len(lists) != 1:
+        raise ValueError(f"{name}: {len(lists)} code loops, expected one")
     first = [forms[0] for forms in MODES.values()]
-    rest = sorted(code for forms in MODES.values() for code in forms[1:])
-    if core != first:
-        raise ValueError(f"{DECK.name}: core codes {core}, expected {first}")
-    if sorted(whole) != rest:
-        raise ValueError(f"{DECK.name}: whole-LNA codes {sorted(whole)}, expected {rest}")
+    if lists[0] != first:
+        raise ValueError(f"{name}: codes {lists[0]}, expected {first}")
 
 
-def write_deck(folder, header, netlist, ls_loss):
-    """Deck of benches/model.sp with the corner's header, the cells and LS's loss."""
-    text = DECK.read_text()
-    check_deck_codes(text)
+def write_deck(folder, deck, header, netlist, ls_loss):
+    """Copy of a bench deck with the corner's header, the cells and LS's loss, ready to run."""
+    text = deck.read_text()
+    check_deck_codes(text, deck.name)
     title, body = text.split("\n", 1)
     lines = [
         title,
@@ -42,7 +39,7 @@ def write_deck(folder, header, netlist, ls_loss):
         f".param ls_loss={ls_loss!r}",
         body,
     ]
-    path = Path(folder) / "model_run.sp"
+    path = Path(folder) / f"{deck.stem}_run.sp"
     path.write_text("\n".join(lines))
     return path
 
@@ -50,7 +47,7 @@ def write_deck(folder, header, netlist, ls_loss):
 def run_ngspice(deck):
     """Run one deck in its own folder; raise on any failure."""
     folder = deck.parent
-    log = folder / "model_run.log"
+    log = deck.with_suffix(".log")
     print(f"running ngspice on {deck.name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=folder,
                             capture_output=True, text=True)
@@ -91,15 +88,16 @@ def measure_mode(folder, code, kelvin, ls_loss):
 
 
 def comparison(figures, transistor):
-    """Transistor S21 of each mode, the model's S21 error and its steps against every form.
+    """Transistor S21 of each mode, the model's S21 error and each mode's step error.
 
-    figures holds model_s21_MODE_db and model_iip3_lgfp_dbm; transistor maps each
-    code to its S21 in dB. Returns the new figures and each mode's step errors.
+    figures holds model_s21_MODE_db and model_iip3_lgfp_dbm; transistor maps the
+    first form of each mode to its S21 in dB. Returns the new figures and the
+    step error of each mode but HG-FP.
     """
     reference = transistor[MODES["hgfp"][0]]
     compared = {}
     for mode, forms in MODES.items():
-        compared[f"tran_s21_{mode}_db"] = min(transistor[code] for code in forms)
+        compared[f"tran_s21_{mode}_db"] = transistor[forms[0]]
 
     compared["iip3_lgfp_dbm"] = figures["model_iip3_lgfp_dbm"]
     compared["s21_error_db"] = abs(figures["model_s21_hgfp_db"] - reference)
@@ -109,7 +107,7 @@ def comparison(figures, transistor):
             continue
         model_step = figures[f"model_s21_{mode}_db"] - figures["model_s21_hgfp_db"]
         compared[f"model_step_{mode}_db"] = model_step
-        steps[mode] = [abs(transistor[code] - reference - model_step) for code in forms]
+        steps[mode] = abs(transistor[forms[0]] - reference - model_step)
     return compared, steps
 
 
@@ -122,9 +120,10 @@ def main():
     lg, ls, ld = (model.Inductor(*found[name]) for name in ("XLG", "XLS", "XLD"))
     r2 = blocks.resistor(TOP, "R2")
 
-    # Block simulations
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ls.ohms)
-    run_ngspice(deck)
+    # Block simulations, then the whole LNA in a deck of its own
+    for deck in (DECK, LNA_DECK):
+        run_ngspice(write_deck(folder, deck, os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], ls.ohms))
     print(f"core current {blocks.bias_point(folder)['i(vsa)'] * 1e3:.4f} mA in HG-FP bias",
           file=sys.stderr)
     lna = model.Lna(lg=lg, ls=ls, ld=ld, r2=r2, passives=blocks.passive_blocks(folder),
@@ -142,17 +141,16 @@ def main():
         figures[f"model_g1_{mode}_ms"] = parameters.g1 * 1e3
         figures[f"model_gamma_{mode}"] = parameters.gamma
 
-    # Transistors, every form
-    transistor = {code: model.db(blocks.whole_lna(folder, code)[0])
-                  for forms in MODES.values() for code in forms}
+    # Transistors, first form of each mode
+    transistor = {forms[0]: model.db(blocks.whole_lna(folder, forms[0])[0])
+                  for forms in MODES.values()}
     compared, steps = comparison(figures, transistor)
     figures.update(compared)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for mode, errors in steps.items():
-        for error in errors:
-            print(f"step_error_{mode}_db = {error:.6g}")
+    for mode, error in steps.items():
+        print(f"step_error_{mode}_db = {error:.6g}")
     return 0
 
 

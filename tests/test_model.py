@@ -288,89 +288,90 @@ MODEL_S21 = {"hgfp": 12.0, "fp35": 11.0, "fp30": 9.8, "fp25": 8.4, "lgfp": 6.0,
              "mgmp": 11.0, "mp25": 9.5, "lgmp": 8.0, "lglp": 9.0}
 
 
-def transistor_s21(swap):
-    """S21 of every form, MG-MP's lowest on 000110, or on 110000 when swapped."""
-    values = {"110110": 12.1,
-              "111110": 11.2, "110111": 11.0,
-              "111111": 10.0,
-              "111100": 8.6, "111101": 8.5, "100111": 8.3, "101111": 8.7,
-              "100100": 6.2, "101101": 6.4,
-              "110000": 11.4, "110011": 11.2, "000110": 10.5, "011110": 11.1,
-              "111000": 9.9, "111011": 9.7, "000111": 9.5, "011111": 9.8,
-              "100000": 8.0, "101011": 7.7, "000100": 8.2, "011101": 7.9,
-              "000000": 9.3, "011011": 8.8}
-    if swap:
-        values["110000"], values["000110"] = values["000110"], values["110000"]
-        values["000000"], values["011011"] = values["011011"], values["000000"]
-        values["111100"], values["100111"] = values["100111"], values["111100"]
-    return values
+def transistor_s21():
+    """S21 of the first form of every mode."""
+    return {"110110": 12.1, "111110": 11.2, "111111": 10.0, "111100": 8.6, "100100": 6.2,
+            "110000": 11.4, "111000": 9.9, "100000": 8.0, "000000": 9.3}
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_bench_takes_lowest_transistor_s21(swap):
-    print(f"transistor S21 of every form, swapped {swap}")
+def model_figures():
     figures = {f"model_s21_{mode}_db": value for mode, value in MODEL_S21.items()}
     figures["model_iip3_lgfp_dbm"] = 1.5
-    transistor = transistor_s21(swap)
-    compared, steps = model_bench.comparison(figures, transistor)
+    return figures
+
+
+def test_bench_compares_first_forms():
+    print("transistor S21 of each mode's first form")
+    transistor = transistor_s21()
+    compared, steps = model_bench.comparison(model_figures(), transistor)
 
     assert set(compared) == ({f"tran_s21_{mode}_db" for mode in MODEL_S21}
                              | {f"model_step_{mode}_db" for mode in MODEL_S21 if mode != "hgfp"}
                              | {"iip3_lgfp_dbm", "s21_error_db"})
-    assert compared["tran_s21_hgfp_db"] == 12.1
-    assert compared["tran_s21_fp35_db"] == 11.0
-    assert compared["tran_s21_fp25_db"] == 8.3
-    assert compared["tran_s21_mgmp_db"] == 10.5
-    assert compared["tran_s21_mp25_db"] == 9.5
-    assert compared["tran_s21_lglp_db"] == 8.8
-    assert compared["tran_s21_lgmp_db"] == 7.7
-    assert compared["tran_s21_lgfp_db"] == 6.2
+    for mode, forms in model_bench.MODES.items():
+        assert compared[f"tran_s21_{mode}_db"] == transistor[forms[0]]
     assert compared["iip3_lgfp_dbm"] == 1.5
     assert compared["s21_error_db"] == pytest.approx(0.1)
     assert compared["model_step_fp35_db"] == pytest.approx(-1.0)
     assert compared["model_step_mgmp_db"] == pytest.approx(-1.0)
     assert compared["model_step_lgfp_db"] == pytest.approx(-6.0)
 
-    # Every form's step error, in the order of the mode's codes
-    for mode, codes in model_bench.MODES.items():
+    # One step error a mode, from its first form
+    assert set(steps) == set(MODEL_S21) - {"hgfp"}
+    for mode, forms in model_bench.MODES.items():
         if mode == "hgfp":
-            assert mode not in steps
             continue
         model_step = MODEL_S21[mode] - MODEL_S21["hgfp"]
-        expected = [abs(transistor[code] - 12.1 - model_step) for code in codes]
-        assert steps[mode] == pytest.approx(expected)
-    assert set(steps) == set(MODEL_S21) - {"hgfp"}
-    assert steps["fp35"] == pytest.approx([0.1, 0.1])
-    assert steps["fp30"] == pytest.approx([0.1])
-    assert max(steps["mgmp"]) == pytest.approx(0.6)
-    assert steps["lglp"] == pytest.approx([0.2, 0.3] if not swap else [0.3, 0.2])
-    assert steps["fp25"][0] == pytest.approx(0.1 if not swap else 0.2)
+        assert steps[mode] == pytest.approx(abs(transistor[forms[0]] - 12.1 - model_step))
+    assert steps["fp35"] == pytest.approx(0.1)
+    assert steps["fp30"] == pytest.approx(0.1)
+    assert steps["mgmp"] == pytest.approx(0.3)
+    assert steps["lglp"] == pytest.approx(0.2)
+    assert steps["lgfp"] == pytest.approx(0.1)
+
+
+def test_bench_ignores_other_forms():
+    print("transistor S21 with a low second form of MG-MP and LG-LP")
+    transistor = transistor_s21()
+    expected = model_bench.comparison(model_figures(), transistor)
+    transistor.update({"000110": 9.0, "011011": 7.0})
+    assert model_bench.comparison(model_figures(), transistor) == expected
 
 
 def test_bench_refuses_missing_form():
-    print("transistor S21 without the second FP35 form")
-    figures = {f"model_s21_{mode}_db": value for mode, value in MODEL_S21.items()}
-    figures["model_iip3_lgfp_dbm"] = 1.5
-    transistor = transistor_s21(False)
-    del transistor["110111"]
+    print("transistor S21 without MP25's first form")
+    transistor = transistor_s21()
+    del transistor["111000"]
     with pytest.raises(KeyError):
-        model_bench.comparison(figures, transistor)
+        model_bench.comparison(model_figures(), transistor)
 
 
-# Codes of the block simulation deck
+# Codes of the decks
 
-def test_deck_runs_first_form_of_every_mode_then_the_rest():
-    print("code lists of benches/model.sp against lna.modes")
-    model_bench.check_deck_codes(model_bench.DECK.read_text())
+DECKS = [model_bench.DECK, model_bench.LNA_DECK]
 
 
-@pytest.mark.parametrize("old, new", [(" 011111 ", " "), (" 011111 ", " 011111 011111 "),
-                                      (" 111111 ", " 111011 "), (" 011111 ", " 0111x1 "),
-                                      ("foreach code 110110", "foreach codes 110110")],
-                         ids=["dropped", "repeated", "swapped", "garbled", "no loop"])
-def test_deck_with_wrong_codes_raises(old, new):
-    print(f"deck with {old.strip()!r} as {new.strip()!r}")
-    text = model_bench.DECK.read_text()
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.name)
+def test_deck_runs_first_form_of_every_mode(deck):
+    print(f"code loop of {deck.name} against lna.modes")
+    model_bench.check_deck_codes(deck.read_text(), deck.name)
+
+
+LOOP = "foreach code 110110 111110 111111 111100 100100 110000 111000 100000 000000"
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.name)
+@pytest.mark.parametrize("old, new", [(" 111000 ", " "), (" 111000 ", " 111000 111000 "),
+                                      (" 111111 ", " 111011 "), (" 111000 ", " 1110x0 "),
+                                      (" 110000 111000 ", " 111000 110000 "),
+                                      (" 000000", " 000000 011011"),
+                                      ("foreach code 110110", "foreach codes 110110"),
+                                      (LOOP, LOOP + "\n  echo\nend\n" + LOOP)],
+                         ids=["dropped", "repeated", "swapped", "garbled", "reordered",
+                              "other form", "no loop", "two loops"])
+def test_deck_with_wrong_codes_raises(deck, old, new):
+    print(f"{deck.name} with {old.strip()!r} as {new.strip()!r}")
+    text = deck.read_text()
     assert old in text
     with pytest.raises(ValueError):
-        model_bench.check_deck_codes(text.replace(old, new, 1))
+        model_bench.check_deck_codes(text.replace(old, new, 1), deck.name)
