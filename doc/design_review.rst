@@ -11,10 +11,14 @@ operating points at the four corners and by short runs on the schematic.
 Its cases are B1 to B6.
 
 The signed-off drawn core and the plan for finer gain steps were reviewed
-last, the core with operating points at the four corners, a resistor ladder
+next, the core with operating points at the four corners, a resistor ladder
 for the drawn source bus and the noise contributions (D1 to D4), and the plan
-by hand against the requirements and the recorded figures (F1 to F5). Their
-cases close the table.
+by hand against the requirements and the recorded figures (F1 to F5).
+
+The nine-mode design was reviewed last, from its netlists, configurations,
+records and the run folders of a clean-clone CI run, together with the plans
+for the simulation cost and the assembled macro (G1 to G5). Their cases close
+the table.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +71,9 @@ cases close the table.
      - serious
      - Every bench applies each mode with its ignored bits at 0 and at 1 and
        keeps the worst.
-     - supply bench, and the planted fault that drops EN from the dump term
-       and must fail lglp_current.
+     - codes bench over all 64 codes, and the planted fault drop_en_dump,
+       which drops EN from the dump term and must fail form_current. It was
+       first aimed at lglp_current, which it missed at ss_cold (G1).
    * - R6
      - Rollett mu cannot exceed 1/|S22|, which is within 0.1 % of 1 at the
        sweep ends, so a pass there has no margin and a few fF of drain-gate
@@ -296,8 +301,63 @@ cases close the table.
      - serious
      - Each half-size cascode gate has 0.5 pF of RF ground, so a mode change
        moves no more charge than before.
-     - ``make settling``: supply, top and top_fine benches at the four
-       signoff corners.
+     - ``make settling``: supply_settling, top, top_modes and top_fine
+       benches at the four signoff corners.
+   * - G1
+     - Under the planted fault drop_en_dump the LG-LP share reads 59.3 % at
+       ss_cold, inside its 60 % limit, so lglp_current, R5's cover, misses a
+       dump decode that has lost EN at one corner.
+     - serious
+     - The fault is aimed at form_current on the codes bench, which holds
+       every code to 0.3 % of its mode's first form.
+     - planted fault drop_en_dump on form_current, which it moves to 9.2 %
+       at tt, 12.6 % at ss_hot, 5.0 % at ss_cold and 7.0 % at ff_cold (codes
+       bench on a patched copy of commit 80261e8, extracted core), and the
+       CI run on commit 9d55880, which caught it.
+   * - G2
+     - With the top bench cut to power-up and HG-FP and the supply bench
+       taken from operating points, no CI bench would change mode in a
+       transient, and the settling after a change would leave CI.
+     - serious
+     - The top bench keeps one change, HG-FP to LG-LP, with 150 ns of
+       settling and a window, in 38,770 time points, and prints the LG-LP
+       gain and the settling of the supply current, vcasc and the gate
+       against the LG-LP operating point. That change disables both branches
+       and raises no cascode gate, so it settles within 0.75 %. The changes
+       that enable a branch settle more slowly (1.93 % at ss_cold) and stay
+       in the recorded supply_settling bench.
+     - top bench at every corner in CI (0.296 % at tt in the CI run on
+       commit 9d55880), and ``make settling`` on commit 23df630
+       (doc/records.rst).
+   * - G3
+     - Merging the extracted fingers by their w and nf alone drops about
+       60 fF of drain junction from the tank, which moves it about 90 MHz.
+     - serious, if the merge is used
+     - Not used. The cuts of the top, supply and model benches bring CI
+       within its budget with the finger-level extraction, so the merge and
+       its comparison on the sp and codes benches are not needed.
+     - CI's printed wall and processor time (G5), 349 s and 2062 s.
+   * - G4
+     - As planned, the macro would hold only HG-FP S21 on the assembled
+       wiring, because R2 cannot sit inside a drawn cell, although R2 is in
+       series with LG and CIN and can sit at the LG port.
+     - serious
+     - R2 at the LG port as a marked estimate, and every row of
+       signoff/lna.toml judged on the whole macro extracted.
+     - not built yet: the macro stands in signoff/pending as lna_macro, and
+       its locked row macro_s21_hgfp is copied into signoff/.
+   * - G5
+     - The budget left out the model bench (122 to 248 s a corner) and the
+       fault that reruns it, so the planned cuts alone left about 3,270 s of
+       processor time before the other configurations.
+     - serious
+     - The model bench runs one form a mode in its whole-LNA runs, since
+       form_s21 holds the other forms, and its whole-LNA runs are a deck of
+       their own beside the core's block runs. Every fault reruns a bench of
+       under 60 s a corner, and the configurations run side by side.
+     - .ci/run prints its wall and processor time: 349 s and 2062 s on a
+       clean clone of commit 9d55880 with an empty HOME, eight cores. The
+       model bench took 46 to 56 s a corner (commit 25371dc).
 
 
 Gain-step windows

@@ -246,7 +246,7 @@ def model_table(run, transistors):
         print("datasheet: the model figures are missing at " + ", ".join(absent)
               + ", so their cells read 'not run'")
     labels = {"model_s21_{mode}_db": ("S21 at 2.44 GHz, model (dB)", "model bench, Python model"),
-              "tran_s21_{mode}_db": ("S21 at 2.44 GHz, transistors (dB)",
+              "tran_s21_{mode}_db": ("S21 at 2.44 GHz, transistors, first form (dB)",
                                      f"model bench, {short_source(transistors)}"),
               "model_s11_{mode}_db": ("S11 at 2.44 GHz, model (dB)", "model bench, Python model"),
               "model_nf_{mode}_db": ("noise figure at 2.44 GHz, model (dB)", "model bench, Python model")}
@@ -256,7 +256,7 @@ def model_table(run, transistors):
                         + [fixed(run.figure("model", corner, pattern.format(mode=mode)))
                            for corner in CORNERS] + [source])
     for mode in STEPPED_MODES:
-        rows.append([f"gain step against HG-FP, model against transistors, worst form (dB), {LABELS[mode]}"]
+        rows.append([f"gain step against HG-FP, model against transistors, first form (dB), {LABELS[mode]}"]
                     + [fixed(run.largest("model", corner, f"step_error_{mode}_db")) for corner in CORNERS]
                     + [f"model bench, model and {short_source(transistors)}"])
     rows.append(["HG-FP S21, model against transistors, row model_agreement (dB)"]

@@ -33,7 +33,7 @@ The LNA's share, as the specification holds it:
 | HG-FP S21 at 2.44 GHz | at least 10 dB | 11.67 dB at ss_hot | sp bench, extracted core |
 | LG-FP IIP3 | at least -10 dBm | 1.80 dBm at ff_cold | model bench, Python model |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet budget -->
 
 The specification gives the LNA its share of this budget as three rows: a noise figure of at most 4.5 dB and an S21 of at least 10 dB in HG-FP, the mode for weak signals, and an IIP3 of at least -10 dBm in LG-FP, the mode for large inputs. By the cascade formula, equation (4) of the paper's Section 2.1, the receiver's noise figure and IIP3 also depend on the stages after the LNA. Their share is not budgeted here.
@@ -54,7 +54,7 @@ The specification gives the LNA its share of this budget as three rows: a noise 
 | VDD | supply | 1.62 to 1.98 V, shared with the digital core |
 | VSS | supply | ground |
 
-The mode pins drive only gates inside the IP, except FN1 and FN2, each of which also feeds a pull-down of about 2 uA (a 0.42 by 8 um nfet_01v8 with its gate on vcasc) while it is high. If you leave FN1 and FN2 open, or tie them to VSS, the LNA is the five-mode amplifier of the specification. Every bench drives the mode pins through 1 kohm with 1 ns edges.
+The mode pins drive only gates inside the IP, except FN1 and FN2, each of which also feeds a pull-down (a 0.42 by 8 um nfet_01v8 with its gate on vcasc) while it is high. It draws 3.3 uA from a high pin at tt, 2.6 uA at ss_hot and 4.5 uA at 1.98 V and -40 C (ff_cold), through the 1 kohm of the bench (codes bench of the CI run on commit 9d55880, extracted core). This current is not part of the VDD current or of the power rows. If you leave FN1 and FN2 open, or tie them to VSS, the LNA is the five-mode amplifier of the specification. Every bench drives the mode pins through 1 kohm with 1 ns edges.
 
 ## Modes
 
@@ -85,7 +85,7 @@ The corners are those of the specification:
 | ss_cold | ss | 1.62 | -40 | high |
 | ff_cold | ff | 1.98 | -40 | low |
 
-Every transistor figure is simulated with the drawn core's capacitance-only extraction in place of its schematic, and with every other block as a schematic with estimated wire loads. S21 is read at 2.44 GHz, S11 at its worst from 2.40 to 2.48 GHz, and mu at its least from 0.1 to 10 GHz. The noise figure counts the source at 290 K and leaves the load's own noise out. The VDD current is the supply bench's average over the last 30 ns of the 600 ns that each code gets, and the power adds the 100 uA of IBIAS and multiplies by the corner's VDD, as the power row does. IIP3 comes from the Python model alone.
+Every transistor figure is simulated with the drawn core's capacitance-only extraction in place of its schematic, and with every other block as a schematic with estimated wire loads. S21 is read at 2.44 GHz, S11 at its worst from 2.40 to 2.48 GHz, and mu at its least from 0.1 to 10 GHz. The noise figure counts the source at 290 K and leaves the load's own noise out. The VDD current is the supply bench's average over a 2 ns transient that starts from each code's operating point, and the power adds the 100 uA of IBIAS and multiplies by the corner's VDD, as the power row does. IIP3 comes from the Python model alone.
 
 The tables committed here come from the runs named under them. `make datasheet` writes them from a finished `signoff run signoff/lna.toml` (build/signoff/lna) and fails while any cell that a whole run fills has no figure.
 
@@ -120,7 +120,7 @@ The tables committed here come from the runs named under them. `make datasheet` 
 | noise figure at 2.44 GHz (dB), FP25 | 4.37 | 5.31 | 3.69 | 3.35 | noise bench, extracted core |
 | noise figure at 2.44 GHz (dB), MP25 | 3.63 | 4.57 | 3.02 | 2.67 | noise bench, extracted core |
 | IIP3 at 2.44 GHz (dBm), HG-FP | 1.35 | 1.98 | 1.13 | 1.02 | model bench, Python model |
-| IIP3 at 2.44 GHz (dBm), MG-MP | 1.77 | 2.49 | 1.41 | 1.14 | model bench, Python model |
+| IIP3 at 2.44 GHz (dBm), MG-MP | 1.77 | 2.50 | 1.41 | 1.14 | model bench, Python model |
 | IIP3 at 2.44 GHz (dBm), LG-LP | 3.30 | 4.25 | 2.74 | 1.97 | model bench, Python model |
 | IIP3 at 2.44 GHz (dBm), LG-MP | 2.28 | 3.00 | 1.82 | 1.60 | model bench, Python model |
 | IIP3 at 2.44 GHz (dBm), LG-FP | 2.15 | 2.78 | 1.83 | 1.80 | model bench, Python model |
@@ -161,43 +161,43 @@ The tables committed here come from the runs named under them. `make datasheet` 
 | power, IBIAS included (mW), FP25 | 7.30 | 6.50 | 6.37 | 8.15 | codes bench, extracted core, operating point less IBIAS, highest code |
 | power, IBIAS included (mW), MP25 | 5.74 | 5.10 | 5.01 | 6.44 | codes bench, extracted core, operating point less IBIAS, highest code |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet figures -->
 
 ### Model against the transistors
 
-The model bench computes S21, S11, noise figure and IIP3 of every mode from block simulations at each corner. The row model_agreement holds its HG-FP S21 within 0.5 dB of the transistors.
+The model bench computes S21, S11, noise figure and IIP3 of every mode from block simulations at each corner. The row model_agreement holds its HG-FP S21 within 0.5 dB of the transistors. The transistors are run in the first form of each mode, because the row form_s21 holds every other form within 0.1 dB of it.
 
 <!-- datasheet model: generated by scripts/datasheet_tables.py, do not edit by hand -->
 | Figure | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, model (dB), HG-FP | 12.45 | 11.79 | 12.60 | 12.67 | model bench, Python model |
-| S21 at 2.44 GHz, model (dB), MG-MP | 11.26 | 10.47 | 11.31 | 11.60 | model bench, Python model |
-| S21 at 2.44 GHz, model (dB), LG-LP | 9.24 | 8.30 | 9.21 | 9.70 | model bench, Python model |
-| S21 at 2.44 GHz, model (dB), LG-MP | 8.16 | 7.35 | 8.15 | 8.48 | model bench, Python model |
+| S21 at 2.44 GHz, model (dB), HG-FP | 12.45 | 11.79 | 12.61 | 12.67 | model bench, Python model |
+| S21 at 2.44 GHz, model (dB), MG-MP | 11.27 | 10.47 | 11.31 | 11.61 | model bench, Python model |
+| S21 at 2.44 GHz, model (dB), LG-LP | 9.25 | 8.30 | 9.21 | 9.71 | model bench, Python model |
+| S21 at 2.44 GHz, model (dB), LG-MP | 8.16 | 7.35 | 8.15 | 8.49 | model bench, Python model |
 | S21 at 2.44 GHz, model (dB), LG-FP | 7.25 | 6.53 | 7.30 | 7.48 | model bench, Python model |
 | S21 at 2.44 GHz, model (dB), FP35 | 11.48 | 10.80 | 11.61 | 11.72 | model bench, Python model |
 | S21 at 2.44 GHz, model (dB), FP30 | 10.34 | 9.63 | 10.44 | 10.58 | model bench, Python model |
 | S21 at 2.44 GHz, model (dB), FP25 | 8.97 | 8.25 | 9.04 | 9.21 | model bench, Python model |
-| S21 at 2.44 GHz, model (dB), MP25 | 9.88 | 9.07 | 9.89 | 10.21 | model bench, Python model |
-| S21 at 2.44 GHz, transistors (dB), HG-FP | 12.35 | 11.67 | 12.51 | 12.60 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), MG-MP | 11.17 | 10.35 | 11.23 | 11.54 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), LG-LP | 9.15 | 8.18 | 9.14 | 9.65 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), LG-MP | 7.95 | 7.12 | 7.96 | 8.29 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), LG-FP | 6.90 | 6.18 | 6.98 | 7.14 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), FP35 | 11.36 | 10.65 | 11.49 | 11.62 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), FP30 | 10.16 | 9.44 | 10.28 | 10.44 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), FP25 | 8.73 | 7.99 | 8.82 | 8.99 | model bench, extracted core |
-| S21 at 2.44 GHz, transistors (dB), MP25 | 9.74 | 8.91 | 9.77 | 10.10 | model bench, extracted core |
-| S11 at 2.44 GHz, model (dB), HG-FP | -28.58 | -36.01 | -25.95 | -22.75 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), MG-MP | -23.82 | -23.94 | -30.77 | -20.03 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), LG-LP | -17.19 | -16.44 | -19.33 | -16.76 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), LG-MP | -21.57 | -23.13 | -26.03 | -17.77 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), LG-FP | -19.80 | -23.96 | -20.53 | -16.01 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), FP35 | -24.97 | -30.57 | -24.26 | -20.11 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), FP30 | -22.65 | -27.48 | -22.76 | -18.31 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), FP25 | -21.00 | -25.40 | -21.52 | -16.98 | model bench, Python model |
-| S11 at 2.44 GHz, model (dB), MP25 | -22.65 | -23.60 | -28.08 | -18.79 | model bench, Python model |
+| S21 at 2.44 GHz, model (dB), MP25 | 9.88 | 9.07 | 9.90 | 10.22 | model bench, Python model |
+| S21 at 2.44 GHz, transistors, first form (dB), HG-FP | 12.35 | 11.67 | 12.51 | 12.60 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), MG-MP | 11.17 | 10.35 | 11.23 | 11.54 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), LG-LP | 9.16 | 8.18 | 9.14 | 9.65 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), LG-MP | 7.95 | 7.12 | 7.96 | 8.29 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), LG-FP | 6.90 | 6.18 | 6.98 | 7.15 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), FP35 | 11.36 | 10.65 | 11.49 | 11.62 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), FP30 | 10.16 | 9.44 | 10.28 | 10.44 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), FP25 | 8.73 | 8.00 | 8.82 | 8.99 | model bench, extracted core |
+| S21 at 2.44 GHz, transistors, first form (dB), MP25 | 9.74 | 8.91 | 9.77 | 10.10 | model bench, extracted core |
+| S11 at 2.44 GHz, model (dB), HG-FP | -28.58 | -36.02 | -25.96 | -22.72 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), MG-MP | -23.80 | -23.94 | -30.74 | -20.00 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), LG-LP | -17.18 | -16.44 | -19.33 | -16.75 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), LG-MP | -21.56 | -23.12 | -26.02 | -17.76 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), LG-FP | -19.80 | -23.96 | -20.53 | -16.00 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), FP35 | -24.97 | -30.56 | -24.27 | -20.09 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), FP30 | -22.65 | -27.47 | -22.76 | -18.31 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), FP25 | -20.99 | -25.40 | -21.52 | -16.98 | model bench, Python model |
+| S11 at 2.44 GHz, model (dB), MP25 | -22.64 | -23.59 | -28.07 | -18.78 | model bench, Python model |
 | noise figure at 2.44 GHz, model (dB), HG-FP | 2.42 | 3.06 | 1.94 | 1.75 | model bench, Python model |
 | noise figure at 2.44 GHz, model (dB), MG-MP | 2.90 | 3.70 | 2.34 | 2.07 | model bench, Python model |
 | noise figure at 2.44 GHz, model (dB), LG-LP | 3.82 | 4.89 | 3.11 | 2.71 | model bench, Python model |
@@ -207,17 +207,17 @@ The model bench computes S21, S11, noise figure and IIP3 of every mode from bloc
 | noise figure at 2.44 GHz, model (dB), FP30 | 3.48 | 4.27 | 2.89 | 2.61 | model bench, Python model |
 | noise figure at 2.44 GHz, model (dB), FP25 | 4.18 | 5.05 | 3.53 | 3.20 | model bench, Python model |
 | noise figure at 2.44 GHz, model (dB), MP25 | 3.60 | 4.49 | 2.97 | 2.64 | model bench, Python model |
-| gain step against HG-FP, model against transistors, worst form (dB), MG-MP | 0.02 | 0.02 | 0.03 | 0.02 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), LG-LP | 0.01 | 0.00 | 0.02 | 0.01 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), LG-MP | 0.12 | 0.11 | 0.10 | 0.13 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), LG-FP | 0.25 | 0.23 | 0.23 | 0.27 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), FP35 | 0.03 | 0.03 | 0.03 | 0.03 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), FP30 | 0.08 | 0.07 | 0.07 | 0.08 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), FP25 | 0.15 | 0.14 | 0.14 | 0.16 | model bench, model and extracted core |
-| gain step against HG-FP, model against transistors, worst form (dB), MP25 | 0.04 | 0.04 | 0.03 | 0.05 | model bench, model and extracted core |
-| HG-FP S21, model against transistors, row model_agreement (dB) | 0.10 | 0.12 | 0.09 | 0.06 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), MG-MP | 0.00 | 0.00 | 0.01 | 0.00 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), LG-LP | 0.01 | 0.00 | 0.02 | 0.01 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), LG-MP | 0.12 | 0.11 | 0.10 | 0.13 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), LG-FP | 0.25 | 0.23 | 0.23 | 0.27 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), FP35 | 0.03 | 0.03 | 0.03 | 0.03 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), FP30 | 0.08 | 0.07 | 0.07 | 0.08 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), FP25 | 0.14 | 0.13 | 0.13 | 0.15 | model bench, model and extracted core |
+| gain step against HG-FP, model against transistors, first form (dB), MP25 | 0.04 | 0.04 | 0.03 | 0.05 | model bench, model and extracted core |
+| HG-FP S21, model against transistors, row model_agreement (dB) | 0.10 | 0.12 | 0.09 | 0.07 | model bench, model and extracted core |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet model -->
 
 The model's IIP3 was checked against a two-tone run on the extracted transistors at the four signoff corners (`make two-tone` on commit 2155c2d, doc/records.rst). The model reads high at every corner:
@@ -249,7 +249,7 @@ No core device may see more than 1.98 V, the highest VDD, from gate to source, g
 From the largest_input bench, recorded run `make largest-input` on commit d0adc6f (2026-12-24, extracted core), as doc/records.rst gives it.
 <!-- end of datasheet largest input -->
 
-Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
+Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. With no input at all, that branch's dump cascode holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, `disabled_dump_vds_v`), and about 1.99 V with the 20 mV supply ripple of the sideband row on top. Keep VDD under 1.96 V in these modes if the 1.98 V rule must hold with ripple. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
 
 ## Bias and start-up
 
@@ -257,19 +257,20 @@ Feed IBIAS with 100 uA into the pin, for example from a pfet_01v8 mirror on VDD.
 
 vcasc is made from a copy of IBIAS, and that copy rises with VDD, because the mirror's input device sits at VDD less a source-gate voltage. vcasc therefore follows VDD at DC by 0.37 to 0.42 V/V (1.31 to 1.44 V over 1.62 to 1.98 V at tt, `make bias` on d9bbb64 with the supply bench's operating-point lines added, extracted core, doc/records.rst). The input devices keep their current through MB's own cascode, and the supply sideband row holds. MP2 of the mirror keeps at least 48 mV over its saturation voltage, at ss_hot.
 
-The mode pins are static. The table gives how far vcasc and the gate line still lie from their settled values 300 ns after power-up, and how far the VDD current lies 150 ns after a mode change. The current settles more slowly after a mode change, because each rising cascode gate takes the charge of its MIM from vcasc, whose source is a 100 uA copy of IBIAS. Allow for this before you measure after a mode change. A change between full-power modes, or into MP25, moves only half-size cascode gates, and settles within 0.19 % in 150 ns at every corner (top_fine bench in `make settling` on commit 28beeb4, extracted core).
+The mode pins are static. The table gives how far vcasc and the gate line still lie from their settled values 300 ns after power-up, and how far the VDD current lies 150 ns after a mode change. The current settles more slowly after a mode change, because each rising cascode gate takes the charge of its MIM from vcasc, whose source is a 100 uA copy of IBIAS. Allow for this before you measure after a mode change. A change between full-power modes, or into MP25, moves only half-size cascode gates, and settles within 0.19 % in 150 ns at every corner. The change from HG-FP to LG-LP, which disables both branches and raises no cascode gate, settles within 0.75 % (top_fine and top benches in `make settling` on commit 23df630, extracted core).
 
 <!-- datasheet bias: generated by scripts/datasheet_tables.py, do not edit by hand -->
 | Figure | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
 | IBIAS pin, settled (V) | 0.7662 | 0.7702 | 0.8389 | 0.7674 | top bench, `make settling` |
 | VDD at the pin minus V(IBIAS), row ibias_headroom (V) | 1.030 | 0.846 | 0.777 | 1.209 | supply bench, extracted core |
+| largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, disabled_dump_vds_v (V) | 1.974 | 1.974 | 1.975 | 1.974 | supply bench, extracted core |
 | HG-FP VDD current, IBIAS from a pfet_01v8 mirror against the ideal source (%) | not run | not run | -0.6799 | not run | powerup_pmirror bench, `make powerup-pmirror` |
 | vcasc 300 ns after power-up, off its settled value (%) | 0.08196 | 0.3404 | 0.3462 | 0.002241 | top bench, `make settling` |
 | gate 300 ns after power-up, off its settled value (%) | 0.008184 | 0.08856 | 0.01223 | 0.001055 | top bench, `make settling` |
-| VDD current 150 ns after a mode change, off its settled value, worst code (%) | 1.156 | 1.8 | 1.928 | 0.4322 | supply bench, `make settling` |
+| VDD current 150 ns after a mode change, off its settled value, worst code (%) | 1.156 | 1.8 | 1.928 | 0.4322 | supply_settling bench, `make settling` |
 
-The ibias_headroom row comes from signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run). The other rows come from the recorded runs of doc/records.rst: recorded run `make settling` on commit 28beeb4 (2026-12-24, extracted core), recorded run `make powerup-pmirror` on commit b68abff (2026-12-24, extracted core).
+The ibias_headroom and dump cascode rows come from signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run). The other rows come from the recorded runs of doc/records.rst: recorded run `make settling` on commit 23df630 (2026-12-24, extracted core), recorded run `make powerup-pmirror` on commit b68abff (2026-12-24, extracted core).
 <!-- end of datasheet bias -->
 
 The IBIAS pin row is the settled gate of the input devices, which equals the pin's voltage because no DC current flows in the resistors of the gate line.
@@ -316,11 +317,11 @@ Outer edges of the drawn shapes of build/gds/lna_core.gds, drawn by `make layout
 
 ![S11 of every mode at tt](datasheet_s11.png)
 
-S21 and S11 at tt, each mode in its first code (HG-FP 110110, MG-MP 110000, LG-LP 000000, LG-MP 100000, LG-FP 100100, FP35 111110, FP30 111111, FP25 111100, MP25 111000), the new modes dashed, drawn by scripts/datasheet_plots.py from the sp bench's Touchstone files. From signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run) (verdict SIGNOFF PASS).
+S21 and S11 at tt, each mode in its first code (HG-FP 110110, MG-MP 110000, LG-LP 000000, LG-MP 100000, LG-FP 100100, FP35 111110, FP30 111111, FP25 111100, MP25 111000), the new modes dashed, drawn by scripts/datasheet_plots.py from the sp bench's Touchstone files. From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
 
 ![Noise figure of every mode at every corner](datasheet_nf.png)
 
-Noise figure of every mode at every corner, worst form, drawn by scripts/datasheet_plots.py from the figures that the noise bench printed. From signoff run signoff/lna.toml in CI on a clean clone of commit 6ef7969 (2026-12-24, 3388 s for the whole of .ci/run) (verdict SIGNOFF PASS).
+Noise figure of every mode at every corner, worst form, drawn by scripts/datasheet_plots.py from the figures that the noise bench printed. From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
 <!-- end of datasheet plots -->
 
 ## Making the tables and plots
