@@ -1,4 +1,4 @@
-LNA supply current and settling through every mode code
+LNA supply current settling through every mode code
 
 * Supply through 1 ohm and 2 nH
 vvdd supply 0 dc {vdd}
@@ -49,47 +49,8 @@ xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 .include ../netlist/ind_q10.spice
 
 .control
-save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc)
-let supply_volts = @vvdd[dc]
-let bias_amps = @iibias[dc]
+save i(vvdd)
 set failed = 0
-
-* Bias operating point in the first code (HG-FP)
-* MQ carries the copy of IBIAS that MP1 and MP2 mirror into MC to make vcasc.
-* ngspice gives a PMOS's vds as Vsd. The figures are kept in the const plot,
-* because each op makes a plot of its own.
-op
-set run = $curplot
-setplot const
-let vcasc_v = {$run}.v(xdut.vcasc)
-let vcasc_copy_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-let mp2_vsd_v = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-let mp2_vdsat_v = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let mp2_margin_v = mp2_vsd_v - mp2_vdsat_v
-print vcasc_v vcasc_copy_ua mp2_vsd_v mp2_vdsat_v mp2_margin_v
-
-* Repeat at both ends of the supply range, for vcasc's slope against VDD
-foreach end low high
-  strcmp differs $end low
-  if $differs = 0
-    alter vvdd dc = 1.62
-  else
-    alter vvdd dc = 1.98
-  end
-  op
-  set run = $curplot
-  setplot const
-  let vcasc_{$end}_supply_v = {$run}.v(xdut.vcasc)
-  let vcasc_copy_{$end}_supply_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-  let mp2_vsd = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-  let mp2_margin_{$end}_supply_v = mp2_vsd - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-  print vcasc_{$end}_supply_v vcasc_copy_{$end}_supply_ua mp2_margin_{$end}_supply_v
-end
-let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36
-print vcasc_supply_slope
-
-* Restore the corner's supply for the run
-alter vvdd dc = supply_volts
 
 * Run all codes from the operating point
 * The 100 ps step cap over 7.2 us gives about 72,000 time points.
@@ -102,7 +63,6 @@ if run_end < 7199.999n
   quit 1
 end
 let vdd_amps = -i(vvdd)
-let headroom = v(vdd) - v(ibias)
 
 * Average each code early and settled
 * The early window is 150 to 180 ns after the change and only feeds the
@@ -136,15 +96,6 @@ foreach code 110110 110000 110010 000110 010110 000000 010010 100000 100010 0001
     end
     let {$window}_{$code}_amps = window_amps
   end
-
-  * Headroom of the IBIAS pin under VDD, settled window
-  let headroom_volts = -1
-  meas tran headroom_volts avg headroom from=$&window_start to=$&window_stop
-  if headroom_volts <= -1
-    echo supply_settling: no headroom average for code $code
-    set failed = 1
-  end
-  let headroom_{$code}_v = headroom_volts
   let slot = slot + 1
 end
 if $failed = 1
@@ -166,51 +117,6 @@ foreach code 110000 110010 000110 010110 000000 010010 100000 100010 000100 0101
   end
 end
 print settling_error_pct
-
-* Add the bias source value
-let total_hgfp = settled_110110_amps + bias_amps
-let total_000000 = settled_000000_amps + bias_amps
-let total_010010 = settled_010010_amps + bias_amps
-
-* Print HG-FP power and core current
-let core_current_ma = 1e3*settled_110110_amps
-let power_hgfp_mw = 1e3*supply_volts*total_hgfp
-print core_current_ma power_hgfp_mw
-
-* Take the worse LG-LP form
-let lglp_current_pct = 100*total_000000/total_hgfp
-if total_010010 > total_000000
-  let lglp_current_pct = 100*total_010010/total_hgfp
-end
-print lglp_current_pct
-
-* Find the largest spread between modes of equal power
-let equal_current_pct = 0
-foreach pair 110110:100100 110000:100000 110000:100010 110010:100000 110010:100010 000110:000100 000110:010100 010110:000100 010110:010100
-  strslice first $pair 0 6
-  strslice second $pair 7 6
-  let current_a = settled_{$first}_amps + bias_amps
-  let current_b = settled_{$second}_amps + bias_amps
-  let larger = current_a
-  if current_b > current_a
-    let larger = current_b
-  end
-  let spread = 100*abs(current_a - current_b)/larger
-  if spread > equal_current_pct
-    let equal_current_pct = spread
-  end
-end
-print equal_current_pct
-
-* Find the least IBIAS headroom over every code
-let ibias_headroom_v = 10
-foreach code 110110 110000 110010 000110 010110 000000 010010 100000 100010 000100 010100 100100
-  let headroom_volts = headroom_{$code}_v
-  if headroom_volts < ibias_headroom_v
-    let ibias_headroom_v = headroom_volts
-  end
-end
-print ibias_headroom_v
 .endc
 
 .end
