@@ -323,15 +323,19 @@ the table.
        settling and a window, in 38,770 time points, and prints the LG-LP
        gain and the settling of the supply current, vcasc and the gate
        against the LG-LP operating point. That change disables both branches
-       and raises no cascode gate, so it settles within 0.75 %. The changes
-       that enable a branch settle more slowly (1.93 % at ss_cold) and stay
-       in the recorded supply_settling bench.
+       and raises no cascode gate, so it settles within 0.75 % (CI run on
+       commit 9d55880, extracted core). The changes that enable a branch
+       settle more slowly (1.93 % at ss_cold, ``make settling`` on commit
+       23df630, extracted core) and stay in the recorded supply_settling
+       bench.
      - top bench at every corner in CI (0.296 % at tt in the CI run on
-       commit 9d55880), and ``make settling`` on commit 23df630
-       (doc/records.rst).
+       commit 9d55880, extracted core), and ``make settling`` on commit
+       23df630 (doc/records.rst, extracted core).
    * - G3
      - Merging the extracted fingers by their w and nf alone drops about
-       60 fF of drain junction from the tank, which moves it about 90 MHz.
+       60 fF of drain junction from the tank, which moves it about 90 MHz
+       (the review's estimate from the extracted netlist, not simulated
+       here).
      - serious, if the merge is used
      - Not used. The cuts of the top, supply and model benches bring CI
        within its budget with the finger-level extraction, so the merge and
@@ -347,9 +351,10 @@ the table.
      - not built yet: the macro stands in signoff/pending as lna_macro, and
        its locked row macro_s21_hgfp is copied into signoff/.
    * - G5
-     - The budget left out the model bench (122 to 248 s a corner) and the
-       fault that reruns it, so the planned cuts alone left about 3,270 s of
-       processor time before the other configurations.
+     - The budget left out the model bench (122 to 248 s a corner in the CI
+       run on commit e42b7a8) and the fault that reruns it, so the planned
+       cuts alone left about 3,270 s of processor time before the other
+       configurations (the review's sum over that run).
      - serious
      - The model bench runs one form a mode in its whole-LNA runs, since
        form_s21 holds the other forms, and its whole-LNA runs are a deck of

@@ -41,6 +41,9 @@ Fix
   46 to 56 s a corner with the core's extraction
   (``signoff sim signoff/lna.toml model`` on commit 25371dc, at most three
   corners side by side on an idle eight-core machine).
+  Its block deck starts every operating point with gmin stepping
+  (``option noopiter``), because at the cold corners the plain Newton start
+  diverged and spent its 100 iterations before gmin stepping took over.
 - drop_en_dump is caught by form_current on the codes bench, which takes 18 s
   at tt and 57 s at ff_cold with the extraction (each corner run alone on the
   same tree).

@@ -191,10 +191,10 @@ The runs that CI does not make (crossings, largest input of every mode, drain-ga
 
 ## Open items
 
-Five entries stand in `signoff/pending`, which CI prints: the rows of lna_bias, lna_drive, lna_match and lna_supply, each "not drawn yet", and the assembled macro lna_macro, "not built yet". Each of the four blocks has its configuration in signoff/ and meets its row on the schematic, so those configurations end SIGNOFF OPEN until the blocks are drawn. The macro's locked limits are copied into signoff/, but it has no configuration, layout or netlist yet. Every other row is met. Three figures that are not rows of the specification are worth knowing. Each is recorded in doc/records.rst on the extracted core.
+Five entries stand in `signoff/pending`, which CI prints: the rows of lna_bias, lna_drive, lna_match and lna_supply, each "not drawn yet", and the assembled macro lna_macro, "not built yet". Each of the four blocks has its configuration in signoff/ and meets its row on the schematic, so those configurations end SIGNOFF OPEN until the blocks are drawn. The macro's locked limits are copied into signoff/, but it has no configuration, layout or netlist yet. Every other row is met. Three figures that are not rows of the specification are worth knowing. Each comes from the extracted core, in a recorded run of doc/records.rst or in the CI run named with it.
 
-- In MG-MP, MP25, LG-LP and LG-MP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. These modes stay under the 1.98 V rule up to -26, -24, -24 and -23 dBm at tt, but at ff_cold, where VDD alone is 1.98 V, no input does. Every full-power mode holds to -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold), and LG-FP, the mode for large inputs, holds to -15 dBm at ff_cold (`make largest-input` on commit d0adc6f). With no input, the disabled branch's dump cascode in these modes holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, disabled_dump_vds_v, in the CI run on commit 9d55880), and about 1.99 V with the 20 mV ripple of the sideband row on top.
-- The supply current settles within 1 % in 150 ns of every mode change at ff_cold only (1.16 % at tt, 1.80 % at ss_hot and 1.93 % at ss_cold, the supply_settling bench), because each rising cascode gate takes its MIM's charge from vcasc. Changes between full-power modes, or into MP25, settle within 0.19 %, and the change from HG-FP to LG-LP that the top bench of CI makes settles within 0.75 %. vcasc and the gate line settle within 0.35 % in 300 ns of power-up at every corner (`make settling` on commit 23df630).
+- In MG-MP, MP25, LG-LP and LG-MP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. These modes stay under the 1.98 V rule up to -26, -24, -24 and -23 dBm at tt, but at ff_cold, where VDD alone is 1.98 V, no input does. Every full-power mode holds to -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold), and LG-FP, the mode for large inputs, holds to -15 dBm at ff_cold (`make largest-input` on commit d0adc6f). With no input, the disabled branch's dump cascode in these modes holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, disabled_dump_vds_v, in the CI run on commit 9d55880, extracted core), and about 1.99 V with the 20 mV ripple of the sideband row on top.
+- The supply current settles within 1 % in 150 ns of every mode change at ff_cold only (1.16 % at tt, 1.80 % at ss_hot and 1.93 % at ss_cold, the supply_settling bench), because each rising cascode gate takes its MIM's charge from vcasc. Changes between full-power modes, or into MP25, settle within 0.19 %, and the change from HG-FP to LG-LP that the top bench of CI makes settles within 0.75 %. vcasc and the gate line settle within 0.35 % in 300 ns of power-up at every corner (`make settling` on commit 23df630, extracted core).
 - The LG-LP step sits 0.007 dB inside its window at ss_hot (-3.493 dB against -3.5 dB, sp bench of the CI run on commit 9d55880, extracted core). The window came from the first cut, and the redrawn core deepened the step by 0.03 dB there. The window was kept as it was.
 
 ## Using the project

@@ -249,7 +249,7 @@ No core device may see more than 1.98 V, the highest VDD, from gate to source, g
 From the largest_input bench, recorded run `make largest-input` on commit d0adc6f (2026-12-24, extracted core), as doc/records.rst gives it.
 <!-- end of datasheet largest input -->
 
-Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. With no input at all, that branch's dump cascode holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, `disabled_dump_vds_v`), and about 1.99 V with the 20 mV supply ripple of the sideband row on top. Keep VDD under 1.96 V in these modes if the 1.98 V rule must hold with ripple. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
+Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. With no input at all, that branch's dump cascode holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, `disabled_dump_vds_v`, in the CI run on commit 9d55880, extracted core), and about 1.99 V with the 20 mV supply ripple of the sideband row on top. Keep VDD under 1.96 V in these modes if the 1.98 V rule must hold with ripple. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
 
 ## Bias and start-up
 
