@@ -205,7 +205,7 @@ Run every bench at tt, side by side with one ngspice thread each, and print the 
 
     make table
 
-On a fresh clone this first installs the Python packages (`make setup`) and draws every block that has a layout script (`make layout`). It runs the model bench too, so every row has a figure, and took 2 min 7 s at tt on this machine (8 cores, commit 25371dc, packages and layout already in place).
+On a fresh clone this first installs the Python packages (`make setup`) and draws every block that has a layout script (`make layout`). It runs the model bench too, so every row has a figure, and took 2 min 20 s at tt on a fresh clone of commit a3d7109 with an empty HOME on this machine (8 cores), its set-up included.
 
 Run what CI runs (packages, gm/ID tables, tests, the layout, then `signoff run` on every configuration, side by side):
 
