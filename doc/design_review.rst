@@ -313,7 +313,7 @@ the table.
      - planted fault drop_en_dump on form_current, which it moves to 9.2 %
        at tt, 12.6 % at ss_hot, 5.0 % at ss_cold and 7.0 % at ff_cold (codes
        bench on a patched copy of commit 80261e8, extracted core), and the
-       CI run on commit 9d55880, which caught it.
+       CI run on commit eb7f8cb, which caught it.
    * - G2
      - With the top bench cut to power-up and HG-FP and the supply bench
        taken from operating points, no CI bench would change mode in a
@@ -324,12 +324,12 @@ the table.
        gain and the settling of the supply current, vcasc and the gate
        against the LG-LP operating point. That change disables both branches
        and raises no cascode gate, so it settles within 0.75 % (CI run on
-       commit 9d55880, extracted core). The changes that enable a branch
+       commit eb7f8cb, extracted core). The changes that enable a branch
        settle more slowly (1.93 % at ss_cold, ``make settling`` on commit
        23df630, extracted core) and stay in the recorded supply_settling
        bench.
      - top bench at every corner in CI (0.296 % at tt in the CI run on
-       commit 9d55880, extracted core), and ``make settling`` on commit
+       commit eb7f8cb, extracted core), and ``make settling`` on commit
        23df630 (doc/records.rst, extracted core).
    * - G3
      - Merging the extracted fingers by their w and nf alone drops about
@@ -340,7 +340,7 @@ the table.
      - Not used. The cuts of the top, supply and model benches bring CI
        within its budget with the finger-level extraction, so the merge and
        its comparison on the sp and codes benches are not needed.
-     - CI's printed wall and processor time (G5), 349 s and 2062 s.
+     - CI's printed wall and processor time (G5), 375 s and 2157 s.
    * - G4
      - As planned, the macro would hold only HG-FP S21 on the assembled
        wiring, because R2 cannot sit inside a drawn cell, although R2 is in
@@ -360,8 +360,8 @@ the table.
        form_s21 holds the other forms, and its whole-LNA runs are a deck of
        their own beside the core's block runs. Every fault reruns a bench of
        under 60 s a corner, and the configurations run side by side.
-     - .ci/run prints its wall and processor time: 349 s and 2062 s on a
-       clean clone of commit 9d55880 with an empty HOME, eight cores. The
+     - .ci/run prints its wall and processor time: 375 s and 2157 s on a
+       clean clone of commit eb7f8cb with an empty HOME, eight cores. The
        model bench took 46 to 56 s a corner (commit 25371dc).
 
 

@@ -33,7 +33,7 @@ The LNA's share, as the specification holds it:
 | HG-FP S21 at 2.44 GHz | at least 10 dB | 11.67 dB at ss_hot | sp bench, extracted core |
 | LG-FP IIP3 | at least -10 dBm | 1.80 dBm at ff_cold | model bench, Python model |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet budget -->
 
 The specification gives the LNA its share of this budget as three rows: a noise figure of at most 4.5 dB and an S21 of at least 10 dB in HG-FP, the mode for weak signals, and an IIP3 of at least -10 dBm in LG-FP, the mode for large inputs. By the cascade formula, equation (4) of the paper's Section 2.1, the receiver's noise figure and IIP3 also depend on the stages after the LNA. Their share is not budgeted here.
@@ -54,7 +54,7 @@ The specification gives the LNA its share of this budget as three rows: a noise 
 | VDD | supply | 1.62 to 1.98 V, shared with the digital core |
 | VSS | supply | ground |
 
-The mode pins drive only gates inside the IP, except FN1 and FN2, each of which also feeds a pull-down (a 0.42 by 8 um nfet_01v8 with its gate on vcasc) while it is high. It draws 3.3 uA from a high pin at tt, 2.6 uA at ss_hot and 4.5 uA at 1.98 V and -40 C (ff_cold), through the 1 kohm of the bench (codes bench of the CI run on commit 9d55880, extracted core). This current is not part of the VDD current or of the power rows. If you leave FN1 and FN2 open, or tie them to VSS, the LNA is the five-mode amplifier of the specification. Every bench drives the mode pins through 1 kohm with 1 ns edges.
+The mode pins drive only gates inside the IP, except FN1 and FN2, each of which also feeds a pull-down (a 0.42 by 8 um nfet_01v8 with its gate on vcasc) while it is high. It draws 3.3 uA from a high pin at tt, 2.6 uA at ss_hot and 4.5 uA at 1.98 V and -40 C (ff_cold), through the 1 kohm of the bench (codes bench of the CI run on commit eb7f8cb, extracted core). This current is not part of the VDD current or of the power rows. If you leave FN1 and FN2 open, or tie them to VSS, the LNA is the five-mode amplifier of the specification. Every bench drives the mode pins through 1 kohm with 1 ns edges.
 
 ## Modes
 
@@ -161,7 +161,7 @@ The tables committed here come from the runs named under them. `make datasheet` 
 | power, IBIAS included (mW), FP25 | 7.30 | 6.50 | 6.37 | 8.15 | codes bench, extracted core, operating point less IBIAS, highest code |
 | power, IBIAS included (mW), MP25 | 5.74 | 5.10 | 5.01 | 6.44 | codes bench, extracted core, operating point less IBIAS, highest code |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet figures -->
 
 ### Model against the transistors
@@ -217,7 +217,7 @@ The model bench computes S21, S11, noise figure and IIP3 of every mode from bloc
 | gain step against HG-FP, model against transistors, first form (dB), MP25 | 0.04 | 0.04 | 0.03 | 0.05 | model bench, model and extracted core |
 | HG-FP S21, model against transistors, row model_agreement (dB) | 0.10 | 0.12 | 0.09 | 0.07 | model bench, model and extracted core |
 
-From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
+From signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS). Extracted core: lna_core from its capacitance-only extraction, every other block as its schematic.
 <!-- end of datasheet model -->
 
 The model's IIP3 was checked against a two-tone run on the extracted transistors at the four signoff corners (`make two-tone` on commit 2155c2d, doc/records.rst). The model reads high at every corner:
@@ -249,7 +249,7 @@ No core device may see more than 1.98 V, the highest VDD, from gate to source, g
 From the largest_input bench, recorded run `make largest-input` on commit d0adc6f (2026-12-24, extracted core), as doc/records.rst gives it.
 <!-- end of datasheet largest input -->
 
-Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. With no input at all, that branch's dump cascode holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, `disabled_dump_vds_v`, in the CI run on commit 9d55880, extracted core), and about 1.99 V with the 20 mV supply ripple of the sideband row on top. Keep VDD under 1.96 V in these modes if the 1.98 V rule must hold with ripple. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
+Use LG-FP for large inputs. Every full-power mode holds the rule at -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold, `make largest-input` on commit d0adc6f, extracted core). In MG-MP, MP25, LG-MP and LG-LP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. At ff_cold, where VDD alone is 1.98 V, these modes exceed the rule at every input of the recorded range. With no input at all, that branch's dump cascode holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, `disabled_dump_vds_v`, in the CI run on commit eb7f8cb, extracted core), and about 1.99 V with the 20 mV supply ripple of the sideband row on top. Keep VDD under 1.96 V in these modes if the 1.98 V rule must hold with ripple. The run applies one form of each mode (branch 1's), because the forms of a mode differ only in ignored bits or in which branch is which.
 
 ## Bias and start-up
 
@@ -270,7 +270,7 @@ The mode pins are static. The table gives how far vcasc and the gate line still 
 | gate 300 ns after power-up, off its settled value (%) | 0.008184 | 0.08856 | 0.01223 | 0.001055 | top bench, `make settling` |
 | VDD current 150 ns after a mode change, off its settled value, worst code (%) | 1.156 | 1.8 | 1.928 | 0.4322 | supply_settling bench, `make settling` |
 
-The ibias_headroom and dump cascode rows come from signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run). The other rows come from the recorded runs of doc/records.rst: recorded run `make settling` on commit 23df630 (2026-12-24, extracted core), recorded run `make powerup-pmirror` on commit b68abff (2026-12-24, extracted core).
+The ibias_headroom and dump cascode rows come from signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run). The other rows come from the recorded runs of doc/records.rst: recorded run `make settling` on commit 23df630 (2026-12-24, extracted core), recorded run `make powerup-pmirror` on commit b68abff (2026-12-24, extracted core).
 <!-- end of datasheet bias -->
 
 The IBIAS pin row is the settled gate of the input devices, which equals the pin's voltage because no DC current flows in the resistors of the gate line.
@@ -317,11 +317,11 @@ Outer edges of the drawn shapes of build/gds/lna_core.gds, drawn by `make layout
 
 ![S11 of every mode at tt](datasheet_s11.png)
 
-S21 and S11 at tt, each mode in its first code (HG-FP 110110, MG-MP 110000, LG-LP 000000, LG-MP 100000, LG-FP 100100, FP35 111110, FP30 111111, FP25 111100, MP25 111000), the new modes dashed, drawn by scripts/datasheet_plots.py from the sp bench's Touchstone files. From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
+S21 and S11 at tt, each mode in its first code (HG-FP 110110, MG-MP 110000, LG-LP 000000, LG-MP 100000, LG-FP 100100, FP35 111110, FP30 111111, FP25 111100, MP25 111000), the new modes dashed, drawn by scripts/datasheet_plots.py from the sp bench's Touchstone files. From signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
 
 ![Noise figure of every mode at every corner](datasheet_nf.png)
 
-Noise figure of every mode at every corner, worst form, drawn by scripts/datasheet_plots.py from the figures that the noise bench printed. From signoff run signoff/lna.toml in CI on a clean clone of commit 9d55880 (2026-12-24, 349 s of wall time and 2062 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
+Noise figure of every mode at every corner, worst form, drawn by scripts/datasheet_plots.py from the figures that the noise bench printed. From signoff run signoff/lna.toml in CI on a clean clone of commit eb7f8cb (2026-12-24, 375 s of wall time and 2157 s of processor time for the whole of .ci/run) (verdict SIGNOFF PASS).
 <!-- end of datasheet plots -->
 
 ## Making the tables and plots
