@@ -98,15 +98,15 @@ def inductors(top_file, inductor_file):
     return found
 
 
-def resistor(top_file, name):
-    """Value of a plain resistor of the top netlist."""
+def element(top_file, name):
+    """Value of a plain resistor or capacitor of the top netlist."""
     for line in netlist_lines(top_file):
         fields = netlist_fields(line)
         if fields[0].upper() == name.upper():
             if len(fields) < 4:
                 raise ValueError(f"{top_file}: {name} has no value")
             return spice_number(fields[3])
-    raise ValueError(f"{top_file}: no resistor {name}")
+    raise ValueError(f"{top_file}: no element {name}")
 
 
 def read_table(path, names, rows=None):

@@ -1,5 +1,6 @@
 # Model bench: block simulations, the model, and the transistors beside it
 
+import math
 import os
 import subprocess
 import sys
@@ -118,7 +119,7 @@ def main():
     # Inductors and R2 as the top netlist has them
     found = blocks.inductors(TOP, INDUCTOR)
     lg, ls, ld = (model.Inductor(*found[name]) for name in ("XLG", "XLS", "XLD"))
-    r2 = blocks.resistor(TOP, "R2")
+    r2 = blocks.element(TOP, "R2")
 
     # Block simulations, then the whole LNA in a deck of its own
     for deck in (DECK, LNA_DECK):
@@ -126,8 +127,15 @@ def main():
                                os.environ["SIGNOFF_NETLIST"], ls.ohms))
     print(f"core current {blocks.bias_point(folder)['i(vsa)'] * 1e3:.4f} mA in HG-FP bias",
           file=sys.stderr)
-    lna = model.Lna(lg=lg, ls=ls, ld=ld, r2=r2, passives=blocks.passive_blocks(folder),
-                    kelvin=kelvin)
+    passives = blocks.passive_blocks(folder)
+
+    # Add the wiring estimates between the blocks, shunts on the gate line and the drain
+    wiring_gate = blocks.element(TOP, "CWG")
+    wiring_drain = blocks.element(TOP, "CWD")
+    for frequency, found in passives.items():
+        found.bias.shunt_out += 2j * math.pi * frequency * wiring_gate
+        found.match.shunt_in += 2j * math.pi * frequency * wiring_drain
+    lna = model.Lna(lg=lg, ls=ls, ld=ld, r2=r2, passives=passives, kelvin=kelvin)
 
     # Model of each mode
     figures = {}

@@ -18,6 +18,11 @@ Xbias lg gline ibias vcasc voff vdd vss lna_bias
 * their via stacks add 0.07 ohm and the met3 gate bus, fed at the array centre, 0.36 ohm
 R2 gline gate 1.39
 
+* wiring estimates between the blocks, until the assembled macro is extracted
+* each block's extraction holds its own wiring, and these hold the lines that join them
+CWG gline vss 10f
+CWD drain vss 10f
+
 Xcore gate src drain vdd vcasc ibias casc_out1a casc_dump1a casc_out1b casc_dump1b comp1
 + casc_out2a casc_dump2a casc_out2b casc_dump2b comp2 vss lna_core
 

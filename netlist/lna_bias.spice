@@ -32,5 +32,4 @@ XCVC vcasc vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * parasitic estimates, bottom plates near 1 % of each MIM
 CBIN lg vss 30f
-CWG gate vss 10f
 .ends lna_bias

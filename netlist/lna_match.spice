@@ -24,5 +24,4 @@ XRSH rfout vss vss sky130_fd_pr__res_high_po_5p73 l=2.9
 * C1's bottom plate, 1 % of it, sits on RFOUT. CP and CS have theirs on vss.
 CBC1 rfout vss 5f
 CWS snub vss 5f
-CWD drain vss 10f
 .ends lna_match

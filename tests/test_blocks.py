@@ -501,11 +501,12 @@ def test_loss_expression_with_spaces(tmp_path):
     assert found["XLD"][1] == pytest.approx(loss(6e-9), rel=1e-12)
 
 
-def test_resistors(tmp_path):
-    print("R2 and a 1meg resistor")
-    top, _ = write_netlists(tmp_path)
-    assert blocks.resistor(top, "R2") == pytest.approx(0.5)
-    assert blocks.resistor(top, "rfeed") == pytest.approx(1e6)
+def test_elements(tmp_path):
+    print("R2, a 1meg resistor and a 10f capacitor")
+    top, _ = write_netlists(tmp_path, top=TOP + "CWG gline vss 10f\n")
+    assert blocks.element(top, "R2") == pytest.approx(0.5)
+    assert blocks.element(top, "rfeed") == pytest.approx(1e6)
+    assert blocks.element(top, "CWG") == pytest.approx(10e-15)
 
 
 @pytest.mark.parametrize("change", [
@@ -532,7 +533,7 @@ def test_bad_resistor_raises(tmp_path, change):
     print(f"{change[1]!r} in place of R2")
     top, _ = write_netlists(tmp_path, top=TOP.replace(*change))
     with pytest.raises(ValueError):
-        blocks.resistor(top, "R2")
+        blocks.element(top, "R2")
 
 
 def test_expression_arithmetic():
