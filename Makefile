@@ -76,9 +76,9 @@ build/gds/%.gds: layout/%.py $(LAYOUT_SHARED)
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-# picture of the drawn core for the docs
+# pictures of the drawn blocks for the docs, doc/lna_BLOCK_layout.png
 layout-png: layout
-	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_GDS) --out doc
 
 # datasheet tables from the run, the records and the drawn core
 datasheet: layout
@@ -135,9 +135,9 @@ fn-open:
 ladder:
 	$(call recorded_command,ladder,$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners $(LADDER_CORNERS) --out build/runs/ladder)
 
-# recorded run: operating point of the vcasc generator, from the supply bench
+# recorded run: operating point of the vcasc generator, on the schematic, whose device names the probes need
 bias:
-	$(call recorded_run,bias,supply,$(SIGNOFF_CORNERS))
+	$(call recorded_command,bias,signoff sim $(RUNS) bias_point --schematic --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out build/runs/bias)
 
 clean:
 	rm -rf build

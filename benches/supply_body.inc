@@ -1,39 +1,5 @@
 * Supply bench without its fine pins
-
-* Supply through 1 ohm and 2 nH
-vvdd supply 0 dc {vdd}
-rvdd supply vdd_feed 1
-lvdd vdd_feed vdd 2n
-
-* Bias current
-iibias 0 ibias dc 100u
-ribias ibias 0 1meg
-
-* RF ports, idle
-rsrc rfin 0 50
-rload rfout 0 50
-
-* Enable and steering pins, HG-FP until the codes are applied
-* The including deck holds FN1 and FN2 at 0 or leaves them open. The codes
-* bench covers the fine pins in every code, and the supply_settling bench the
-* changes from one code to the next.
-ven1 en1_drive 0 dc {vdd}
-vst1 st1_drive 0 dc {vdd}
-ven2 en2_drive 0 dc {vdd}
-vst2 st2_drive 0 dc {vdd}
-ren1 en1_drive en1 1k
-rst1 st1_drive st1 1k
-ren2 en2_drive en2 1k
-rst2 st2_drive st2 1k
-
-xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
-
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_drive.spice
-.include ../netlist/lna_match.spice
-.include ../netlist/lna_supply.spice
-.include ../netlist/ind_q10.spice
+.include supply_setup.inc
 
 .control
 save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
@@ -41,21 +7,13 @@ let supply_volts = @vvdd[dc]
 let bias_amps = @iibias[dc]
 set failed = 0
 
-* Bias operating point in the first code (HG-FP)
-* MQ carries the copy of IBIAS that MP1 and MP2 mirror into MC to make vcasc.
-* ngspice gives a PMOS's vds as Vsd. The figures are kept in the const plot,
-* because each op makes a plot of its own.
+* vcasc in the first code (HG-FP), then at both ends of the supply range
+* The figures are kept in the const plot, because each op makes a plot of its own.
 op
 set run = $curplot
 setplot const
 let vcasc_v = {$run}.v(xdut.vcasc)
-let vcasc_copy_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-let mp2_vsd_v = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-let mp2_vdsat_v = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let mp2_margin_v = mp2_vsd_v - mp2_vdsat_v
-print vcasc_v vcasc_copy_ua mp2_vsd_v mp2_vdsat_v mp2_margin_v
-
-* Repeat at both ends of the supply range, for vcasc's slope against VDD
+print vcasc_v
 foreach end low high
   strcmp differs $end low
   if $differs = 0
@@ -67,10 +25,7 @@ foreach end low high
   set run = $curplot
   setplot const
   let vcasc_{$end}_supply_v = {$run}.v(xdut.vcasc)
-  let vcasc_copy_{$end}_supply_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-  let mp2_vsd = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-  let mp2_margin_{$end}_supply_v = mp2_vsd - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-  print vcasc_{$end}_supply_v vcasc_copy_{$end}_supply_ua mp2_margin_{$end}_supply_v
+  print vcasc_{$end}_supply_v
 end
 let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36
 print vcasc_supply_slope

@@ -2,8 +2,11 @@
 .subckt lna rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd vss
 
 * input and degeneration inductors
-XLG rfin lg ind_q10 l=5.9n
-XLS src vss ind_q10 l=1.1n
+* LS at 1.25 nH raises gm.LS/Cgs, so the input loop loses less of its resistance
+* when branches turn off, and the LG-LP step keeps its window at ss_hot with every
+* block extracted. LG gives back the 0.15 nH to keep the input resonance.
+XLG rfin lg ind_q10 l=5.75n
+XLS src vss ind_q10 l=1.25n
 
 * drain tank
 * 6 nH with C1 of the output divider centres the output match at 2.44 GHz on the extracted core

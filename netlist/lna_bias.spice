@@ -29,7 +29,4 @@ XRXB voff vss vss sky130_fd_pr__res_high_po_0p69 l=8.7
 
 * vcasc held at RF
 XCVC vcasc vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-
-* parasitic estimates, bottom plates near 1 % of each MIM
-CBIN lg vss 30f
 .ends lna_bias

@@ -75,10 +75,4 @@ xdump_c casc_dump vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * drive the one switch of the branch, from the same EN.
 xcomp_n comp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_p comp en vcasc vcasc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Wire load estimate
-* removed when the block is drawn, because extraction then supplies the wiring
-cw_out casc_out vss 5f
-cw_dump casc_dump vss 5f
-cw_comp comp vss 3f
 .ends lna_drive

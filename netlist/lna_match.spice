@@ -19,9 +19,4 @@ XCP rfout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * with the MIM corners. At 0.1 GHz, where C1 blocks, it alone terminates RFOUT
 * and holds 1/|S22| near 1.5.
 XRSH rfout vss vss sky130_fd_pr__res_high_po_5p73 l=2.9
-
-* parasitic estimates
-* C1's bottom plate, 1 % of it, sits on RFOUT. CP and CS have theirs on vss.
-CBC1 rfout vss 5f
-CWS snub vss 5f
 .ends lna_match

@@ -45,9 +45,4 @@ xsnubr9 snub vss vss sky130_fd_pr__res_high_po_5p73 l=1.34
 xsnubr10 snub vss vss sky130_fd_pr__res_high_po_5p73 l=1.34
 xsnubr11 snub vss vss sky130_fd_pr__res_high_po_5p73 l=1.34
 xsnubr12 snub vss vss sky130_fd_pr__res_high_po_5p73 l=1.34
-
-* Bottom plate estimate
-* 1 % of the snubber squares, whose bottom plates sit on the snubber node.
-* The bank's bottom plates are on vss and need no estimate.
-cbottom snub vss 0.22p
 .ends lna_supply

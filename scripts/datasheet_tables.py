@@ -16,6 +16,7 @@ from tables import (CORNERS, FULL_POWER, LARGEST_INPUT_CORNERS, NOT_RUN, ORDER, 
                     write_between)
 
 CONFIG = "signoff/lna.toml"
+DRAWN_CELLS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
 
 # Receiver budget, as the paper gives it after IEEE Std 802.15.4
 SENSITIVITY_DBM = -85.0
@@ -113,7 +114,7 @@ def source_note(transistors):
 
 
 def records_run_text(line):
-    text = f"recorded run `{line['target']}` on commit {line['commit']} ({line['date']}, {line['core']})"
+    text = f"recorded run `{line['target']}` on commit {line['commit']} ({line['date']}, {line['netlists']})"
     if line["outcome"] != "completed":
         text += f", which {line['outcome']}"
     return text
@@ -375,17 +376,24 @@ def core_size_um(gds):
     return float(width), float(height)
 
 
-def area_table(gds):
-    width, height = core_size_um(gds)
-    lines = markdown_table(["Cell", "Width (um)", "Height (um)", "Area (um2)"],
-                           [["lna_core", f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}"]])
-    return lines + ["", f"Outer edges of the drawn shapes of {gds}, drawn by `make layout`, guard ring included."]
+def area_table(files):
+    rows = []
+    total = 0.0
+    for gds in files:
+        width, height = core_size_um(gds)
+        total += width * height
+        rows.append([Path(gds).stem, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}"])
+    if len(rows) > 1:
+        rows.append(["sum of the blocks", "", "", f"{total:.0f}"])
+    lines = markdown_table(["Cell", "Width (um)", "Height (um)", "Area (um2)"], rows)
+    names = ", ".join(str(gds) for gds in files)
+    return lines + ["", f"Outer edges of the drawn shapes of {names}, drawn by `make layout`, guard rings included."]
 
 
 def main(argv=None):
     parser = run_arguments("Write the datasheet's tables from a signoff run.")
     parser.add_argument("--largest-input", help="run folder of make largest-input (default: doc/records.rst)")
-    parser.add_argument("--gds", default="build/gds/lna_core.gds")
+    parser.add_argument("--gds", nargs="+", default=[f"build/gds/{cell}.gds" for cell in DRAWN_CELLS])
     options = parser.parse_intermixed_args(argv)
     os.chdir(ROOT)
 

@@ -40,6 +40,10 @@ TARGETS = {
 }
 
 
+# blocks of the LNA, each simulated as its extraction or its schematic
+BLOCKS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
+
+
 def spec_folder(run):
     return ROOT / "build" / "runs" / run / "spec"
 
@@ -49,12 +53,20 @@ def figures_of(run, bench, corner):
     return printed_figures(spec_folder(run), bench, corner)
 
 
-def core_source(run):
-    """Schematic or extracted core, from the netlists that signoff wrote for the run."""
-    names = [path.name for path in (ROOT / "build" / "runs" / run / "netlists").glob("lna_core.*")]
-    if not names:
-        return "unknown"
-    return "schematic" if all(".schematic." in name for name in names) else "extracted core"
+def netlist_source(run):
+    """Which blocks the run simulated extracted and which as schematics, from the netlists signoff wrote."""
+    folder = ROOT / "build" / "runs" / run / "netlists"
+    extracted = [cell for cell in BLOCKS if (folder / f"{cell}.spice").is_file()]
+    schematic = [cell for cell in BLOCKS if (folder / f"{cell}.schematic.spice").is_file()]
+    missing = [cell for cell in BLOCKS if cell not in extracted + schematic]
+    if missing:
+        raise ValueError(f"build/runs/{run}/netlists has no netlist of {', '.join(missing)}")
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(extracted))
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    return "; ".join(parts)
 
 
 def commit_text():
@@ -207,7 +219,7 @@ def figure_list_table(run):
 def power_no_ls_drop_table(run):
     plain = figures_of(run, "supply", "tt")
     bypassed = figures_of(run, "supply_no_ls_drop", "tt")
-    rows = [["LS with its 1.69 ohm in the DC path (supply bench)",
+    rows = [["LS with its 1.92 ohm in the DC path (supply bench)",
              significant(plain.get("power_hgfp_mw")), significant(plain.get("core_current_ma"))],
             ["LS with its loss bypassed at DC (supply_no_ls_drop bench)",
              significant(bypassed.get("power_hgfp_mw")), significant(bypassed.get("core_current_ma"))]]
@@ -243,12 +255,12 @@ def two_tone_table(run):
     return lines
 
 
-# Bias operating point of the supply bench
+# Bias operating point of the bias_point bench
 def bias_table(run):
     corners = load_corners(CONFIG)
     own, ends = [], []
     for corner in CORNERS:
-        figures = figures_of(run, "supply", corner)
+        figures = figures_of(run, "bias_point", corner)
         vdd = corners.get(corner, {}).get("vdd")
         own.append([corner, significant(vdd, 3)]
                    + [significant(figures.get(name)) for name in
@@ -373,7 +385,8 @@ def fn_open_table(run):
 # Source-bus ladder
 LADDER_CASES = {"ideal": "every input piece on one src node", "before": "ladder of commit 01e1558's drawing",
                 "after": "ladder of the drawing at the run's commit"}
-LADDER_SOURCE = "schematic, each input piece's source on a hand resistor ladder of the drawn src bus"
+LADDER_SOURCE = ("schematic lna_core, each input piece's source on a hand resistor ladder of the drawn src bus, "
+                 "and every other block its schematic")
 
 
 def ladder_table(run):
@@ -428,10 +441,14 @@ def main(argv=None):
         print(f"records: build/runs/{options.run} holds no run", file=sys.stderr)
         return 1
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
-    source = LADDER_SOURCE if options.run == "ladder" else core_source(options.run)
+    try:
+        source = LADDER_SOURCE if options.run == "ladder" else netlist_source(options.run)
+    except ValueError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
     block = ["", f"Run with ``{options.command or TARGETS[options.run]}`` on commit "
              f"{options.commit or commit_text()}, {options.date or datetime.date.today().isoformat()}, "
-             f"{options.seconds} s, {outcome}. Core netlist: {source}. Every other block is its schematic.", ""]
+             f"{options.seconds} s, {outcome}. Netlists: {source}.", ""]
     block += TABLES[options.run](options.run) + [""]
 
     # Replace the old block

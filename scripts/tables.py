@@ -259,7 +259,7 @@ def record_end(run):
 
 # First line of a run's block
 RUN_LINE = re.compile(r"Run with ``(?P<target>[^`]+)`` on commit (?P<commit>[^,]+), (?P<date>[^,]+), "
-                      r"(?P<seconds>\d+) s, (?P<outcome>[^.]+)\. Core netlist: (?P<core>[^.]+)\.")
+                      r"(?P<seconds>\d+) s, (?P<outcome>[^.]+)\. (?:Core netlist|Netlists): (?P<netlists>[^.]+)\.")
 
 
 def read_block(run, text=None):

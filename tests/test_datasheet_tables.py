@@ -333,6 +333,16 @@ def test_core_size_leaves_labels_out(tmp_path):
         datasheet_tables.core_size_um(tmp_path / "none.gds")
 
 
+def test_area_table_sums_the_blocks(tmp_path):
+    print("two 10 by 5 um blocks and their sum")
+    write_gds(tmp_path / "lna_core.gds")
+    write_gds(tmp_path / "lna_match.gds")
+    lines = datasheet_tables.area_table([tmp_path / "lna_core.gds", tmp_path / "lna_match.gds"])
+    assert "| lna_core | 10.00 | 5.00 | 50 |" in lines
+    assert "| lna_match | 10.00 | 5.00 | 50 |" in lines
+    assert "| sum of the blocks |  |  | 100 |" in lines
+
+
 # Whole datasheet
 
 @pytest.fixture
@@ -360,6 +370,10 @@ def five_mode_block(block):
 
 def write_settling_run(root, benches=SETTLING):
     """A settling run at the four corners, each corner's figures its index over 1000 above those at tt."""
+    netlists = root / "build" / "runs" / "settling" / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    for cell in records.BLOCKS:
+        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted\n")
     for bench, figures in benches.items():
         for index, corner in enumerate(CORNERS):
             write_log(root / "build" / "runs" / "settling", bench, corner,
@@ -445,6 +459,20 @@ def test_settling_block_takes_each_figure_from_its_bench(tmp_path, records_copy)
     assert tables.records_row(found, "supply_mp25_settle_err_pct")["tt"] == "0.0444"
     times = [row[2] for table in found for row in table[1:] if row[0] == "time_points"]
     assert times == ["38811", "90123", "85032"]
+
+
+def test_settling_block_names_the_netlists(tmp_path, records_copy):
+    print("settling run on every block extracted, then on the schematic of lna_match")
+    write_settling(tmp_path)
+    line, _ = tables.read_block("settling")
+    assert line["netlists"] == "extracted lna_core, lna_bias, lna_drive, lna_match, lna_supply"
+    netlists = tmp_path / "build" / "runs" / "settling" / "netlists"
+    (netlists / "lna_match.spice").rename(netlists / "lna_match.schematic.spice")
+    assert records.netlist_source("settling") == \
+        "extracted lna_core, lna_bias, lna_drive, lna_supply; schematic lna_match"
+    (netlists / "lna_match.schematic.spice").unlink()
+    with pytest.raises(ValueError):
+        records.netlist_source("settling")
 
 
 def test_settling_block_without_a_bench_reads_no_figure(tmp_path, records_copy):

@@ -2,16 +2,16 @@
 
 sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130. It is an inductively degenerated cascode with an added gate-source capacitor (CX), built from nfet_01v8, the PDK's MIM capacitors and poly resistors, and lumped inductors with a Q of 10 at 2.44 GHz. The input device is split into a fixed two-unit device (M1) and two one-unit branches (M3, M5) that share its gate and its degeneration inductor. Each branch is built as two half-unit sub-branches with a steering pair each. Four static pins enable each branch and steer its current either to the output or to VDD, which gives the specification's five modes of gain and power from one matched input. Two optional pins, FN1 and FN2, dump half of a steered branch and add four finer gain steps at full and three-quarter power.
 
-The circuit is at transistor level. The core (lna_core) is drawn, and every row of `signoff/lna.toml` is judged with the core's extraction (capacitance only) in place of its schematic. The other blocks are schematics with estimated wire loads.
+The circuit is at transistor level. Every block (lna_core, lna_bias, lna_drive, lna_match and lna_supply) is drawn, and every row of `signoff/lna.toml` is judged with each block's extraction (capacitance only) in place of its schematic. Each extraction holds its own block's wiring and MIM bottom plates. The wiring between the blocks is still an estimate in the top netlist (CWG on the gate line, CWD on the drain), until the blocks are placed and wired in one macro.
 
 The bias is a low-voltage cascode mirror. IBIAS enters at the gate of the replica MB, under its cascode MBC, and lna_bias makes vcasc from a copy of IBIAS, one cascode gate-source voltage above the drop of a poly resistor, so the cascode sources sit near 0.55 V. The off cascode of every enabled branch is held at voff, a tap just under that level, so that no core device sees more than 1.98 V at -20 dBm in LG-FP.
 
-The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of every mode from block simulations of the drawn core at the same corner. The model bench (`model`, lna/model_bench.py with benches/model.sp) ramps the core's gate at five source-node offsets for the drain current's Taylor terms in vgs and vs, takes the core's branches and the bias, match and supply networks from AC runs and the input devices' drain noise from .noise, and reads the inductors and R2 from the top netlist. It solves the node equations at the gate, the source node and the drain, and takes IIP3 from a third-order Volterra series of that loop. The same bench simulates the whole LNA on transistors in each mode's first form, in a deck of its own (benches/model_lna.sp), since form_s21 holds every other form within 0.1 dB of its first; rows hold the model's HG-FP S21 within 0.5 dB of it (model_agreement) and each mode's gain step within 0.6 dB (step_computed_MODE). LG-FP IIP3 (iip3_lgfp) is the model's figure.
+The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of every mode from block simulations of the drawn blocks at the same corner. The model bench (`model`, lna/model_bench.py with benches/model.sp) ramps the core's gate at five source-node offsets for the drain current's Taylor terms in vgs and vs, takes the core's branches and the bias, match and supply networks from AC runs and the input devices' drain noise from .noise, and reads the inductors, R2 and the wiring estimates CWG and CWD from the top netlist. It solves the node equations at the gate, the source node and the drain, and takes IIP3 from a third-order Volterra series of that loop. The same bench simulates the whole LNA on transistors in each mode's first form, in a deck of its own (benches/model_lna.sp), since form_s21 holds every other form within 0.1 dB of its first; rows hold the model's HG-FP S21 within 0.5 dB of it (model_agreement) and each mode's gain step within 0.6 dB (step_computed_MODE). LG-FP IIP3 (iip3_lgfp) is the model's figure.
 
 ## Block diagram
 
 ```
- RFIN --[LG 5.9n]--[CIN 3p]--+-- R2 --- gate -----------------------------+
+ RFIN --[LG 5.75n]-[CIN 3p]--+-- R2 --- gate -----------------------------+
                              |                                            |
            RB 5k <-- CF 2p <-- RF 2k <-- mirror = IBIAS pin (MB gate)     |
                                                                           |
@@ -22,7 +22,7 @@ The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of 
            compensation capacitor and switch per branch,
            cascode M2, a steering pair on each half-branch (1a, 1b, 2a, 2b), MB under MBC
                | src                               | drain
-             [LS 1.1n]                             +--[LD 6n]-- VDD
+             [LS 1.25n]                            +--[LD 6n]-- VDD
                |                                   |
               VSS            lna_match: RD 1.36k and 2p to VSS at the drain,
                              C1 0.51p series, CP 0.21p and RSH 237 to VSS -- RFOUT
@@ -62,9 +62,27 @@ Power follows the units that are on and gain follows the units at the output. A 
 
 ## Layout
 
+`make layout` draws every block with its script in layout/ into build/gds/CELL.gds. The scripts share one module of shapes, layout/primitives.py (layers, cut arrays, via stacks, a MOS of vertical fingers as an nfet_01v8 or a pfet_01v8, a res_high_po, a MIM, taps and the guard ring), and there is no router. Each block sits in its own substrate guard ring on vss, with every port labelled on metal in its top cell, and has a configuration of its own, `signoff/lna_BLOCK.toml`, that clears DRC (Magic and KLayout), LVS and extraction and holds one row of the whole LNA with that block extracted. `make layout-png` draws the pictures below from the GDS.
+
 ![lna_core layout](doc/lna_core_layout.png)
 
-`make layout` draws the core with layout/lna_core.py into build/gds/lna_core.gds. The input row holds the halves of M1 (A), M3 (B) and M5 (C) in the order A B C A, MB, A C B A, with a one-finger dummy at each end. Each B and C column is one diffusion whose drains are shared out between the branch's halves a and b, ten fingers each, under four steering pieces in the same order, and the right-hand columns are mirrored, so each half and each of its steering pieces sits at plus and minus x about the centre. Every input finger is 3 um wide, with its gate contacted at both ends by two licons. The cascode row above holds a piece of M2 over each A half and MBC over MB. CX, the compensation capacitors and their switches sit to the left of the array. The src bus runs on metals 2, 3 and 4 under the input row, and LS lands on it at the array centre. `signoff run signoff/lna_core.toml` clears DRC (Magic and KLayout), LVS and extraction, and holds HG-FP S21 on the extracted core.
+The core's input row holds the halves of M1 (A), M3 (B) and M5 (C) in the order A B C A, MB, A C B A, with a one-finger dummy at each end. Each B and C column is one diffusion whose drains are shared out between the branch's halves a and b, ten fingers each, under four steering pieces in the same order, and the right-hand columns are mirrored, so each half and each of its steering pieces sits at plus and minus x about the centre. Every input finger is 3 um wide, with its gate contacted at both ends by two licons. The cascode row above holds a piece of M2 over each A half and MBC over MB. CX, the compensation capacitors and their switches sit to the left of the array. The src bus runs on metals 2, 3 and 4 under the input row, and LS lands on it at the array centre.
+
+![lna_bias layout](doc/lna_bias_layout.png)
+
+The bias places CIN, CF and CVC in one row. MP1 and MP2 share one diffusion of 32 fingers above CIN, their drains alternating between pmir and vcasc strip by strip, in an n-well tied to vdd. The gate line is CIN's top plate, one short metal 4 tab and RB's lower head, in the corner between CIN and CF, and no other wire crosses it. RF and RB stand side by side, and so do the two RX segments above CF, each pair in one resistor implant.
+
+![lna_drive layout](doc/lna_drive_layout.png)
+
+The driver holds its nfets in one row on a substrate rail and its pfets above them in one n-well under the vcasc rail, with six metal 3 tracks between the rows. The two 0.5 pF MIMs share one vss plate below the logic. All four half-branch drivers are this one cell.
+
+![lna_match layout](doc/lna_match_layout.png)
+
+The output match places CS on the left and C1 over CP on the right, with RD upright between them, so the drain pin reaches RD and C1's top plate on short metal 4. RFOUT is C1's bottom plate joined to CP's top plate in the gap between them, and RSH stands beside CP.
+
+![lna_supply layout](doc/lna_supply_layout.png)
+
+The decoupling bank (twelve 30 um MIMs on one vss plate) and the snubber (twelve on one snub plate) sit side by side under one metal 4 sheet on vdd, with the twelve snubber resistors in a row above the snubber squares.
 
 ## Results
 
@@ -213,7 +231,7 @@ Run what CI runs (packages, gm/ID tables, tests, the layout, then `signoff run` 
 
 On this machine (8 cores) the whole of `.ci/run` took 375 s of wall time and 2157 s of processor time on a clean clone of commit eb7f8cb with an empty HOME, within its budget of 15 minutes and 60 minutes. `signoff/lna.toml` took 361 s of that, 235 s for its rows at the four corners and 125 s for its four faults. Every fault is caught on a bench that takes under a minute a corner (sp, codes or model), and the long transients (every mode change, every mode's transient gain) are in `make settling`. CI was not run on two cores, where its 2157 s of processor time alone would take at least 18 minutes.
 
-Other targets: `make setup` (the Python packages that the benches and tests import), `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (build/gds/CELL.gds from each layout/CELL.py), `make layout-png` (doc/lna_core_layout.png), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
+Other targets: `make setup` (the Python packages that the benches and tests import), `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (build/gds/CELL.gds from each layout/CELL.py), `make layout-png` (doc/CELL_layout.png for every drawn block), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
 
 Recorded runs, outside CI, each writing its tables into doc/records.rst:
 
@@ -237,7 +255,7 @@ Recorded runs, outside CI, each writing its tables into doc/records.rst:
 | benches/ | ngspice testbenches: sp, noise, ripple, supply, top, codes, steps, overdrive, cgate, powerup_late, the model's block simulations (model.sp, model_lna.sp), and the recorded runs' largest_input, sp_feedback, supply_no_ls_drop, supply_settling, top_modes, two_tone, top_fine, sp_fn_open and supply_fn_open |
 | lna/ | the model and its bench, and the measurement code: S-parameter metrics, noise figure, sideband spectrum, tone gain, two-tone IIP3 |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| layout/ | gdstk script of each drawn block (today lna_core) |
+| layout/ | gdstk script of each drawn block, and primitives.py, the shapes that the scripts share |
 | scripts/ | gm/ID sweep, the results-table, records and datasheet generators with their shared table helpers, the check of inline top netlists, the source-bus ladder, and the layout picture |
 | signoff/ | configuration, the locked limits and the pending list |
 | runs/ | configuration of the recorded runs: the crossing corners and the benches without rows |
