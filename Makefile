@@ -93,42 +93,42 @@ cgate:
 	signoff sim $(CONFIG) cgate --corner tt
 
 # recorded run: IBIAS arriving 100 ns after VDD
-powerup-late:
+powerup-late: layout
 	$(call recorded_run,powerup_late,powerup_late,tt)
 
 # recorded run: each block's shortest benches at the crossings
-crossings:
+crossings: layout
 	$(call recorded_run,crossings,sp noise supply overdrive ripple top,$(CROSSINGS))
 
 # recorded run: largest input of every mode under the 1.98 V rule
-largest-input:
+largest-input: layout
 	$(call recorded_run,largest_input,largest_input,$(TYPICAL_AND_FF_COLD))
 
 # recorded run: sp bench with 5 fF from drain to gate
-feedback:
+feedback: layout
 	$(PYTHON) scripts/inline_top.py benches/sp_feedback.sp --added CFB
 	$(call recorded_run,feedback,sp sp_feedback,$(TYPICAL_AND_FF_COLD))
 
 # recorded run: settling after power-up and after every mode change
-settling:
+settling: layout
 	$(call recorded_run,settling,supply_settling top top_modes top_fine,$(SIGNOFF_CORNERS))
 
 # recorded run: HG-FP power with LS's DC drop removed
-power-no-ls-drop:
+power-no-ls-drop: layout
 	$(PYTHON) scripts/inline_top.py benches/supply_no_ls_drop.sp --added LLS RLS LLSDC --removed XLS
 	$(call recorded_run,power_no_ls_drop,supply supply_no_ls_drop,tt)
 
 # recorded run: IBIAS from a pfet_01v8 mirror on VDD at the slow cold corner
-powerup-pmirror:
+powerup-pmirror: layout
 	$(call recorded_run,powerup_pmirror,powerup_pmirror,ss_cold)
 
 # recorded run: two-tone IIP3 on transistors against the model, at the four
 # signoff corners unless TWO_TONE_CORNERS is set
-two-tone:
+two-tone: layout
 	$(call recorded_run,two_tone,two_tone model,$(TWO_TONE_CORNERS))
 
 # recorded run: sp and supply benches with FN1 and FN2 open
-fn-open:
+fn-open: layout
 	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
 
 # source-bus ladder of the core before and after the feed was moved to the centre

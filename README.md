@@ -233,7 +233,7 @@ On this machine (8 cores) the whole of `.ci/run` took 375 s of wall time and 215
 
 Other targets: `make setup` (the Python packages that the benches and tests import), `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (build/gds/CELL.gds from each layout/CELL.py), `make layout-png` (doc/CELL_layout.png for every drawn block), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
 
-Recorded runs, outside CI, each writing its tables into doc/records.rst:
+Recorded runs, outside CI, each writing its tables into doc/records.rst. Each first draws the blocks (`make layout`, after `make setup` on a fresh clone), because the runs read every block extracted:
 
 - `make crossings`: the sp, noise, supply, overdrive, ripple and top benches at the seven crossings of the specification's ranges.
 - `make largest-input`: the largest input of every mode under the 1.98 V rule, at tt and ff_cold.
