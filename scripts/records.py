@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lna.modes import FINE, LABELS, MODES, SPECIFIED, UNUSED  # noqa: E402
 from tables import (CORNERS, LARGEST_INPUT_CORNERS, RECORDS, holds, largest_input_limits,  # noqa: E402
-                    limit_text, list_table, load_corners, load_rows, netlist_source, printed_figures,
+                    limit_text, list_table, load_corners, load_rows, printed_figures,
                     printed_values, record_begin, record_end, row_values, significant, worst,
                     write_between)
 
@@ -40,27 +40,14 @@ TARGETS = {
 }
 
 
-# blocks of the LNA, each simulated as its extraction or its schematic
-BLOCKS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
-
-
-def spec_folder(run):
-    return ROOT / "build" / "runs" / run / "spec"
-
-
-def figures_of(run, bench, corner):
-    """Figures that a bench and its post script printed at one corner."""
-    return printed_figures(spec_folder(run), bench, corner)
-
-
-def netlist_source(run):
-    """Which blocks the run simulated extracted and which as schematics, from the netlists signoff wrote."""
+def run_netlists(run):
+    """Which cells the run simulated extracted and which as schematics, from the netlists signoff wrote."""
     folder = ROOT / "build" / "runs" / run / "netlists"
-    extracted = [cell for cell in BLOCKS if (folder / f"{cell}.spice").is_file()]
-    schematic = [cell for cell in BLOCKS if (folder / f"{cell}.schematic.spice").is_file()]
-    missing = [cell for cell in BLOCKS if cell not in extracted + schematic]
-    if missing:
-        raise ValueError(f"build/runs/{run}/netlists has no netlist of {', '.join(missing)}")
+    extracted = sorted(path.name[:-len(".spice")] for path in folder.glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    schematic = sorted(path.name[:-len(".schematic.spice")] for path in folder.glob("*.schematic.spice"))
+    if not extracted and not schematic:
+        raise ValueError(f"build/runs/{run}/netlists holds no netlist")
     parts = []
     if extracted:
         parts.append("extracted " + ", ".join(extracted))
@@ -89,7 +76,7 @@ def run_corners(run, benches):
 
 # Crossings
 def crossings_table(run):
-    source = netlist_source(CONFIG)
+    source = run_netlists(run)
     values_csv = spec_folder(run) / "values.csv"
     values = row_values([values_csv] if values_csv.exists() else [])
 
@@ -442,7 +429,7 @@ def main(argv=None):
         return 1
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
     try:
-        source = LADDER_SOURCE if options.run == "ladder" else netlist_source(options.run)
+        source = LADDER_SOURCE if options.run == "ladder" else run_netlists(options.run)
     except ValueError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
