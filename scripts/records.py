@@ -40,6 +40,15 @@ TARGETS = {
 }
 
 
+def spec_folder(run):
+    return ROOT / "build" / "runs" / run / "spec"
+
+
+def figures_of(run, bench, corner):
+    """Figures that a bench and its post script printed at one corner."""
+    return printed_figures(spec_folder(run), bench, corner)
+
+
 def run_netlists(run):
     """Which cells the run simulated extracted and which as schematics, from the netlists signoff wrote."""
     folder = ROOT / "build" / "runs" / run / "netlists"
