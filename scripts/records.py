@@ -40,6 +40,10 @@ TARGETS = {
 }
 
 
+# blocks of the LNA, each simulated as its extraction or its schematic
+BLOCKS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
+
+
 def spec_folder(run):
     return ROOT / "build" / "runs" / run / "spec"
 
@@ -49,14 +53,14 @@ def figures_of(run, bench, corner):
     return printed_figures(spec_folder(run), bench, corner)
 
 
-def run_netlists(run):
-    """Which cells the run simulated extracted and which as schematics, from the netlists signoff wrote."""
+def records_netlists(run):
+    """Which blocks the run simulated extracted and which as schematics, from the netlists signoff wrote."""
     folder = ROOT / "build" / "runs" / run / "netlists"
-    extracted = sorted(path.name[:-len(".spice")] for path in folder.glob("*.spice")
-                       if not path.name.endswith(".schematic.spice"))
-    schematic = sorted(path.name[:-len(".schematic.spice")] for path in folder.glob("*.schematic.spice"))
-    if not extracted and not schematic:
-        raise ValueError(f"build/runs/{run}/netlists holds no netlist")
+    extracted = [cell for cell in BLOCKS if (folder / f"{cell}.spice").is_file()]
+    schematic = [cell for cell in BLOCKS if (folder / f"{cell}.schematic.spice").is_file()]
+    missing = [cell for cell in BLOCKS if cell not in extracted + schematic]
+    if missing:
+        raise ValueError(f"build/runs/{run}/netlists has no netlist of {', '.join(missing)}")
     parts = []
     if extracted:
         parts.append("extracted " + ", ".join(extracted))
@@ -85,7 +89,7 @@ def run_corners(run, benches):
 
 # Crossings
 def crossings_table(run):
-    source = run_netlists(run)
+    source = records_netlists(run)
     values_csv = spec_folder(run) / "values.csv"
     values = row_values([values_csv] if values_csv.exists() else [])
 
@@ -438,7 +442,7 @@ def main(argv=None):
         return 1
     outcome = "completed" if options.status == 0 else f"ended with status {options.status}"
     try:
-        source = LADDER_SOURCE if options.run == "ladder" else run_netlists(options.run)
+        source = LADDER_SOURCE if options.run == "ladder" else records_netlists(options.run)
     except ValueError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -468,11 +468,11 @@ def test_settling_block_names_the_netlists(tmp_path, records_copy):
     assert line["netlists"] == "extracted lna_core, lna_bias, lna_drive, lna_match, lna_supply"
     netlists = tmp_path / "build" / "runs" / "settling" / "netlists"
     (netlists / "lna_match.spice").rename(netlists / "lna_match.schematic.spice")
-    assert records.netlist_source("settling") == \
+    assert records.records_netlists("settling") == \
         "extracted lna_core, lna_bias, lna_drive, lna_supply; schematic lna_match"
     (netlists / "lna_match.schematic.spice").unlink()
     with pytest.raises(ValueError):
-        records.netlist_source("settling")
+        records.records_netlists("settling")
 
 
 def test_settling_block_without_a_bench_reads_no_figure(tmp_path, records_copy):
