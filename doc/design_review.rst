@@ -128,9 +128,13 @@ the table.
    * - R12
      - The MIM model has no bottom-plate element.
      - minor
-     - An estimated bottom-plate capacitance (about 1 % of each MIM) rides in
-       each block's estimate group.
-     - none beyond the estimate, stated in the datasheet.
+     - Every block is drawn, and its capacitance-only extraction carries each
+       MIM's bottom plate and wiring, so the schematics carry no estimate.
+       Magic also extracts metal 4 to metal 3 coupling across each capm
+       (126 fF across CIN), which capm screens on silicon, so the extraction
+       is pessimistic there.
+     - every row of signoff/lna.toml with all five blocks extracted (CI run
+       on commit af7e117), and each block's own configuration.
    * - S1
      - If lna_drive ignored ST (casc_out = EN, casc_dump = 0), LG-FP would
        have the gain of HG-FP and LG-MP that of MG-MP, while supply current,
@@ -313,7 +317,7 @@ the table.
      - planted fault drop_en_dump on form_current, which it moves to 9.2 %
        at tt, 12.6 % at ss_hot, 5.0 % at ss_cold and 7.0 % at ff_cold (codes
        bench on a patched copy of commit 80261e8, extracted core), and the
-       CI run on commit eb7f8cb, which caught it.
+       CI run on commit af7e117, which caught it.
    * - G2
      - With the top bench cut to power-up and HG-FP and the supply bench
        taken from operating points, no CI bench would change mode in a
@@ -323,14 +327,13 @@ the table.
        settling and a window, in 38,770 time points, and prints the LG-LP
        gain and the settling of the supply current, vcasc and the gate
        against the LG-LP operating point. That change disables both branches
-       and raises no cascode gate, so it settles within 0.75 % (CI run on
-       commit eb7f8cb, extracted core). The changes that enable a branch
-       settle more slowly (1.93 % at ss_cold, ``make settling`` on commit
-       23df630, extracted core) and stay in the recorded supply_settling
-       bench.
-     - top bench at every corner in CI (0.296 % at tt in the CI run on
-       commit eb7f8cb, extracted core), and ``make settling`` on commit
-       23df630 (doc/records.rst, extracted core).
+       and raises no cascode gate, so it settles within 0.71 % (``make
+       settling`` on commit 4270388, every block extracted). The changes
+       that enable a branch settle more slowly (2.15 % at ss_cold, the same
+       run) and stay in the recorded supply_settling bench.
+     - top bench at every corner in CI (0.307 % at tt in the CI run on
+       commit af7e117, every block extracted), and ``make settling`` on
+       commit 4270388 (doc/records.rst, every block extracted).
    * - G3
      - Merging the extracted fingers by their w and nf alone drops about
        60 fF of drain junction from the tank, which moves it about 90 MHz
@@ -340,7 +343,7 @@ the table.
      - Not used. The cuts of the top, supply and model benches bring CI
        within its budget with the finger-level extraction, so the merge and
        its comparison on the sp and codes benches are not needed.
-     - CI's printed wall and processor time (G5), 375 s and 2157 s.
+     - CI's printed wall and processor time (G5), 529 s and 3055 s.
    * - G4
      - As planned, the macro would hold only HG-FP S21 on the assembled
        wiring, because R2 cannot sit inside a drawn cell, although R2 is in
@@ -360,8 +363,8 @@ the table.
        form_s21 holds the other forms, and its whole-LNA runs are a deck of
        their own beside the core's block runs. Every fault reruns a bench of
        under 60 s a corner, and the configurations run side by side.
-     - .ci/run prints its wall and processor time: 375 s and 2157 s on a
-       clean clone of commit eb7f8cb with an empty HOME, eight cores. The
+     - .ci/run prints its wall and processor time: 529 s and 3055 s on a
+       clean clone of commit af7e117 with an empty HOME, eight cores. The
        model bench took 46 to 56 s a corner (commit 25371dc).
 
 
@@ -393,8 +396,9 @@ The windows were set from the first cut's steps on the schematic (CI's
 ``signoff run signoff/lna.toml`` on commit dc9b04a). The widened output match
 (B6) lowers the drain load, so the output conductance of the cascodes costs
 HG-FP less gain than before, and every step grew by 0.3 to 0.6 dB. The windows
-were kept as they were. The table gives the first cut's steps and those of
-the extracted core with the new match (CI's run on commit 9740f08):
+were kept as they were. The table gives the first cut's steps, those of
+the extracted core with the new match (CI's run on commit 9740f08), and those
+with every block extracted and LS at 1.25 nH (CI's run on commit af7e117):
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +421,12 @@ the extracted core with the new match (CI's run on commit 9740f08):
      - -1.25
      - -1.03
      - -1.4 to -0.4
+   * - MG-MP, every block extracted
+     - -1.17
+     - -1.31
+     - -1.28
+     - -1.04
+     - -1.4 to -0.4
    * - LG-LP, first cut
      - -2.66
      - -2.55
@@ -428,6 +438,12 @@ the extracted core with the new match (CI's run on commit 9740f08):
      - -3.46
      - -3.33
      - -2.91
+     - -3.5 to -1.9
+   * - LG-LP, every block extracted
+     - -3.14
+     - -3.43
+     - -3.33
+     - -2.87
      - -3.5 to -1.9
    * - LG-MP, first cut
      - -3.86
@@ -441,6 +457,12 @@ the extracted core with the new match (CI's run on commit 9740f08):
      - -4.54
      - -4.31
      - -4.9 to -3.0
+   * - LG-MP, every block extracted
+     - -4.43
+     - -4.57
+     - -4.59
+     - -4.32
+     - -4.9 to -3.0
    * - LG-FP, first cut
      - -4.88
      - -4.51
@@ -453,9 +475,17 @@ the extracted core with the new match (CI's run on commit 9740f08):
      - -5.55
      - -5.48
      - -6.1 to -4.0
+   * - LG-FP, every block extracted
+     - -5.53
+     - -5.56
+     - -5.61
+     - -5.52
+     - -6.1 to -4.0
 
-Note that LG-LP now sits 0.04 dB inside its window at ss_hot, and 0.15 dB
-inside at the closest crossing (doc/records.rst). The steps now lie near the
+With every block extracted, LG-LP sits 0.07 dB inside its window at ss_hot,
+and 0.20 dB inside at the closest crossing (``make crossings`` on commit
+4270388, doc/records.rst). At LS = 1.1 nH it fell outside, which the note on
+the LG-LP step with every block extracted describes. The steps now lie near the
 plan's expectations (-1.4, -3.6, -4.9 and -6.0 dB).
 
 Each window spanned the first cut's four corners' steps and 0.3 dB more on

@@ -56,6 +56,8 @@ pipe, which reports a subshell, and printed 0 s. It now runs in the CI shell
 and fails when its line cannot be read. On a clean clone of commit 9d55880
 with an empty HOME, ``.ci/run`` then took 349 s of wall time and 2062 s of
 processor time on eight cores, with signoff/lna.toml at 331 s (230 s for its
-rows, 101 s for its four faults). The last run, on a clean clone of commit
-eb7f8cb, took 375 s and 2157 s, with signoff/lna.toml at 361 s (235 s and
-125 s).
+rows, 101 s for its four faults). With the core alone extracted, on a clean
+clone of commit eb7f8cb, it took 375 s and 2157 s, with signoff/lna.toml at
+361 s (235 s and 125 s). With every block extracted, on a clean clone of
+commit af7e117, it took 529 s and 3055 s, with signoff/lna.toml at 514 s
+(352 s and 161 s).

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from lna import sparam  # noqa: E402
 from lna.modes import CODES, LABELS, SPECIFIED, TRANSIENT_CODES, mode_of  # noqa: E402
 from lna.noise import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
+from lna.blocks import netlist_lines  # noqa: E402
 from tables import (CORNERS, FULL_POWER, LARGEST_INPUT_CORNERS, NOT_RUN, ORDER, Run, fixed,  # noqa: E402
                     full_power_steps, largest_input_from_records, largest_input_limits, load_corners,
                     markdown_table, netlist_source, read_block, records_row, run_arguments,
@@ -101,16 +102,34 @@ def worst_over(values, lowest):
     return pick(values)
 
 
+def drawn_cells(transistors):
+    """Cells simulated from their extraction, and whether any block is still a schematic."""
+    drawn = transistors[len("extracted "):].split(", other blocks")[0].split(", ")
+    return drawn, "other blocks schematic" in transistors
+
+
 def short_source(transistors):
-    """Extracted core or schematic, for the From column."""
-    return "extracted core" if transistors.startswith("extracted") else "schematic"
+    """What the transistor figures were simulated on, for the From column."""
+    if not transistors.startswith("extracted"):
+        return "schematic"
+    drawn, others = drawn_cells(transistors)
+    if drawn == ["lna_core"] and others:
+        return "extracted core"
+    if drawn == ["lna_macro"]:
+        return "extracted macro"
+    return "every block extracted" if not others else "extracted " + ", ".join(drawn)
 
 
 def source_note(transistors):
     if not transistors.startswith("extracted"):
         return ""
-    drawn = transistors[len("extracted "):].split(", other blocks")[0]
-    return f"Extracted core: {drawn} from its capacitance-only extraction, every other block as its schematic."
+    drawn, others = drawn_cells(transistors)
+    if others:
+        return f"Extracted: {', '.join(drawn)} from its capacitance-only extraction, every other block as its schematic."
+    if drawn == ["lna_macro"]:
+        return ("Extracted: lna_macro, every block and the wiring between them, from its capacitance-only "
+                "extraction.")
+    return f"Extracted: {', '.join(drawn)}, each from its capacitance-only extraction."
 
 
 def records_run_text(line):
@@ -376,16 +395,31 @@ def core_size_um(gds):
     return float(width), float(height)
 
 
+def instance_counts():
+    """Instances of each subcircuit in the top netlist and the macro's netlist."""
+    counts = {}
+    for path in (ROOT / "netlist" / "lna.spice", ROOT / "netlist" / "lna_macro.spice"):
+        if not path.is_file():
+            continue
+        for line in netlist_lines(path):
+            fields = line.split()
+            if fields[0][0].lower() == "x" and "=" not in fields[-1]:
+                counts[fields[-1]] = counts.get(fields[-1], 0) + 1
+    return counts
+
+
 def area_table(files):
+    counts = instance_counts()
     rows = []
     total = 0.0
     for gds in files:
         width, height = core_size_um(gds)
-        total += width * height
-        rows.append([Path(gds).stem, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}"])
+        instances = counts.get(Path(gds).stem, 1)
+        total += instances * width * height
+        rows.append([Path(gds).stem, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}", str(instances)])
     if len(rows) > 1:
-        rows.append(["sum of the blocks", "", "", f"{total:.0f}"])
-    lines = markdown_table(["Cell", "Width (um)", "Height (um)", "Area (um2)"], rows)
+        rows.append(["sum of the instances", "", "", f"{total:.0f}", ""])
+    lines = markdown_table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "Instances"], rows)
     names = ", ".join(str(gds) for gds in files)
     return lines + ["", f"Outer edges of the drawn shapes of {names}, drawn by `make layout`, guard rings included."]
 

@@ -333,14 +333,15 @@ def test_core_size_leaves_labels_out(tmp_path):
         datasheet_tables.core_size_um(tmp_path / "none.gds")
 
 
-def test_area_table_sums_the_blocks(tmp_path):
-    print("two 10 by 5 um blocks and their sum")
-    write_gds(tmp_path / "lna_core.gds")
-    write_gds(tmp_path / "lna_match.gds")
-    lines = datasheet_tables.area_table([tmp_path / "lna_core.gds", tmp_path / "lna_match.gds"])
-    assert "| lna_core | 10.00 | 5.00 | 50 |" in lines
-    assert "| lna_match | 10.00 | 5.00 | 50 |" in lines
-    assert "| sum of the blocks |  |  | 100 |" in lines
+def test_area_table_sums_the_instances(tmp_path):
+    print("10 by 5 um blocks, the driver four times as the top netlist places it, and their sum")
+    for name in ("lna_core", "lna_match", "lna_drive"):
+        write_gds(tmp_path / f"{name}.gds")
+    lines = datasheet_tables.area_table([tmp_path / f"{name}.gds" for name in ("lna_core", "lna_match", "lna_drive")])
+    assert "| lna_core | 10.00 | 5.00 | 50 | 1 |" in lines
+    assert "| lna_match | 10.00 | 5.00 | 50 | 1 |" in lines
+    assert "| lna_drive | 10.00 | 5.00 | 50 | 4 |" in lines
+    assert "| sum of the instances |  |  | 300 |  |" in lines
 
 
 # Whole datasheet
@@ -538,7 +539,7 @@ def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     assert "| 10.00 | 5.00 | 50 |" in block(text, "area")
     bias = block(text, "bias")
     assert ("| largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, "
-            "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, extracted core |") in bias
+            "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, every block extracted |") in bias
     assert ("| VDD current 150 ns after a mode change, off its settled value, worst code (%) "
             "| 1.156 | 1.157 | 1.158 | 1.159 | supply_settling bench, `make settling` |") in bias
     assert "| IBIAS pin, settled (V) | 0.7662 | 0.7672 | 0.7682 | 0.7692 | top bench, `make settling` |" in bias
