@@ -61,7 +61,7 @@ test:
 # every bench at one corner, side by side, then the tables of modes and figures
 # The packages go in before the layout scripts import gdstk, also under -j.
 .NOTPARALLEL: table
-table: setup layout
+table: setup layout views
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/table
 	$(PYTHON) scripts/results_table.py "signoff sim at $(CORNER)" build/table/spec/values.csv \
 		--corner $(CORNER) --modes build/table/spec
@@ -75,6 +75,9 @@ layout: $(LAYOUT_GDS)
 build/gds/%.gds: layout/%.py $(LAYOUT_SHARED)
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+# the assembled macro places every block's GDS
+build/gds/lna_macro.gds: $(filter-out build/gds/lna_macro.gds,$(LAYOUT_GDS))
 
 # pictures of the drawn blocks for the docs, doc/lna_BLOCK_layout.png
 layout-png: layout
@@ -106,7 +109,6 @@ largest-input: layout
 
 # recorded run: sp bench with 5 fF from drain to gate
 feedback: layout
-	$(PYTHON) scripts/inline_top.py benches/sp_feedback.sp --added CFB
 	$(call recorded_run,feedback,sp sp_feedback,$(TYPICAL_AND_FF_COLD))
 
 # recorded run: settling after power-up and after every mode change
@@ -131,8 +133,9 @@ two-tone: layout
 fn-open: layout
 	$(call recorded_run,fn_open,sp_fn_open supply_fn_open,$(SIGNOFF_CORNERS))
 
-# source-bus ladder of the core before and after the feed was moved to the centre
-ladder:
+# source-bus ladder of the core before and after the feed was moved to the centre, and
+# the hand resistances of the macro's routes
+ladder: layout
 	$(call recorded_command,ladder,$(PYTHON) scripts/source_ladder.py --before 01e1558 --corners $(LADDER_CORNERS) --out build/runs/ladder)
 
 # recorded run: operating point of the vcasc generator, on the schematic, whose device names the probes need
@@ -141,3 +144,24 @@ bias:
 
 clean:
 	rm -rf build
+
+# views of the macro for integration: its LEF, the xschem symbols and the pin model
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: views lef
+
+views: layout build/lef/lna_macro.lef
+	$(PYTHON) scripts/check_symbols.py
+	$(PYTHON) scripts/check_pin_model.py
+
+# macro LEF, written by Magic from the drawn macro
+build/lef/lna_macro.lef: build/gds/lna_macro.gds scripts/macro_lef.tcl netlist/lna_macro.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) scripts/macro_lef.tcl < /dev/null
+	test -s $@
+
+# committed LEF, copied from the built one after the macro's layout changes
+lef: build/lef/lna_macro.lef
+	@mkdir -p lef
+	cp $< lef/lna_macro.lef

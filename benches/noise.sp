@@ -43,6 +43,7 @@ rprobe_load probe 0 50 noisy=0
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 .control

@@ -5,6 +5,7 @@ LNA power-up with IBIAS 100 ns late, HG-FP
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 * supply from zero, bias ramp 100 ns behind it

@@ -5,6 +5,7 @@ LNA power-up with IBIAS from a pfet_01v8 mirror, HG-FP
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 * Two copies from zero state, one fed from the ideal source of the other

@@ -5,6 +5,7 @@ Whole LNA from power-up, HG-FP, then LG-LP
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 * supply and bias, ramped together from zero

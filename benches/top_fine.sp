@@ -5,6 +5,7 @@ Whole LNA from the HG-FP operating point, each new mode in turn
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 * supply and bias at their full values from the start

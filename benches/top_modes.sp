@@ -5,6 +5,7 @@ Whole LNA from power-up, every specified mode in turn
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 * supply and bias, ramped together from zero

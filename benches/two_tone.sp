@@ -37,6 +37,7 @@ xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 .include ../netlist/lna_drive.spice
 .include ../netlist/lna_match.spice
 .include ../netlist/lna_supply.spice
+.include ../netlist/lna_macro.spice
 .include ../netlist/ind_q10.spice
 
 .control

@@ -109,6 +109,58 @@ def element(top_file, name):
     raise ValueError(f"{top_file}: no element {name}")
 
 
+def wiring_capacitors(netlist_file, cell):
+    """Wiring capacitors of a cell's extraction as (first net, second net, farads).
+
+    A schematic has no wiring capacitors, so it gives none.
+    """
+    found = []
+    inside = False
+    for line in netlist_lines(netlist_file):
+        fields = netlist_fields(line)
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            if len(fields) < 4:
+                raise ValueError(f"{netlist_file}: capacitor {fields[0]} has no value")
+            found.append((fields[1].lower(), fields[2].lower(), spice_number(fields[3])))
+    return found
+
+
+def wiring(capacitors, nets):
+    """Capacitance between the given nets by sorted pair, every other net counted as ground."""
+    found = {}
+    for first, second, farads in capacitors:
+        ends = tuple(sorted(net if net in nets else "ground" for net in (first, second)))
+        if ends != ("ground", "ground"):
+            found[ends] = found.get(ends, 0.0) + farads
+    return found
+
+
+def subckt_ports(netlist_file, cell):
+    """Port names of a subcircuit."""
+    for line in netlist_lines(netlist_file):
+        fields = line.lower().split()
+        if fields[0] == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise ValueError(f"{netlist_file}: no .subckt {cell}")
+
+
+def instance_nets(netlist_file, cell, instance):
+    """Nets on the pins of one instance inside a subcircuit."""
+    inside = False
+    for line in netlist_lines(netlist_file):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            inside = fields[1] == cell
+        elif inside and fields[0] == instance.lower():
+            return fields[1:-1]
+    raise ValueError(f"{netlist_file}: no instance {instance} in {cell}")
+
+
 def read_table(path, names, rows=None):
     """Columns of a wrdata file whose header lists exactly the given names.
 

@@ -103,7 +103,7 @@ class Lna:
     lg: Inductor
     ls: Inductor
     ld: Inductor
-    r2: float              # gate-resistance estimate
+    r2: float              # gate-resistance estimate, in series with LG
     passives: dict         # frequency to Passives
     kelvin: float
 
@@ -115,12 +115,12 @@ def _admittance(impedance):
 # Input network
 
 def gate_thevenin(lna, frequency):
-    """Source EMF to the gate: voltage ratio k and impedance Z1, through LG, the bias network and R2."""
+    """Source EMF to the gate: voltage ratio k and impedance Z1, through LG, R2 and the bias network."""
     passives = lna.passives[frequency]
     bias = passives.bias
 
     # Source and LG into the LG-side shunt
-    source = SOURCE_OHMS + lna.lg.impedance(frequency)
+    source = SOURCE_OHMS + lna.lg.impedance(frequency) + lna.r2
     ratio = (1 / source) / (1 / source + bias.shunt_in)
     impedance = 1 / (1 / source + bias.shunt_in)
 
@@ -128,16 +128,16 @@ def gate_thevenin(lna, frequency):
     impedance += 1 / bias.series
     ratio *= (1 / impedance) / (1 / impedance + bias.shunt_out)
     impedance = 1 / (1 / impedance + bias.shunt_out)
-    return ratio, impedance + lna.r2
+    return ratio, impedance
 
 
 def input_impedance(lna, gate_impedance, frequency):
     """Impedance at RFIN from the impedance that the core shows at the gate."""
     bias = lna.passives[frequency].bias
-    impedance = 1 / (1 / (gate_impedance + lna.r2) + bias.shunt_out)
+    impedance = 1 / (1 / gate_impedance + bias.shunt_out)
     impedance += 1 / bias.series
     impedance = 1 / (1 / impedance + bias.shunt_in)
-    return impedance + lna.lg.impedance(frequency)
+    return impedance + lna.lg.impedance(frequency) + lna.r2
 
 
 # Drain network

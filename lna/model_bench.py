@@ -15,6 +15,31 @@ LNA_DECK = ROOT / "benches" / "model_lna.sp"
 TOP = ROOT / "netlist" / "lna.spice"
 INDUCTOR = ROOT / "netlist" / "ind_q10.spice"
 
+# The block runs take these schematics, since only the assembled macro is extracted
+MACRO = ROOT / "netlist" / "lna_macro.spice"
+CORE = ROOT / "netlist" / "lna_core.spice"
+BLOCKS = [ROOT / "netlist" / f"lna_{block}.spice" for block in ("bias", "drive", "match", "supply")]
+
+# Where the extracted wiring between the macro's RF nets goes in the model
+# Wiring that reaches a net inside the core goes into the core's own block run
+# instead, because a cascode source returns most of the current it takes.
+# The few femtofarads from lg to src are taken as two shunts to ground.
+WIRED_NETS = {"lg", "gate", "src", "drain", "rfout"}
+PASSIVE_WIRING = {
+    ("ground", "lg"): ("bias", "shunt_in"),
+    ("gate", "lg"): ("bias", "series"),
+    ("gate", "ground"): ("bias", "shunt_out"),
+    ("drain", "ground"): ("match", "shunt_in"),
+    ("drain", "rfout"): ("match", "series"),
+    ("ground", "rfout"): ("match", "shunt_out"),
+    ("lg", "src"): ("bias", "shunt_in"),
+}
+CORE_WIRING = {
+    ("gate", "src"): ("gate_source",),
+    ("ground", "src"): ("source_shunt",),
+    ("lg", "src"): ("source_shunt",),
+}
+
 
 def check_deck_codes(text, name):
     """Raise unless the deck has one code loop, over each mode's first form in order."""
@@ -26,7 +51,27 @@ def check_deck_codes(text, name):
         raise ValueError(f"{name}: codes {lists[0]}, expected {first}")
 
 
-def write_deck(folder, deck, header, netlist, ls_loss):
+def wired_core(folder, capacitors):
+    """The core's schematic with the extracted wiring that reaches its inner nets, for the block runs."""
+    ports = dict(zip(blocks.instance_nets(MACRO, "lna_macro", "Xcore"), blocks.subckt_ports(CORE, "lna_core")))
+    inner = "xcore_"
+    lines = []
+    for index, (first, second, farads) in enumerate(capacitors):
+        if not (first.startswith(inner) or second.startswith(inner)):
+            continue
+        ends = [net[len(inner):] if net.startswith(inner) else ports.get(net) for net in (first, second)]
+        if None in ends:
+            raise ValueError(f"wiring from {first} to {second} reaches the core from a net it has no port for")
+        lines.append(f"cwire{index} {ends[0]} {ends[1]} {farads:.6g}")
+    text = CORE.read_text()
+    end = text.lower().rindex(".ends")
+    path = Path(folder) / "lna_core_wired.spice"
+    path.write_text(text[:end] + "* wiring of the extracted macro\n" + "\n".join(lines) + "\n" + text[end:])
+    print(f"core block with {len(lines)} wiring capacitors of the extracted macro", file=sys.stderr)
+    return path
+
+
+def write_deck(folder, deck, header, netlist, ls_loss, core):
     """Copy of a bench deck with the corner's header, the cells and LS's loss, ready to run."""
     text = deck.read_text()
     check_deck_codes(text, deck.name)
@@ -34,6 +79,8 @@ def write_deck(folder, deck, header, netlist, ls_loss):
     lines = [
         title,
         f".include {header}",
+        f".include {core}",
+        *(f".include {block}" for block in BLOCKS),
         f".include {netlist}",
         f".include {TOP}",
         f".include {INDUCTOR}",
@@ -122,19 +169,28 @@ def main():
     r2 = blocks.element(TOP, "R2")
 
     # Block simulations, then the whole LNA in a deck of its own
+    capacitors = blocks.wiring_capacitors(os.environ["SIGNOFF_NETLIST"], "lna_macro")
+    core = wired_core(folder, capacitors)
     for deck in (DECK, LNA_DECK):
         run_ngspice(write_deck(folder, deck, os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"], ls.ohms))
+                               os.environ["SIGNOFF_NETLIST"], ls.ohms, core))
     print(f"core current {blocks.bias_point(folder)['i(vsa)'] * 1e3:.4f} mA in HG-FP bias",
           file=sys.stderr)
     passives = blocks.passive_blocks(folder)
 
-    # Add the wiring estimates between the blocks, shunts on the gate line and the drain
-    wiring_gate = blocks.element(TOP, "CWG")
-    wiring_drain = blocks.element(TOP, "CWD")
+    # Wiring of the extracted macro at the block ports, which the block schematics lack
+    wiring = blocks.wiring([item for item in capacitors if not any(net.startswith("xcore_") for net in item[:2])],
+                           WIRED_NETS)
+    for (first, second), farads in sorted(wiring.items()):
+        print(f"wiring {first} to {second}: {farads * 1e15:.2f} fF", file=sys.stderr)
+    unused = set(wiring) - set(PASSIVE_WIRING) - set(CORE_WIRING)
+    if unused:
+        raise ValueError(f"no place in the model for the wiring between {sorted(unused)}")
     for frequency, found in passives.items():
-        found.bias.shunt_out += 2j * math.pi * frequency * wiring_gate
-        found.match.shunt_in += 2j * math.pi * frequency * wiring_drain
+        for pair, (block, part) in PASSIVE_WIRING.items():
+            network = getattr(found, block)
+            setattr(network, part, getattr(network, part) + 2j * math.pi * frequency * wiring.get(pair, 0.0))
+
     lna = model.Lna(lg=lg, ls=ls, ld=ld, r2=r2, passives=passives, kelvin=kelvin)
 
     # Model of each mode
@@ -142,6 +198,11 @@ def main():
     for mode, forms in MODES.items():
         print(f"model of {LABELS[mode]} from code {forms[0]}", file=sys.stderr)
         parameters = measure_mode(folder, forms[0], kelvin, ls.ohms)
+        for frequency, core in parameters.core.items():
+            for pair, parts in CORE_WIRING.items():
+                admittance = 2j * math.pi * frequency * wiring.get(pair, 0.0)
+                for part in parts:
+                    setattr(core, part, getattr(core, part) + admittance)
         figures[f"model_s21_{mode}_db"] = model.db(model.s21(lna, parameters))
         figures[f"model_s11_{mode}_db"] = model.db(model.s11(lna, parameters))
         figures[f"model_nf_{mode}_db"] = model.noise_figure_db(lna, parameters)

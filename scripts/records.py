@@ -40,8 +40,8 @@ TARGETS = {
 }
 
 
-# blocks of the LNA, each simulated as its extraction or its schematic
-BLOCKS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
+# cells of signoff/lna.toml, each simulated as its extraction or its schematic
+BLOCKS = ["lna_macro"]
 
 
 def spec_folder(run):
@@ -386,7 +386,7 @@ def fn_open_table(run):
 LADDER_CASES = {"ideal": "every input piece on one src node", "before": "ladder of commit 01e1558's drawing",
                 "after": "ladder of the drawing at the run's commit"}
 LADDER_SOURCE = ("schematic lna_core, each input piece's source on a hand resistor ladder of the drawn src bus, "
-                 "and every other block its schematic")
+                 "and every other block its schematic; the macro's routes from build/gds/lna_macro.gds")
 
 
 def ladder_table(run):
@@ -406,7 +406,19 @@ def ladder_table(run):
                      significant(float(record["s21_db"])), significant(float(record["far_near_ratio"]), 4)])
     header = ["Corner", "Source bus", "HG-FP core current (mA)", "against one src node (%)",
               "S21 at 2.44 GHz (dB)", "far over near M1 half"]
-    return list_table(header, rows)
+    lines = list_table(header, rows)
+
+    # Hand resistances of the macro's routes
+    path = ROOT / "build" / "runs" / run / "routes.csv"
+    lines.append("")
+    if not path.is_file():
+        return lines + [f"The run wrote no {path.relative_to(ROOT)}."]
+    with open(path, newline="") as handle:
+        routes = list(csv.DictReader(handle))
+    lines += ["Hand resistances of the routes of the assembled macro:", ""]
+    rows = [[route["route"], route["layer"], route["between"], significant(float(route["resistance_ohm"]))]
+            for route in routes]
+    return lines + list_table(["Route", "Layer", "Between", "Resistance (ohm)"], rows)
 
 
 TABLES = {

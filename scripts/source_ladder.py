@@ -8,7 +8,12 @@
 # lands (the src label) and the bus's left end (CX and the compensation
 # switches). The schematic core of netlist/lna_core.spice is then simulated
 # with every input piece's source on its own node of that ladder.
+#
+# The routes that the assembled macro adds (the lg lane, the gate line and the
+# src sheet) and the core's drain bus get hand resistances of the same kind,
+# each route's metal solved as a grid of 0.1 um squares between its two ends.
 import argparse
+import csv
 import os
 import re
 import subprocess
@@ -21,10 +26,13 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import gdstk  # noqa: E402
 import numpy as np  # noqa: E402
+from scipy import ndimage, sparse  # noqa: E402
+from scipy.sparse.linalg import spsolve  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "scripts" / "source_ladder.sp"
 CORE = ROOT / "netlist" / "lna_core.spice"
+MACRO = ROOT / "build" / "gds" / "lna_macro.gds"
 
 # Typical sheet resistances (ohm per square) and cut resistances (ohm a cut)
 # of the PDK's Magic extraction rules
@@ -34,6 +42,7 @@ CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
 LAYERS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20),
           "diff": (65, 20), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
 LABEL_LAYERS = {70: "met3", 71: "met4"}
+GRID = 0.1
 BUS = ["met2", "met3", "met4"]
 CELL = 0.22
 PIECE_WIDTH = 20 * 0.44 + 0.29
@@ -285,6 +294,159 @@ def simulate(folder, core_text, corner):
     return {name: float(figures[name]) for name in expected}
 
 
+# Routes of the macro
+def route_resistance(mask, ends_a, ends_b, sheet):
+    """Resistance between two sets of cells of a grid of square cells of one sheet."""
+    cells = np.flatnonzero(mask.ravel())
+    number = -np.ones(mask.size, int)
+    number[cells] = np.arange(len(cells))
+    rows, columns = mask.shape
+    first, second = [], []
+    for dy, dx in ((0, 1), (1, 0)):
+        y, x = np.nonzero(mask[:rows - dy, :columns - dx] & mask[dy:, dx:])
+        first.append(number[y * columns + x])
+        second.append(number[(y + dy) * columns + x + dx])
+    i, j = np.concatenate(first), np.concatenate(second)
+    size = len(cells)
+    links = sparse.coo_matrix((np.full(len(i), 1 / sheet), (i, j)), shape=(size, size)).tocsr()
+    links = links + links.T
+    laplacian = sparse.diags(np.asarray(links.sum(axis=1)).ravel()) - links
+
+    # Hold one end at 1 V and the other at 0 V, and sum the current that leaves the first
+    a = number[np.flatnonzero((ends_a & mask).ravel())]
+    b = number[np.flatnonzero((ends_b & mask).ravel())]
+    if not len(a) or not len(b):
+        raise ValueError("a route end touches none of the route's metal")
+    fixed = np.zeros(size, bool)
+    fixed[a] = fixed[b] = True
+    voltage = np.zeros(size)
+    voltage[a] = 1
+    free = ~fixed
+    voltage[free] = spsolve(laplacian[free][:, free].tocsc(), -laplacian[free][:, fixed] @ voltage[fixed])
+    return 1 / (laplacian @ voltage)[a].sum()
+
+
+class Grid:
+    """Cells of GRID um over a set of boxes, filled where a box covers the cell's centre."""
+
+    def __init__(self, boxes):
+        self.x0 = min(box[0] for box in boxes)
+        self.y0 = min(box[1] for box in boxes)
+        self.xs = self.x0 + GRID * (np.arange(int(np.ceil((max(box[2] for box in boxes) - self.x0) / GRID))) + 0.5)
+        self.ys = self.y0 + GRID * (np.arange(int(np.ceil((max(box[3] for box in boxes) - self.y0) / GRID))) + 0.5)
+        self.mask = self.cover(boxes)
+
+    def cover(self, boxes):
+        mask = np.zeros((len(self.ys), len(self.xs)), bool)
+        for x0, y0, x1, y1 in boxes:
+            mask[np.ix_((self.ys > y0) & (self.ys < y1), (self.xs > x0) & (self.xs < x1))] = True
+        return mask
+
+    def within(self, polygons):
+        xs, ys = np.meshgrid(self.xs, self.ys)
+        points = np.column_stack([xs.ravel(), ys.ravel()])
+        inside = np.zeros(xs.size, bool)
+        for polygon in polygons:
+            inside |= np.array(gdstk.inside(points, [polygon]))
+        return inside.reshape(xs.shape) & self.mask
+
+    def bottom_row(self):
+        row = np.zeros_like(self.mask)
+        row[np.nonzero(self.mask)[0].min(), :] = True
+        return row & self.mask
+
+    def keep(self, touching):
+        """Keep the one connected piece of metal that touches the given cells."""
+        pieces, _ = ndimage.label(self.mask)
+        found = set(np.unique(pieces[touching & self.mask])) - {0}
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} pieces of top-cell metal where one was expected")
+        self.mask = pieces == found.pop()
+
+
+class Macro:
+    """Top-cell wiring of the macro, and the shapes and labels of its blocks."""
+
+    def __init__(self, gds):
+        self.top = gdstk.read_gds(str(gds)).top_level()[0]
+
+    def boxes(self, layer):
+        number, datatype = LAYERS[layer]
+        return [tuple(polygon.bounding_box()[0]) + tuple(polygon.bounding_box()[1])
+                for polygon in self.top.get_polygons(depth=0, layer=number, datatype=datatype)]
+
+    def label(self, text, layer, block=None):
+        number = LAYERS[layer][0]
+        if block is None:
+            found = [tuple(label.origin) for label in self.top.labels if label.text == text and label.layer == number]
+        else:
+            found = [tuple(label.origin) for reference in self.top.references if reference.cell.name == block
+                     for label in reference.get_labels(depth=None) if label.text == text and label.layer == number]
+        if len(found) != 1:
+            raise ValueError(f"{block or 'top cell'}: {len(found)} labels {text} on {layer}")
+        return found[0]
+
+    def under(self, block, text, layer):
+        """The block's shapes on layer under its own label text."""
+        number, datatype = LAYERS[layer]
+        point = self.label(text, layer, block)
+        found = [polygon for reference in self.top.references if reference.cell.name == block
+                 for polygon in reference.get_polygons(depth=None, layer=number, datatype=datatype)
+                 if polygon.contain(point)]
+        if not found:
+            raise ValueError(f"{block}: no {layer} under its label {text}")
+        return found
+
+
+def macro_routes(gds):
+    """Hand resistance of each route, with what it runs between."""
+    macro = Macro(gds)
+    routes = []
+
+    # src: the sheet from the macro's bottom edge to the core's source bus
+    grid = Grid(macro.boxes("met4"))
+    pin = np.zeros_like(grid.mask)
+    row, column = (int((value - start) // GRID) for value, start in
+                   zip(reversed(macro.label("src", "met4")), (grid.y0, grid.x0)))
+    pin[row, column] = True
+    grid.keep(pin)
+    bus = grid.within(macro.under("lna_core", "src", "met4"))
+    routes.append(("src", "met4", "bottom edge to the core's source bus",
+                   route_resistance(grid.mask, grid.bottom_row(), bus, SHEET["met4"])))
+
+    # lg: the lane from the macro's bottom edge to CIN's bottom plate
+    grid = Grid(macro.boxes("met3"))
+    pin = np.zeros_like(grid.mask)
+    row, column = (int((value - start) // GRID) for value, start in
+                   zip(reversed(macro.label("lg", "met3")), (grid.y0, grid.x0)))
+    pin[row, column] = True
+    grid.keep(pin)
+    plate = grid.within(macro.under("lna_bias", "lg", "met3"))
+    routes.append(("lg", "met3", "bottom edge to CIN's bottom plate",
+                   route_resistance(grid.mask, grid.bottom_row(), plate, SHEET["met3"])))
+
+    # gate: the line from CIN's top plate through its via3 onto the core's gate bus
+    grid = Grid(macro.boxes("met4"))
+    top_plate = macro.under("lna_bias", "gate", "met4")
+    grid.keep(grid.within(top_plate))
+    gate_bus = macro.under("lna_core", "gate", "met3")
+    cuts = [box for box in macro.boxes("via3")
+            if any(polygon.contain(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)) for polygon in gate_bus)]
+    if not cuts:
+        raise ValueError("no via3 from the gate line onto the core's gate bus")
+    metal = route_resistance(grid.mask, grid.within(top_plate), grid.cover(cuts), SHEET["met4"])
+    routes.append(("gate", "met4", "CIN's top plate to its via3 on the core's gate bus", metal))
+    routes.append(("gate", "via3", f"{len(cuts)} cuts onto the core's gate bus", CUT["via3"] / len(cuts)))
+
+    # drain: the core's bus, which the macro feeds from its left end
+    (x0, y0), (x1, y1) = macro.under("lna_core", "drain", "met3")[0].bounding_box()
+    end_to_end = SHEET["met3"] * (x1 - x0) / (y1 - y0)
+    routes.append(("drain", "met3", f"core's bus, {x1 - x0:.1f} by {y1 - y0:.2f} um, end to end", end_to_end))
+    routes.append(("drain", "met3", "core's bus, fingers spread evenly, fed from one end (a third)",
+                   end_to_end / 3))
+    return routes
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--before", default="01e1558", help="git revision of the layout before the repair")
@@ -300,6 +462,7 @@ def main():
     # Drop the figures of an earlier run, so that a failed run leaves none
     out.mkdir(parents=True, exist_ok=True)
     (out / "ladder.csv").unlink(missing_ok=True)
+    (out / "routes.csv").unlink(missing_ok=True)
 
     # Draw both layouts and reduce each source bus to its ladder
     cases = {"ideal": None}
@@ -359,6 +522,24 @@ def main():
                 drop = f"{1000 * min(volts):.2f} to {1000 * max(volts):.2f}"
             print(f"| {corner} | {case} | {figures['core_current_ma']:.3f} | {figures['s21_db']:.2f} | "
                   f"{min(pieces):.3f} to {max(pieces):.3f} | {ratios[corner, case]:.4f} | {drop} |")
+
+    # Hand resistances of the macro's routes
+    print()
+    print(f"Routes of the assembled macro, from {MACRO.relative_to(ROOT)}")
+    if not MACRO.is_file():
+        raise SystemExit(f"no {MACRO.relative_to(ROOT)}; run make layout first")
+    routes = macro_routes(MACRO)
+    with open(out / "routes.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["route", "layer", "between", "resistance_ohm"])
+        for route, layer, between, resistance in routes:
+            writer.writerow([route, layer, between, f"{resistance:.4g}"])
+    print("| Route | Layer | Between | Resistance (ohm) |")
+    print("|---|---|---|---|")
+    for route, layer, between, resistance in routes:
+        print(f"| {route} | {layer} | {between} | {resistance:.3f} |")
+    print(f"wrote {out / 'routes.csv'}")
+
 
 if __name__ == "__main__":
     main()

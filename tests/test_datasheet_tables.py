@@ -463,15 +463,14 @@ def test_settling_block_takes_each_figure_from_its_bench(tmp_path, records_copy)
 
 
 def test_settling_block_names_the_netlists(tmp_path, records_copy):
-    print("settling run on every block extracted, then on the schematic of lna_match")
+    print("settling run on the extracted macro, then on its schematic")
     write_settling(tmp_path)
     line, _ = tables.read_block("settling")
-    assert line["netlists"] == "extracted lna_core, lna_bias, lna_drive, lna_match, lna_supply"
+    assert line["netlists"] == "extracted lna_macro"
     netlists = tmp_path / "build" / "runs" / "settling" / "netlists"
-    (netlists / "lna_match.spice").rename(netlists / "lna_match.schematic.spice")
-    assert records.records_netlists("settling") == \
-        "extracted lna_core, lna_bias, lna_drive, lna_supply; schematic lna_match"
-    (netlists / "lna_match.schematic.spice").unlink()
+    (netlists / "lna_macro.spice").rename(netlists / "lna_macro.schematic.spice")
+    assert records.records_netlists("settling") == "schematic lna_macro"
+    (netlists / "lna_macro.schematic.spice").unlink()
     with pytest.raises(ValueError):
         records.records_netlists("settling")
 
@@ -539,7 +538,7 @@ def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     assert "| 10.00 | 5.00 | 50 |" in block(text, "area")
     bias = block(text, "bias")
     assert ("| largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, "
-            "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, every block extracted |") in bias
+            "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, extracted macro |") in bias
     assert ("| VDD current 150 ns after a mode change, off its settled value, worst code (%) "
             "| 1.156 | 1.157 | 1.158 | 1.159 | supply_settling bench, `make settling` |") in bias
     assert "| IBIAS pin, settled (V) | 0.7662 | 0.7672 | 0.7682 | 0.7692 | top bench, `make settling` |" in bias

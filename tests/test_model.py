@@ -88,17 +88,17 @@ def test_detuned_loop_s11(scale, extra_lg):
 
 
 def test_input_network_thevenin():
-    print("bias network of 50 ohm shunt and 50 ohm series, R2 of 2 ohm")
+    print("bias network of 50 ohm shunt and 50 ohm series, R2 of 2 ohm in series with LG")
     bias = model.PiNetwork(shunt_in=1 / 50, series=1 / 50, shunt_out=0.0)
     lna, mode = matched(bias=bias, r2=2.0)
     ratio, impedance = model.gate_thevenin(lna, model.CENTRE)
     lg = 1j * OMEGA * MATCHED_LG.henry
-    assert ratio == pytest.approx(50 / (100 + lg), rel=1e-12)
-    assert impedance == pytest.approx(50 + 50 * (50 + lg) / (100 + lg) + 2, rel=1e-12)
+    assert ratio == pytest.approx(50 / (102 + lg), rel=1e-12)
+    assert impedance == pytest.approx(50 + 50 * (52 + lg) / (102 + lg), rel=1e-12)
 
-    # Gate impedance of 50 ohm plus the Cgs and LS reactances, then R2 and the pi
+    # Gate impedance of 50 ohm plus the Cgs and LS reactances, then the pi, LG and R2
     gate = 50 + 1j * OMEGA * LS.henry + 1 / (1j * OMEGA * CGS)
-    expected = 1 / (1 / (gate + 2 + 50) + 1 / 50) + lg
+    expected = 1 / (1 / (gate + 50) + 1 / 50) + lg + 2
     assert model.input_impedance(lna, gate, model.CENTRE) == pytest.approx(expected, rel=1e-12)
     s11 = (expected - 50) / (expected + 50)
     assert model.s11(lna, mode) == pytest.approx(s11, abs=1e-9)
