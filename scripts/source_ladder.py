@@ -69,7 +69,9 @@ def draw(case, revision, folder):
         text = (ROOT / "layout" / "lna_core.py").read_text()
     script.write_text(text)
     gds = folder / "lna_core.gds"
-    subprocess.run([sys.executable, str(script), str(gds)], check=True, capture_output=True)
+    # The scripts import the shared layout module from layout/
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "layout"))
+    subprocess.run([sys.executable, str(script), str(gds)], check=True, capture_output=True, env=environment)
     print(f"{case}: drew {gds.relative_to(ROOT)}")
     return gds
 
