@@ -46,23 +46,23 @@ set num_threads=1
 
 * Core current in LS, and each input piece's share
 op
-let core_ma = 1000*i(v.xdut.xcore.vsense)
+let core_ma = 1000*i(v.xdut.xmacro.xcore.vsense)
 echo "core_current_ma = $&core_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece1)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece1)
 echo "piece1_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece2)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece2)
 echo "piece2_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece3)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece3)
 echo "piece3_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece4)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece4)
 echo "piece4_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece5)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece5)
 echo "piece5_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece6)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece6)
 echo "piece6_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece7)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece7)
 echo "piece7_ma = $&piece_ma"
-let piece_ma = 1000*i(v.xdut.xcore.vpiece8)
+let piece_ma = 1000*i(v.xdut.xmacro.xcore.vpiece8)
 echo "piece8_ma = $&piece_ma"
 
 * S21 at the band centre
