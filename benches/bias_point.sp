@@ -20,10 +20,10 @@ rfn2 fn2_drive fn2 1k
 op
 set run = $curplot
 setplot const
-let vcasc_v = {$run}.v(xdut.vcasc)
-let vcasc_copy_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-let mp2_vsd_v = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-let mp2_vdsat_v = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let vcasc_v = {$run}.v(xdut.xmacro.vcasc)
+let vcasc_copy_ua = 1e6*@m.xdut.xmacro.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
+let mp2_vsd_v = @m.xdut.xmacro.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
+let mp2_vdsat_v = abs(@m.xdut.xmacro.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 let mp2_margin_v = mp2_vsd_v - mp2_vdsat_v
 print vcasc_v vcasc_copy_ua mp2_vsd_v mp2_vdsat_v mp2_margin_v
 
@@ -37,10 +37,10 @@ foreach end low high
   op
   set run = $curplot
   setplot const
-  let vcasc_{$end}_supply_v = {$run}.v(xdut.vcasc)
-  let vcasc_copy_{$end}_supply_ua = 1e6*@m.xdut.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
-  let mp2_vsd = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
-  let mp2_margin_{$end}_supply_v = mp2_vsd - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+  let vcasc_{$end}_supply_v = {$run}.v(xdut.xmacro.vcasc)
+  let vcasc_copy_{$end}_supply_ua = 1e6*@m.xdut.xmacro.xbias.xmq.msky130_fd_pr__nfet_01v8[id]
+  let mp2_vsd = @m.xdut.xmacro.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]
+  let mp2_margin_{$end}_supply_v = mp2_vsd - abs(@m.xdut.xmacro.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
   print vcasc_{$end}_supply_v vcasc_copy_{$end}_supply_ua mp2_margin_{$end}_supply_v
 end
 let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36

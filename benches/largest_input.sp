@@ -40,11 +40,13 @@ xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 .include ../netlist/ind_q10.spice
 
 .control
-save v(xdut.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.vcasc)
-+ v(xdut.casc_out1a) v(xdut.casc_dump1a) v(xdut.casc_out1b) v(xdut.casc_dump1b) v(xdut.comp1)
-+ v(xdut.casc_out2a) v(xdut.casc_dump2a) v(xdut.casc_out2b) v(xdut.casc_dump2b) v(xdut.comp2)
-+ v(xdut.xcore.n1) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
-+ v(xdut.xcore.mbd) v(xdut.xcore.cc1) v(xdut.xcore.cc2)
+* The core's inner nets go by their names in the macro's flat extraction
+* (xcore_n1), because the macro is extracted as one cell.
+save v(xdut.xmacro.gate) v(xdut.src) v(xdut.drain) v(vdd) v(ibias) v(xdut.xmacro.vcasc)
++ v(xdut.xmacro.casc_out1a) v(xdut.xmacro.casc_dump1a) v(xdut.xmacro.casc_out1b) v(xdut.xmacro.casc_dump1b) v(xdut.xmacro.comp1)
++ v(xdut.xmacro.casc_out2a) v(xdut.xmacro.casc_dump2a) v(xdut.xmacro.casc_out2b) v(xdut.xmacro.casc_dump2b) v(xdut.xmacro.comp2)
++ v(xdut.xmacro.xcore_n1) v(xdut.xmacro.xcore_n3a) v(xdut.xmacro.xcore_n3b) v(xdut.xmacro.xcore_n5a) v(xdut.xmacro.xcore_n5b)
++ v(xdut.xmacro.xcore_mbd) v(xdut.xmacro.xcore_cc1) v(xdut.xmacro.xcore_cc2)
 
 let high = @vvdd[dc]
 let limit_v = 1.98
@@ -137,21 +139,21 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
         let window = time ge 30n
 
         * Input devices, M1 as one node for its four halves
-        let peak_m1_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-        let peak_m1_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.n1))*window)
-        let peak_m1_ds = vecmax(abs(v(xdut.xcore.n1) - v(xdut.src))*window)
+        let peak_m1_gs = vecmax(abs(v(xdut.xmacro.gate) - v(xdut.src))*window)
+        let peak_m1_gd = vecmax(abs(v(xdut.xmacro.gate) - v(xdut.xmacro.xcore_n1))*window)
+        let peak_m1_ds = vecmax(abs(v(xdut.xmacro.xcore_n1) - v(xdut.src))*window)
         foreach half m3a:n3a m3b:n3b m5a:n5a m5b:n5b
           strslice device $half 0 3
           strslice node $half 4 3
-          let peak_{$device}_gs = vecmax(abs(v(xdut.gate) - v(xdut.src))*window)
-          let peak_{$device}_gd = vecmax(abs(v(xdut.gate) - v(xdut.xcore.{$node}))*window)
-          let peak_{$device}_ds = vecmax(abs(v(xdut.xcore.{$node}) - v(xdut.src))*window)
+          let peak_{$device}_gs = vecmax(abs(v(xdut.xmacro.gate) - v(xdut.src))*window)
+          let peak_{$device}_gd = vecmax(abs(v(xdut.xmacro.gate) - v(xdut.xmacro.xcore_{$node}))*window)
+          let peak_{$device}_ds = vecmax(abs(v(xdut.xmacro.xcore_{$node}) - v(xdut.src))*window)
         end
 
         * Cascode of the fixed device
-        let peak_m2_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.n1))*window)
-        let peak_m2_gd = vecmax(abs(v(xdut.vcasc) - v(xdut.drain))*window)
-        let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.n1))*window)
+        let peak_m2_gs = vecmax(abs(v(xdut.xmacro.vcasc) - v(xdut.xmacro.xcore_n1))*window)
+        let peak_m2_gd = vecmax(abs(v(xdut.xmacro.vcasc) - v(xdut.drain))*window)
+        let peak_m2_ds = vecmax(abs(v(xdut.drain) - v(xdut.xmacro.xcore_n1))*window)
 
         * Steering pairs, one a half
         foreach half m41a:m42a:1a:n3a m41b:m42b:1b:n3b m61a:m62a:2a:n5a m61b:m62b:2b:n5b
@@ -159,31 +161,31 @@ foreach mode hgfp fp35 fp30 fp25 lgfp mgmp mp25 lgmp lglp
           strslice dump $half 5 4
           strslice name $half 10 2
           strslice node $half 13 3
-          let peak_{$output}_gs = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.xcore.{$node}))*window)
-          let peak_{$output}_gd = vecmax(abs(v(xdut.casc_out{$name}) - v(xdut.drain))*window)
-          let peak_{$output}_ds = vecmax(abs(v(xdut.drain) - v(xdut.xcore.{$node}))*window)
-          let peak_{$dump}_gs = vecmax(abs(v(xdut.casc_dump{$name}) - v(xdut.xcore.{$node}))*window)
-          let peak_{$dump}_gd = vecmax(abs(v(xdut.casc_dump{$name}) - v(vdd))*window)
-          let peak_{$dump}_ds = vecmax(abs(v(vdd) - v(xdut.xcore.{$node}))*window)
+          let peak_{$output}_gs = vecmax(abs(v(xdut.xmacro.casc_out{$name}) - v(xdut.xmacro.xcore_{$node}))*window)
+          let peak_{$output}_gd = vecmax(abs(v(xdut.xmacro.casc_out{$name}) - v(xdut.drain))*window)
+          let peak_{$output}_ds = vecmax(abs(v(xdut.drain) - v(xdut.xmacro.xcore_{$node}))*window)
+          let peak_{$dump}_gs = vecmax(abs(v(xdut.xmacro.casc_dump{$name}) - v(xdut.xmacro.xcore_{$node}))*window)
+          let peak_{$dump}_gd = vecmax(abs(v(xdut.xmacro.casc_dump{$name}) - v(vdd))*window)
+          let peak_{$dump}_ds = vecmax(abs(v(vdd) - v(xdut.xmacro.xcore_{$node}))*window)
         end
 
         * Bias replica and its cascode
         let peak_mb_gs = vecmax(abs(v(ibias) - 0)*window)
-        let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
-        let peak_mb_ds = vecmax(abs(v(xdut.xcore.mbd) - 0)*window)
+        let peak_mb_gd = vecmax(abs(v(ibias) - v(xdut.xmacro.xcore_mbd))*window)
+        let peak_mb_ds = vecmax(abs(v(xdut.xmacro.xcore_mbd) - 0)*window)
 
-        let peak_mbc_gs = vecmax(abs(v(xdut.vcasc) - v(xdut.xcore.mbd))*window)
-        let peak_mbc_gd = vecmax(abs(v(xdut.vcasc) - v(ibias))*window)
-        let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xcore.mbd))*window)
+        let peak_mbc_gs = vecmax(abs(v(xdut.xmacro.vcasc) - v(xdut.xmacro.xcore_mbd))*window)
+        let peak_mbc_gd = vecmax(abs(v(xdut.xmacro.vcasc) - v(ibias))*window)
+        let peak_mbc_ds = vecmax(abs(v(ibias) - v(xdut.xmacro.xcore_mbd))*window)
 
         * Compensation switches
-        let peak_ms1_gs = vecmax(abs(v(xdut.comp1) - v(xdut.src))*window)
-        let peak_ms1_gd = vecmax(abs(v(xdut.comp1) - v(xdut.xcore.cc1))*window)
-        let peak_ms1_ds = vecmax(abs(v(xdut.xcore.cc1) - v(xdut.src))*window)
+        let peak_ms1_gs = vecmax(abs(v(xdut.xmacro.comp1) - v(xdut.src))*window)
+        let peak_ms1_gd = vecmax(abs(v(xdut.xmacro.comp1) - v(xdut.xmacro.xcore_cc1))*window)
+        let peak_ms1_ds = vecmax(abs(v(xdut.xmacro.xcore_cc1) - v(xdut.src))*window)
 
-        let peak_ms2_gs = vecmax(abs(v(xdut.comp2) - v(xdut.src))*window)
-        let peak_ms2_gd = vecmax(abs(v(xdut.comp2) - v(xdut.xcore.cc2))*window)
-        let peak_ms2_ds = vecmax(abs(v(xdut.xcore.cc2) - v(xdut.src))*window)
+        let peak_ms2_gs = vecmax(abs(v(xdut.xmacro.comp2) - v(xdut.src))*window)
+        let peak_ms2_gd = vecmax(abs(v(xdut.xmacro.comp2) - v(xdut.xmacro.xcore_cc2))*window)
+        let peak_ms2_ds = vecmax(abs(v(xdut.xmacro.xcore_cc2) - v(xdut.src))*window)
 
         * Take the largest and name its device and pair
         let stress_v = 0

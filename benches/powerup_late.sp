@@ -37,7 +37,7 @@ rpfn2 pfn2 fn2 1k
 xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
-save v(rfout) v(xdut.vcasc) v(xdut.gate)
+save v(rfout) v(xdut.xmacro.vcasc) v(xdut.xmacro.gate)
 
 * run from zero state
 * The 20 ps step cap over 750 ns gives about 37,500 time points.
@@ -47,12 +47,12 @@ let time_points = length(time)
 print time_points
 
 * settled bias, end of the run
-meas tran vcasc_v avg v(xdut.vcasc) from=725n to=750n
-meas tran gate_v avg v(xdut.gate) from=725n to=750n
+meas tran vcasc_v avg v(xdut.xmacro.vcasc) from=725n to=750n
+meas tran gate_v avg v(xdut.xmacro.gate) from=725n to=750n
 
 * bias 300 ns after the IBIAS ramp starts, averaged over five carrier cycles
-meas tran vcasc_300ns_v avg v(xdut.vcasc) from=398.97541n to=401.02459n
-meas tran gate_300ns_v avg v(xdut.gate) from=398.97541n to=401.02459n
+meas tran vcasc_300ns_v avg v(xdut.xmacro.vcasc) from=398.97541n to=401.02459n
+meas tran gate_300ns_v avg v(xdut.xmacro.gate) from=398.97541n to=401.02459n
 let vcasc_settle_err_pct = 100*abs(vcasc_300ns_v/vcasc_v - 1)
 let gate_settle_err_pct = 100*abs(gate_300ns_v/gate_v - 1)
 print vcasc_settle_err_pct gate_settle_err_pct

@@ -2,7 +2,9 @@
 .include supply_setup.inc
 
 .control
-save i(vvdd) v(vdd) v(ibias) v(xdut.vcasc) v(xdut.xcore.n3a) v(xdut.xcore.n3b) v(xdut.xcore.n5a) v(xdut.xcore.n5b)
+* The core's inner nets go by their names in the macro's flat extraction
+* (xcore_n1), because the macro is extracted as one cell.
+save i(vvdd) v(vdd) v(ibias) v(xdut.xmacro.vcasc) v(xdut.xmacro.xcore_n3a) v(xdut.xmacro.xcore_n3b) v(xdut.xmacro.xcore_n5a) v(xdut.xmacro.xcore_n5b)
 let supply_volts = @vvdd[dc]
 let bias_amps = @iibias[dc]
 set failed = 0
@@ -12,7 +14,7 @@ set failed = 0
 op
 set run = $curplot
 setplot const
-let vcasc_v = {$run}.v(xdut.vcasc)
+let vcasc_v = {$run}.v(xdut.xmacro.vcasc)
 print vcasc_v
 foreach end low high
   strcmp differs $end low
@@ -24,7 +26,7 @@ foreach end low high
   op
   set run = $curplot
   setplot const
-  let vcasc_{$end}_supply_v = {$run}.v(xdut.vcasc)
+  let vcasc_{$end}_supply_v = {$run}.v(xdut.xmacro.vcasc)
   print vcasc_{$end}_supply_v
 end
 let vcasc_supply_slope = (vcasc_high_supply_v - vcasc_low_supply_v)/0.36
@@ -68,7 +70,7 @@ foreach code 000000 110000
       strslice bit $code 3 1
     end
     if $bit = 0
-      let vds = {$run}.v(vdd) - {$run}.v(xdut.xcore.n{$half})
+      let vds = {$run}.v(vdd) - {$run}.v(xdut.xmacro.xcore_n{$half})
       if vds > disabled_dump_vds_v
         let disabled_dump_vds_v = vds
       end

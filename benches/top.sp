@@ -42,7 +42,7 @@ rpfn2 pfn2 fn2 1k
 xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
-save v(rfout) v(xdut.vcasc) v(xdut.gate) i(vsup)
+save v(rfout) v(xdut.xmacro.vcasc) v(xdut.xmacro.gate) i(vsup)
 
 * run from zero state
 * The 20 ps step cap over 775 ns gives at least 38,750 time points, and the
@@ -56,8 +56,8 @@ if run_end < 774.999n
   echo top: tran stopped early
   quit 1
 end
-let vcasc = v(xdut.vcasc)
-let gate = v(xdut.gate)
+let vcasc = v(xdut.xmacro.vcasc)
+let gate = v(xdut.xmacro.gate)
 let supply = -i(vsup)
 set failed = 0
 
@@ -103,8 +103,8 @@ if $stale = 0
   echo top: no LG-LP operating point
   quit 1
 end
-let vcasc_lglp_v = v(xdut.vcasc)
-let gate_lglp_v = v(xdut.gate)
+let vcasc_lglp_v = v(xdut.xmacro.vcasc)
+let gate_lglp_v = v(xdut.xmacro.gate)
 let supply_lglp_ma = -1e3*i(vsup)
 print vcasc_lglp_v gate_lglp_v supply_lglp_ma
 let vcasc_lglp_settle_err_pct = 100*abs({$run}.vcasc_lglp_early/vcasc_lglp_v - 1)

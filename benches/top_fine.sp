@@ -39,7 +39,7 @@ rpfn2 pfn2 fn2 1k
 xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
-save v(rfout) v(xdut.vcasc) v(xdut.gate) i(vsup)
+save v(rfout) v(xdut.xmacro.vcasc) v(xdut.xmacro.gate) i(vsup)
 
 * run from the HG-FP operating point
 * The 20 ps step cap over 1700 ns gives at least 85,000 time points, and the
@@ -53,8 +53,8 @@ if run_end < 1699.999n
   echo top_fine: tran stopped early
   quit 1
 end
-let vcasc = v(xdut.vcasc)
-let gate = v(xdut.gate)
+let vcasc = v(xdut.xmacro.vcasc)
+let gate = v(xdut.xmacro.gate)
 let supply = -i(vsup)
 
 * Settling of each new mode

@@ -47,7 +47,7 @@ rpfn2 pfn2 fn2 1k
 xdut rfin rfout en1 st1 fn1 en2 st2 fn2 ibias vdd 0 lna
 
 .control
-save v(rfout) v(xdut.vcasc) v(xdut.gate)
+save v(rfout) v(xdut.xmacro.vcasc) v(xdut.xmacro.gate)
 
 * run from zero state
 * The 20 ps step cap over 1800 ns gives at least 90,000 time points, and
@@ -60,12 +60,12 @@ let time_points = length(time)
 print time_points
 
 * settled bias, HG-FP window
-meas tran vcasc_v avg v(xdut.vcasc) from=575n to=600n
-meas tran gate_v avg v(xdut.gate) from=575n to=600n
+meas tran vcasc_v avg v(xdut.xmacro.vcasc) from=575n to=600n
+meas tran gate_v avg v(xdut.xmacro.gate) from=575n to=600n
 
 * bias 300 ns after power-up, averaged over five carrier cycles
-meas tran vcasc_300ns_v avg v(xdut.vcasc) from=298.97541n to=301.02459n
-meas tran gate_300ns_v avg v(xdut.gate) from=298.97541n to=301.02459n
+meas tran vcasc_300ns_v avg v(xdut.xmacro.vcasc) from=298.97541n to=301.02459n
+meas tran gate_300ns_v avg v(xdut.xmacro.gate) from=298.97541n to=301.02459n
 let vcasc_settle_err_pct = 100*abs(vcasc_300ns_v/vcasc_v - 1)
 let gate_settle_err_pct = 100*abs(gate_300ns_v/gate_v - 1)
 print vcasc_settle_err_pct gate_settle_err_pct
