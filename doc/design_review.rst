@@ -349,10 +349,16 @@ the table.
        wiring, because R2 cannot sit inside a drawn cell, although R2 is in
        series with LG and CIN and can sit at the LG port.
      - serious
-     - R2 at the LG port as a marked estimate, and every row of
-       signoff/lna.toml judged on the whole macro extracted.
-     - not built yet: the macro stands in signoff/pending as lna_macro, and
-       its locked row macro_s21_hgfp is copied into signoff/.
+     - R2 sits at the macro's lg pin in series with LG, marked as the
+       gate-resistance estimate, and now adds the hand resistances of the
+       macro's lg lane and gate line (1.66 ohm). netlist/lna.spice holds LG,
+       LS, LD, R2 and one lna_macro, and signoff/lna.toml lists lna_macro
+       alone with its layout, so every row runs on the whole macro
+       extracted. The estimates CWG and CWD are gone.
+     - every row of signoff/lna.toml on the extracted macro at the four
+       corners, macro_s21_hgfp in signoff/lna_macro.toml (CI run on commit
+       c9861cf), and the routes of the macro in ``make ladder`` on commit
+       9b29087 (doc/records.rst).
    * - G5
      - The budget left out the model bench (122 to 248 s a corner in the CI
        run on commit e42b7a8) and the fault that reruns it, so the planned

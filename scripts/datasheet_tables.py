@@ -17,7 +17,8 @@ from tables import (CORNERS, FULL_POWER, LARGEST_INPUT_CORNERS, NOT_RUN, ORDER, 
                     write_between)
 
 CONFIG = "signoff/lna.toml"
-DRAWN_CELLS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply"]
+DRAWN_CELLS = ["lna_core", "lna_bias", "lna_drive", "lna_match", "lna_supply", "lna_macro"]
+MACRO = "lna_macro"
 
 # Receiver budget, as the paper gives it after IEEE Std 802.15.4
 SENSITIVITY_DBM = -85.0
@@ -411,14 +412,20 @@ def instance_counts():
 def area_table(files):
     counts = instance_counts()
     rows = []
+    macro = []
     total = 0.0
     for gds in files:
         width, height = core_size_um(gds)
         instances = counts.get(Path(gds).stem, 1)
+        row = [Path(gds).stem, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}", str(instances)]
+        if Path(gds).stem == MACRO:
+            macro.append(row)
+            continue
         total += instances * width * height
-        rows.append([Path(gds).stem, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}", str(instances)])
+        rows.append(row)
     if len(rows) > 1:
-        rows.append(["sum of the instances", "", "", f"{total:.0f}", ""])
+        rows.append(["sum of the block instances", "", "", f"{total:.0f}", ""])
+    rows += macro
     lines = markdown_table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "Instances"], rows)
     names = ", ".join(str(gds) for gds in files)
     return lines + ["", f"Outer edges of the drawn shapes of {names}, drawn by `make layout`, guard rings included."]

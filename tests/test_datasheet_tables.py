@@ -341,7 +341,7 @@ def test_area_table_sums_the_instances(tmp_path):
     assert "| lna_core | 10.00 | 5.00 | 50 | 1 |" in lines
     assert "| lna_match | 10.00 | 5.00 | 50 | 1 |" in lines
     assert "| lna_drive | 10.00 | 5.00 | 50 | 4 |" in lines
-    assert "| sum of the instances |  |  | 300 |  |" in lines
+    assert "| sum of the block instances |  |  | 300 |  |" in lines
 
 
 # Whole datasheet
