@@ -400,32 +400,29 @@ class Macro:
         return found
 
 
+def edge_route(macro, pin, layer, block, port):
+    """Resistance of a pin's top-cell metal from the macro's bottom edge to a block's port shape."""
+    grid = Grid(macro.boxes(layer))
+    start = np.zeros_like(grid.mask)
+    x, y = macro.label(pin, layer)
+    start[int((y - grid.y0) // GRID), int((x - grid.x0) // GRID)] = True
+    grid.keep(start)
+    end = grid.within(macro.under(block, port, layer))
+    return route_resistance(grid.mask, grid.bottom_row(), end, SHEET[layer])
+
+
 def macro_routes(gds):
     """Hand resistance of each route, with what it runs between."""
     macro = Macro(gds)
     routes = []
 
     # src: the sheet from the macro's bottom edge to the core's source bus
-    grid = Grid(macro.boxes("met4"))
-    pin = np.zeros_like(grid.mask)
-    row, column = (int((value - start) // GRID) for value, start in
-                   zip(reversed(macro.label("src", "met4")), (grid.y0, grid.x0)))
-    pin[row, column] = True
-    grid.keep(pin)
-    bus = grid.within(macro.under("lna_core", "src", "met4"))
     routes.append(("src", "met4", "bottom edge to the core's source bus",
-                   route_resistance(grid.mask, grid.bottom_row(), bus, SHEET["met4"])))
+                   edge_route(macro, "src", "met4", "lna_core", "src")))
 
     # lg: the lane from the macro's bottom edge to CIN's bottom plate
-    grid = Grid(macro.boxes("met3"))
-    pin = np.zeros_like(grid.mask)
-    row, column = (int((value - start) // GRID) for value, start in
-                   zip(reversed(macro.label("lg", "met3")), (grid.y0, grid.x0)))
-    pin[row, column] = True
-    grid.keep(pin)
-    plate = grid.within(macro.under("lna_bias", "lg", "met3"))
     routes.append(("lg", "met3", "bottom edge to CIN's bottom plate",
-                   route_resistance(grid.mask, grid.bottom_row(), plate, SHEET["met3"])))
+                   edge_route(macro, "lg", "met3", "lna_bias", "lg")))
 
     # gate: the line from CIN's top plate through its via3 onto the core's gate bus
     grid = Grid(macro.boxes("met4"))
