@@ -3,31 +3,59 @@ import math
 import sys
 from pathlib import Path
 
+import ast
+
 import gdstk
 
 from primitives import MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, begin, cuts, label, rect, stack
 
+HERE = Path(__file__).resolve().parent
+GDS = HERE.parent / "build" / "gds"
+
+
+def block_plan(name):
+    # Read the constants at the head of a block script, up to its first step, each
+    # built from numbers and earlier constants; the script is not run, because it draws
+    names = {"len": len}
+    for node in ast.parse((HERE / f"{name}.py").read_text()).body:
+        if isinstance(node, (ast.Import, ast.ImportFrom)):
+            continue
+        if not isinstance(node, ast.Assign):
+            break
+        if len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
+            try:
+                names[node.targets[0].id] = eval(compile(ast.Expression(node.value), name, "eval"),
+                                                 {"__builtins__": {}}, names)
+            except (NameError, AttributeError):
+                continue
+    return names
+
+
+CORE = block_plan("lna_core")
+BIAS = block_plan("lna_bias")
+MATCH = block_plan("lna_match")
+SUPPLY = block_plan("lna_supply")
+
 # Lengths are integers in nm, each a multiple of 5, in the core's own frame
-# The block coordinates below are copied from the block scripts. A block that is
-# redrawn without them fails the macro's DRC or LVS, not silently.
-GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
+# The block coordinates below that the block scripts do not keep as constants are
+# copied from where those scripts draw the shapes. A block that is redrawn without
+# them fails the macro's DRC or LVS.
 
 # Core: source and gate buses at the bottom, drain and vdd buses at the top,
 # drive tracks on metal 2 ending at the right, switch gate bars at the left
 CORE_CENTRE = 73225
 CORE_RING = (-22000, -5000, 150680, 23550)
-GATE_BUS = (-2300, -600)
-SOURCE_TOP = 1400
-DRAIN_BUS = (19150, 20150)
+GATE_BUS = CORE["GATE_BUS"]
+SOURCE_TOP = CORE["SOURCE_BUS"][1]
+DRAIN_BUS = CORE["DRAIN_BUS"]
 DRAIN_LEFT = -500
-VDD_BUS = (21150, 22550)
+VDD_BUS = CORE["VDD_BUS"]
 VDD_RIGHT = 146950
-TRACK_Y = 4100
-TRACK_PITCH = 800
-TRACK_WIDTH = 500
+TRACK_Y = CORE["TRACK_Y"]
+TRACK_PITCH = CORE["TRACK_PITCH"]
+TRACK_WIDTH = CORE["TRACK_WIDTH"]
 TRACK_END = 146950
-TRACKS = ["vcasc", "casc_out1a", "casc_out1b", "casc_out2a", "casc_out2b",
-          "casc_dump1a", "casc_dump1b", "casc_dump2a", "casc_dump2b"]
+TRACKS = CORE["TRACKS"]
 MB_BAR = (74100, 3200, 3430)
 COMP1_BAR = (-20360, -4030, -18590, -3800)
 COMP2_BAR = (-20360, 7400, -18590, 7630)
@@ -35,9 +63,9 @@ COMP2_BAR = (-20360, 7400, -18590, 7630)
 # Bias, mirrored in y so that CIN's top plate faces the core's gate bus
 BIAS_X = 76500
 BIAS_Y = -8000
-BIAS_RING = (-1640, -1640, 119020, 47000)
+BIAS_RING = BIAS["RING"]
 BIAS_BOTTOM = 47125
-MIRROR_WIRE_Y = (38900, 39400)
+MIRROR_WIRE_Y = BIAS["MIRROR_WIRE"]
 MIRROR_PORT = (34000, 35000, 40900)
 VOFF_STACK = (69430, 69910, 34760)
 VDD_BAND = (500, 26070, 40250, 41450)
@@ -61,7 +89,7 @@ DRIVERS = [("1a", "1"), ("1b", "1"), ("2a", "2"), ("2b", "2")]
 # Output match, turned half a turn so that its drain pin faces the core
 MATCH_X = 19350
 MATCH_Y = 62265
-MATCH_PIN = (33040, 34450, 34140)
+MATCH_PIN = (MATCH["RD_X"], 34450, MATCH["RING"][3])
 MATCH_RFOUT = (46000, 55830, 11800, 14600)
 MATCH_WIDTH = 55955
 MATCH_RING = 500
@@ -69,7 +97,7 @@ MATCH_RING = 500
 # Decoupling above the core and the drivers' bus lines
 SUPPLY_X = 26625
 SUPPLY_Y = 36000
-SUPPLY_SHEET = (191000, 126000)
+SUPPLY_SHEET = (SUPPLY["RIGHT"], SUPPLY["TOP"])
 SUPPLY_TOP = 135125
 
 # Wiring between the blocks

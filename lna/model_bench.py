@@ -25,6 +25,7 @@ BLOCKS = [ROOT / "netlist" / f"lna_{block}.spice" for block in ("bias", "drive",
 # instead, because a cascode source returns most of the current it takes.
 # The few femtofarads from lg to src are taken as two shunts to ground.
 WIRED_NETS = {"lg", "gate", "src", "drain", "rfout"}
+CORE_INNER = "xcore_"
 PASSIVE_WIRING = {
     ("ground", "lg"): ("bias", "shunt_in"),
     ("gate", "lg"): ("bias", "series"),
@@ -51,15 +52,19 @@ def check_deck_codes(text, name):
         raise ValueError(f"{name}: codes {lists[0]}, expected {first}")
 
 
+def reaches_core(first, second):
+    """Whether a wiring capacitor of the extracted macro touches a net inside the core."""
+    return first.startswith(CORE_INNER) or second.startswith(CORE_INNER)
+
+
 def wired_core(folder, capacitors):
     """The core's schematic with the extracted wiring that reaches its inner nets, for the block runs."""
     ports = dict(zip(blocks.instance_nets(MACRO, "lna_macro", "Xcore"), blocks.subckt_ports(CORE, "lna_core")))
-    inner = "xcore_"
     lines = []
     for index, (first, second, farads) in enumerate(capacitors):
-        if not (first.startswith(inner) or second.startswith(inner)):
+        if not reaches_core(first, second):
             continue
-        ends = [net[len(inner):] if net.startswith(inner) else ports.get(net) for net in (first, second)]
+        ends = [net[len(CORE_INNER):] if net.startswith(CORE_INNER) else ports.get(net) for net in (first, second)]
         if None in ends:
             raise ValueError(f"wiring from {first} to {second} reaches the core from a net it has no port for")
         lines.append(f"cwire{index} {ends[0]} {ends[1]} {farads:.6g}")
@@ -179,8 +184,7 @@ def main():
     passives = blocks.passive_blocks(folder)
 
     # Wiring of the extracted macro at the block ports, which the block schematics lack
-    wiring = blocks.wiring([item for item in capacitors if not any(net.startswith("xcore_") for net in item[:2])],
-                           WIRED_NETS)
+    wiring = blocks.wiring([item for item in capacitors if not reaches_core(*item[:2])], WIRED_NETS)
     for (first, second), farads in sorted(wiring.items()):
         print(f"wiring {first} to {second}: {farads * 1e15:.2f} fF", file=sys.stderr)
     unused = set(wiring) - set(PASSIVE_WIRING) - set(CORE_WIRING)
