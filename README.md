@@ -4,7 +4,7 @@ sectored-gain is the low-noise amplifier of an IEEE 802.15.4 receiver on SKY130.
 
 The circuit is at transistor level. Every block (lna_core, lna_bias, lna_drive, lna_match and lna_supply) is drawn, and the blocks are placed and wired into one drawn macro, lna_macro, which is the cell you place. The three inductors stay outside it. Every row of `signoff/lna.toml` is judged with the macro's extraction (capacitance only) in place of its schematic, so every block's wiring, the wiring between the blocks and the MIM bottom plates are simulated. The top netlist (netlist/lna.spice) holds LG, LS, LD, the gate-resistance estimate R2 at the LG port and one lna_macro.
 
-The bias is a low-voltage cascode mirror. IBIAS enters at the gate of the replica MB, under its cascode MBC, and lna_bias makes vcasc from a copy of IBIAS, one cascode gate-source voltage above the drop of a poly resistor, so the cascode sources sit near 0.55 V. The off cascode of every enabled branch is held at voff, a tap just under that level, so that no core device sees more than 1.98 V at -20 dBm in LG-FP.
+The bias is a low-voltage cascode mirror. IBIAS enters at the gate of the replica MB, under its cascode MBC, and lna_bias makes vcasc from a copy of IBIAS, one cascode gate-source voltage above the drop of a poly resistor, so the cascode sources sit at about that drop. The off cascode of every enabled branch is held at voff, a tap just under that level, so that no core device sees more than 1.98 V at -20 dBm in LG-FP (row overdrive_lgfp: 1.72 V at worst, at ff_cold, in the CI run on commit c9861cf, extracted macro).
 
 The Python model (lna/model.py) computes S21, S11, the noise figure and IIP3 of every mode from block simulations at the same corner. The model bench (`model`, lna/model_bench.py with benches/model.sp) ramps the core's gate at five source-node offsets for the drain current's Taylor terms in vgs and vs, takes the core's branches and the bias, match and supply networks from AC runs and the input devices' drain noise from .noise, and reads the inductors and R2 from the top netlist. The block runs take the block schematics, because only the whole macro is extracted, and the bench adds the extraction's wiring to them: the capacitors that reach a net inside the core go into the core's own block run, and those between the macro's RF nets (lg, gate, src, drain and rfout) go into the model's networks. It solves the node equations at the gate, the source node and the drain, and takes IIP3 from a third-order Volterra series of that loop. The same bench simulates the whole LNA on transistors in each mode's first form, in a deck of its own (benches/model_lna.sp), since form_s21 holds every other form within 0.1 dB of its first; rows hold the model's HG-FP S21 within 0.5 dB of it (model_agreement) and each mode's gain step within 0.6 dB (step_computed_MODE). LG-FP IIP3 (iip3_lgfp) is the model's figure.
 
@@ -61,7 +61,7 @@ Power follows the units that are on and gain follows the units at the output. A 
 | RFOUT | out | 50 ohm RF output, DC blocked inside |
 | EN1, ST1, EN2, ST2 | in | static mode pins at VDD levels |
 | FN1, FN2 | in, optional | static fine-step pins at VDD levels, default 0: each is pulled down inside by a long nfet_01v8, so an open pin reads 0. A high pin feeds it 2.5 to 4.7 uA, the most at 1.98 V and -40 C (codes bench of the CI run on commit c9861cf at the four signoff corners, extracted macro) |
-| IBIAS | in | bias current, 100 uA into the gate of the replica MB; the pin sits one gate-source voltage up, 0.75 to 0.84 V, so a pfet_01v8 mirror on VDD can feed it |
+| IBIAS | in | bias current, 100 uA into the gate of the replica MB; the pin sits one gate-source voltage up, 0.77 to 0.84 V over the four signoff corners (top bench in `make settling` on commit 4270388, every block extracted), so a pfet_01v8 mirror on VDD can feed it |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The drawn macro lna_macro is 356.77 by 226.25 um, with its origin at the lower left corner. Its pins sit on metal at its edge, as lef/lna_macro.lef gives them, and LG, LS and LD go outside it. RFIN reaches the macro at lg through LG and R2.
