@@ -17,8 +17,8 @@ by hand against the requirements and the recorded figures (F1 to F5).
 
 The nine-mode design was reviewed last, from its netlists, configurations,
 records and the run folders of a clean-clone CI run, together with the plans
-for the simulation cost and the assembled macro (G1 to G5). Their cases close
-the table.
+for the simulation cost and the assembled macro (G1 to G5). Their cases follow,
+and H1, found later on the extracted macro, closes the table.
 
 .. list-table::
    :header-rows: 1
@@ -372,6 +372,12 @@ the table.
      - .ci/run prints its wall and processor time: 529 s and 3055 s on a
        clean clone of commit af7e117 with an empty HOME, eight cores. The
        model bench took 46 to 56 s a corner (commit 25371dc).
+   * - H1
+     - LG-LP to a full-power mode enables both branches and is over 1 % off
+       150 ns later at every corner.
+     - minor
+     - Settling figures are stated for changes enabling at most one branch.
+     - none, no bench makes this change
 
 
 Gain-step windows

@@ -349,7 +349,8 @@ def bias_table(run, transistors):
                          "settling", "vcasc_settle_err_pct", "top"),
             recorded_row("gate 300 ns after power-up, off its settled value (%)",
                          "settling", "gate_settle_err_pct", "top"),
-            recorded_row("VDD current 150 ns after a mode change, off its settled value, worst code (%)",
+            recorded_row("VDD current 150 ns after a mode change that enables at most one branch, "
+                         "off its settled value, worst code (%)",
                          "settling", "settling_error_pct", "supply_settling")]
     lines = markdown_table(["Figure"] + CORNERS + ["From"], rows)
     lines += ["", f"The ibias_headroom and dump cascode rows come from {run.name}. The other rows come from "

@@ -539,7 +539,8 @@ def test_whole_run_fills_every_cell(tmp_path, datasheet, nine_mode_records):
     bias = block(text, "bias")
     assert ("| largest Vds of a disabled half's dump cascode, LG-LP and MG-MP at VDD = 1.98 V with no input, "
             "disabled_dump_vds_v (V) | 1.962 | 1.958 | 1.955 | 1.971 | supply bench, extracted macro |") in bias
-    assert ("| VDD current 150 ns after a mode change, off its settled value, worst code (%) "
+    assert ("| VDD current 150 ns after a mode change that enables at most one branch, "
+            "off its settled value, worst code (%) "
             "| 1.156 | 1.157 | 1.158 | 1.159 | supply_settling bench, `make settling` |") in bias
     assert "| IBIAS pin, settled (V) | 0.7662 | 0.7672 | 0.7682 | 0.7692 | top bench, `make settling` |" in bias
     assert "| gate 300 ns after power-up, off its settled value (%) | 0.008184 |" in bias
