@@ -376,8 +376,8 @@ and H1, found later on the extracted macro, closes the table.
      - LG-LP to a full-power mode enables both branches and is over 1 % off
        150 ns later at every corner.
      - minor
-     - Settling figures are stated for changes enabling at most one branch.
-     - none, no bench makes this change
+     - Settling figures cover only changes enabling at most one branch.
+     - an uncommitted run on the extracted macro, no bench
 
 
 Gain-step windows

@@ -254,7 +254,7 @@ The runs that CI does not make (crossings, largest input of every mode, drain-ga
 `signoff/pending` is empty, and CI prints "no open rows". Every row is met, and every configuration in signoff/ ends SIGNOFF PASS. A few figures that are not rows of the specification are worth knowing. Each comes from a recorded run of doc/records.rst or from the CI run named with it.
 
 - In MG-MP, MP25, LG-LP and LG-MP the disabled branch's input device pulls its drain node to 0 V, so that branch's off output cascode holds VDD plus the output swing from drain to source. These modes stay under the 1.98 V rule up to -26, -24, -24 and -23 dBm at tt, but at ff_cold, where VDD alone is 1.98 V, no input does. Every full-power mode holds to -20 dBm at both corners, FP35 by the least margin (1.932 V at ff_cold), and LG-FP, the mode for large inputs, holds to -15 dBm at ff_cold (`make largest-input` on commit d0adc6f). With no input, the disabled branch's dump cascode in these modes holds the whole supply from drain to source: 1.974 V at VDD = 1.98 V at every process and temperature of the signoff corners (supply bench, disabled_dump_vds_v, in the CI run on commit c9861cf, extracted macro), and about 1.99 V with the 20 mV ripple of the sideband row on top.
-- The supply current settles within 1 % in 150 ns at ff_cold only, for the changes of the supply_settling bench, each of which enables at most one branch (1.34 % at tt, 2.02 % at ss_hot and 2.15 % at ss_cold). A change from LG-LP to a full-power mode, which enables both branches at once, is more than 1 % from its settled value 150 ns after the change at every corner, ff_cold included. Changes between full-power modes, or into MP25, settle within 0.17 %, and the change from HG-FP to LG-LP that the top bench of CI makes settles within 0.71 %. vcasc and the gate line settle within 0.52 % in 300 ns of power-up at every corner (`make settling` on commit 4270388, every block extracted).
+- The supply current settles within 1 % in 150 ns at ff_cold only, for the changes of the supply_settling bench, each of which enables at most one branch (1.34 % at tt, 2.02 % at ss_hot and 2.15 % at ss_cold). A change from LG-LP to a full-power mode, which enables both branches at once, is more than 1 % from its settled value 150 ns after the change at every corner, ff_cold included (LG-LP to HG-FP on the extracted macro, in a deck that was not committed). Changes between full-power modes, or into MP25, settle within 0.17 %, and the change from HG-FP to LG-LP that the top bench of CI makes settles within 0.71 %. vcasc and the gate line settle within 0.52 % in 300 ns of power-up at every corner (`make settling` on commit 4270388, every block extracted).
 - The LG-LP step sits 0.08 dB inside its window at ss_hot (-3.423 dB against -3.5 dB, sp bench of the CI run on commit c9861cf, extracted macro). With every block extracted at LS = 1.1 nH it fell outside (-3.554 dB), and LS is now 1.25 nH and LG 5.75 nH (the note "LG-LP step outside its window with every block extracted" in doc/). The window came from the first cut and was kept as it was.
 - The macro's extraction holds capacitance only. R2 carries the hand resistance of the lg lane and the gate line, but two others are in no bench: 0.19 ohm of src sheet in series with LS, and about 2.3 ohm of the core's drain bus, which the macro reaches at one end only because the core's vdd bus lies over it (`make ladder` on commit 9b29087). The same 2.31 ohm in series with the drain of a schematic copy of the top netlist lowered HG-FP S21 at tt by 0.09 dB (sp bench at tt, a working copy that was not committed).
 - The crossings, settling, largest-input, two-tone and fn-open records were made before the blocks went into the macro, on the blocks extracted one by one or on the extracted core, and were not rerun on the macro.
