@@ -61,3 +61,18 @@ clone of commit eb7f8cb, it took 375 s and 2157 s, with signoff/lna.toml at
 361 s (235 s and 125 s). With every block extracted, on a clean clone of
 commit af7e117, it took 529 s and 3055 s, with signoff/lna.toml at 514 s
 (352 s and 161 s).
+
+Over budget on a slower host
+----------------------------
+
+On a clean clone of commit 490d207 with an empty HOME, ``.ci/run`` was green
+but took 883 s of wall time and 5262 s of processor time on eight cores, with
+signoff/lna.toml at 843 s. That commit changed documents and one table label
+only, so CI simulated the same circuits as on commit 040502a, which took 405 s
+and 2341 s. The host ran slower a core. ``make power-no-ls-drop`` on the same
+clone took 49 s against its recorded 29 s on commit 26336f5, with the same
+figures, and the host showed almost no stolen time.
+
+No fix is made yet. To hold 60 minutes of processor time on such a host, CI's
+simulation cost must fall by about a third, and signoff/lna.toml's rows at the
+four corners are where most of it lies.

@@ -257,6 +257,7 @@ The runs that CI does not make (crossings, largest input of every mode, drain-ga
 - The supply current settles within 1 % in 150 ns at ff_cold only, for the changes of the supply_settling bench, each of which enables at most one branch (1.34 % at tt, 2.02 % at ss_hot and 2.15 % at ss_cold). A change from LG-LP to a full-power mode, which enables both branches at once, is more than 1 % from its settled value 150 ns after the change at every corner, ff_cold included (LG-LP to HG-FP on the extracted macro, in a deck that was not committed). Changes between full-power modes, or into MP25, settle within 0.17 %, and the change from HG-FP to LG-LP that the top bench of CI makes settles within 0.71 %. vcasc and the gate line settle within 0.52 % in 300 ns of power-up at every corner (`make settling` on commit 4270388, every block extracted).
 - The LG-LP step sits 0.08 dB inside its window at ss_hot (-3.423 dB against -3.5 dB, sp bench of the CI run on commit c9861cf, extracted macro). With every block extracted at LS = 1.1 nH it fell outside (-3.554 dB), and LS is now 1.25 nH and LG 5.75 nH (the note "LG-LP step outside its window with every block extracted" in doc/). The window came from the first cut and was kept as it was.
 - The macro's extraction holds capacitance only. R2 carries the hand resistance of the lg lane and the gate line, but two others are in no bench: 0.19 ohm of src sheet in series with LS, and about 2.3 ohm of the core's drain bus, which the macro reaches at one end only because the core's vdd bus lies over it (`make ladder` on commit 9b29087). The same 2.31 ohm in series with the drain of a schematic copy of the top netlist lowered HG-FP S21 at tt by 0.09 dB (sp bench at tt, a working copy that was not committed).
+- CI's processor time is over its 60-minute budget on a slower host of eight cores, as the section on using the project gives, and its cost has not been cut since.
 - The crossings, settling, largest-input, two-tone and fn-open records were made before the blocks went into the macro, on the blocks extracted one by one or on the extracted core, and were not rerun on the macro.
 
 ## Using the project
@@ -273,7 +274,7 @@ Run what CI runs (packages, gm/ID tables, tests, the layout, then `signoff run` 
 
     bash .ci/run
 
-On this machine (8 cores) the whole of `.ci/run` took 469 s of wall time and 2558 s of processor time on a clean clone of commit c9861cf with an empty HOME, within its budget of 15 minutes and 60 minutes. `signoff/lna.toml` took 451 s of that, 348 s for its rows at the four corners and 102 s for its three faults, and the six configurations beside it took 36 to 109 s each. Every fault is caught on a bench that takes under a minute a corner (sp, codes or model), and the long transients (every mode change, every mode's transient gain) are in `make settling`. CI was not run on two cores, where its 2558 s of processor time alone would take at least 21 minutes.
+On this machine (8 cores) the whole of `.ci/run` took 469 s of wall time and 2558 s of processor time on a clean clone of commit c9861cf with an empty HOME, within its budget of 15 minutes and 60 minutes. `signoff/lna.toml` took 451 s of that, 348 s for its rows at the four corners and 102 s for its three faults, and the six configurations beside it took 36 to 109 s each. Every fault is caught on a bench that takes under a minute a corner (sp, codes or model), and the long transients (every mode change, every mode's transient gain) are in `make settling`. CI was not run on two cores, where its 2558 s of processor time alone would take at least 21 minutes. On a slower host of eight cores, a clean clone of commit 490d207 with an empty HOME took 883 s of wall time and 5262 s of processor time, over the 60-minute budget, although CI simulated the same circuits (the note "CI over its time budget" in doc/).
 
 Other targets: `make setup` (the Python packages that the benches and tests import), `make gmid` (gm/ID tables of nfet_01v8 in build/gmid), `make test` (measurement tests), `make cgate` (gate capacitance of one unit enabled and disabled), `make layout` (build/gds/CELL.gds from each layout/CELL.py), `make views` (the macro's LEF in build/lef, the symbol check and the pin-model testbench; CI runs it), `make lef` (copies the built LEF into lef/ after the macro's layout changes, and is never run in CI, so that signoff compares the committed copy with a fresh one), `make layout-png` (doc/CELL_layout.png for every drawn block), `make datasheet` and `make plots` (the tables and plots of doc/datasheet.md, from a finished `signoff run signoff/lna.toml`).
 
